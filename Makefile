@@ -53,7 +53,22 @@ short-resistance:
 	done
 
 mismatch-dc:
-	benches/mismatch_dc.sh typ 10
+	benches/mismatch_dc.sh 10 typ slow_cold fast_cold
+
+.PHONY: trim-range mismatch-ac linearity crossed
+
+trim-range: build
+	benches/trim_range.sh 10 slow_cold fast_cold
+
+mismatch-ac:
+	benches/mismatch_ac.sh 5 typ
+
+linearity:
+	benches/linearity.sh typ slow_cold
+
+# crossed corners are hand runs only and stay out of every configuration
+crossed:
+	benches/crossed.sh
 
 clean:
 	rm -rf build
