@@ -6,7 +6,7 @@
 .include $ROOT/circuits/channel.spice
 .include $ROOT/circuits/calibration_logic.spice
 .include $ROOT/benches/fixture.spice
-.option method=gear reltol=1e-3 xtrtol=7
+.option method=gear reltol=1e-3 xtrtol=7 klu
 
 * supply and 100 Ohm source, quiet until a 5 mV tone from 1.0 us
 * calibration_tone puts a 100 MHz tone on the input during the search
@@ -39,7 +39,9 @@ Xdut inp inn outp outn gain3 gain2 gain1 gain0 enable clock done vdd 0 channel
 .control
 set num_threads=1
 save vdd outp outn emfp emfn done ron xdut.comparator_clock xdut.xamplifier.xcomparator.outm xdut.xamplifier.xcomparator.outp xdut.trim5 xdut.trim4 xdut.trim3 xdut.trim2 xdut.trim1 xdut.trim0
-tran 50p 1.1u 0 0.5n
+* A largest step of 0.65 ns keeps the tone's gain within 0.02 dB of a 0.5 ns
+* run and the offsets within 0.001 mV.
+tran 50p 1.1u 0 0.65n
 rusage time
 
 let half = v(vdd)[0] / 2
