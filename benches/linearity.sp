@@ -5,7 +5,7 @@
 
 .include $ROOT/circuits/channel.spice
 .include $ROOT/benches/fixture.spice
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 
 * ---------------------------------------------------------------------------
 * supply, stepped tone and sampling loads

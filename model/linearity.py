@@ -60,9 +60,11 @@ def level_figures(path, time, output, source, frequency, start, stop, limit):
     time, output, source = time[inside], output[inside], source[inside]
 
     period = 1 / frequency
-    if time.size < 2 or time[-1] - time[0] < MINIMUM_PERIODS * period * (1 - 1e-9):
+    if stop - start < MINIMUM_PERIODS * period * (1 - 1e-9):
         raise DataError(path, f"window {start:g} to {stop:g} s holds fewer than "
                               f"{MINIMUM_PERIODS} periods of {frequency:g} Hz")
+    if time.size < 2:
+        raise DataError(path, f"window {start:g} to {stop:g} s holds fewer than 2 points")
     largest_step = np.max(np.diff(time))
     if largest_step > period / HARMONICS / MINIMUM_POINTS_PER_PERIOD:
         raise DataError(

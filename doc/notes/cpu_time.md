@@ -1,9 +1,70 @@
 # Bench CPU time
 
-Each transient bench sets its largest time step. The analysis times below were read from the
-run logs of one whole `signoff run signoff/pga.toml` on 8 cores, with up to ten ngspice runs
-at once, so they are upper bounds for an idle machine. The ac bench printed no time in that
-run; its figure is the wall time between its deck and its last result file.
+## 1. Present benches
+
+Each transient bench sets its largest time step. The ac bench takes each code's operating point
+by source stepping with the KLU solver, and the calibration and channel benches use KLU as well.
+KLU stays out of the noise bench, where it breaks `.noise`. The times below are ngspice's total
+analysis time from the run logs of `signoff sim signoff/pga.toml BENCH --corner CORNER` (schematic),
+made while two other simulation jobs shared the 8-core machine, so they are upper bounds for an
+idle machine.
+
+| bench | largest step | record | typ | slow_cold | fast_cold |
+|---|---|---|---|---|---|
+| ac, 16 codes | (AC) | | 60 s | 241 s | 75 s |
+| calibration | 0.65 ns | 1.1 µs | 250 s | | |
+| channel | 0.5 ns | 1.1 µs | 306 s | | |
+
+The noise, loop and startup benches were not changed, and their first-cut times stand in
+section 3.
+
+## 2. Changes against the first cut
+
+The first-cut decks and the present ones were run back to back under the same load. Every
+figure that a row or the review table uses agrees, as listed in the following table.
+
+| bench, corner | figure | first cut | present |
+|---|---|---|---|
+| ac, typ | analysis time | 303 s | 60 s |
+| | gain_top_db, gain_bottom_db | 26.7136, 0.6939 | 26.7135, 0.6939 |
+| | bandwidth_min_mhz, step_error_db | 1022.16, 0.4482 | 1022.16, 0.4482 |
+| | phase_spread_deg, switch_ron_ohm | 0.0060, 89.64 | 0.0059, 89.64 |
+| ac, slow_cold | analysis time | 308 s | 241 s |
+| | gain_top_db, gain_bottom_db | 28.4733, 2.4524 | 28.4717, 2.4517 |
+| | bandwidth_min_mhz, step_error_db | 1087.94, 0.4483 | 1087.63, 0.4484 |
+| | phase_spread_deg, switch_ron_ohm | 0.0021, 110.42 | 0.0106, 110.42 |
+| calibration, typ | analysis time | 387 s | 250 s |
+| | time_ns, trim_code | 424.27, 31 | 424.27, 31 |
+| | offset_mv, offset_before_mv | 0.0461, 0.0145 | 0.0462, 0.0144 |
+| | output_offset_mv, gain_db | -1.0092, 26.799 | -1.0094, 26.784 |
+| channel, typ | analysis time | 491 s | 306 s |
+| | gain_top_db, gain_bottom_db | 26.811, 0.698 | 26.815, 0.683 |
+| | power_mw, done_ns, trim_code | 7.173, 424.27, 31 | 7.174, 424.27, 31 |
+
+The ac bench's first cut ran its slow_cold corner through `benches/run_corner.sh`, and every
+other run came from `signoff sim` (runs `build/sim/ac_typ_before`, `ac_typ_after`,
+`ac_slow_cold_after`, `cal_typ_before`, `cal_typ_step065`, `chan_typ_before`,
+`chan_typ_after` and `build/hand/ac_slow_cold_before`). The phase spread at slow_cold moved by
+0.008°, which is the operating point's own tolerance: each code's phase moved by a few
+millidegrees.
+
+The channel record was cut from 1.4 µs to 1.1 µs. Enable comes 100 ns earlier (151 ns), and the
+tone and code change follow calibration as before, with the top-code window 225 ns after done.
+Both tone windows are 100 ns (10 periods) long, the top one from 800 ns and the bottom one 100 ns
+after the change to code 0 at 900 ns. The bottom-code gain moved by 0.015 dB because it is
+still settling 100 ns after the change, and it is printed only. The switch probe is read at
+120 ns, before enable.
+
+The calibration bench keeps its record, because its offset windows are set by settling. The
+output still drifts by 0.56 mV over the window after calibration, and the window before enable
+has its own fault (see the note on the offset before trim). A largest step of 0.8 ns gave
+208 s but moved the tone's gain by 0.036 dB, so 0.65 ns was kept.
+
+## 3. First cut
+
+The times of the first cut were read from the run logs of one whole `signoff run
+signoff/pga.toml` on 8 cores with up to ten ngspice runs at once. The ac bench printed no time
+in that run, so its figure is the wall time between its deck and its last result file.
 
 | bench | largest step | typ | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|
