@@ -66,22 +66,10 @@ The sign-off command `signoff` is a tool the project needs; it is installed on t
 machines and is not part of this repository. Only a run whose last line is SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-Further make targets run the design-review checks that are not sign-off rows. Their runs are
-listed in the following table, with the CPU time of a whole run on the schematic.
-
-| target | runs | CPU time |
-|---|---|---|
-| `make sweep` | unit device sweep at four corners | |
-| `make tone-calibration` | a 1 mV, 100 MHz tone through calibration at typ and slow_cold | about 17 min |
-| `make short-resistance` | the input short at four corners | |
-| `make mismatch-dc` | X and OUT common modes, 10 mismatch samples at typ, slow_cold and fast_cold | about 14 min |
-| `make trim-range` | final trim code of the calibration bench, 10 samples at slow_cold and fast_cold | about 90 min |
-| `make mismatch-ac` | the ac bench at typ, 5 mismatch samples | about 6 min |
-| `make linearity` | output amplitude at -40 dBc HD3 of a 100 MHz tone, top code, typ and slow_cold | about 8 min |
-| `make crossed` | the shortest benches at five crossed corners, outside every configuration | about 40 min |
-
-Each of them runs two ngspice processes at a time, or `JOBS` of them. `make logic-bench` runs
-the logic's own testbench in Icarus.
+Further make targets run the design-review checks that are not sign-off rows:
+`make sweep` (unit device sweep at four corners), `make tone-calibration` (a 1 mV, 100 MHz tone
+through calibration at typ and slow_cold), `make short-resistance` (the input short at four
+corners) and `make mismatch-dc` (X and OUT common modes over 10 mismatch samples). `make logic-bench` runs the logic's own testbench in Icarus.
 
 ## 3. Repository
 
