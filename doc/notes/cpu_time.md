@@ -9,11 +9,15 @@ analysis time from the run logs of `signoff sim signoff/pga.toml BENCH --corner 
 made while two other simulation jobs shared the 8-core machine, so they are upper bounds for an
 idle machine.
 
-| bench | largest step | record | typ | slow_cold | fast_cold |
-|---|---|---|---|---|---|
-| ac, 16 codes | (AC) | | 60 s | 241 s | 75 s |
-| calibration | 0.65 ns | 1.1 µs | 250 s | | |
-| channel | 0.5 ns | 1.1 µs | 306 s | | |
+| bench | largest step | record | typ | slow_cold | slow_hot | fast_cold |
+|---|---|---|---|---|---|---|
+| ac, 16 codes | (AC) | | 60 s | 241 s | 51 s | 75 s |
+| calibration | 0.65 ns | 1.1 µs | 250 s | | | |
+| channel | 0.5 ns | 1.1 µs | 306 s | | | |
+
+Scaled by these ratios, the first cut's 150 CPU-minutes of `signoff run` fall to about 90: the
+calibration bench's 14 runs save about 25 minutes, the channel bench's four about 9, and the ac
+bench about 13 in its own four runs and 13 more in the planted fault's.
 
 The noise, loop and startup benches were not changed, and their first-cut times stand in
 section 3.
