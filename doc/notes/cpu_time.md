@@ -15,9 +15,10 @@ idle machine.
 | calibration | 0.65 ns | 1.1 µs | 250 s | | | |
 | channel | 0.5 ns | 1.1 µs | 306 s | | | |
 
-Scaled by these ratios, the first cut's 150 CPU-minutes of `signoff run` fall to about 90: the
-calibration bench's 14 runs save about 25 minutes, the channel bench's four about 9, and the ac
-bench about 13 in its own four runs and 13 more in the planted fault's.
+Scaled by the ratios of section 2, the first cut's 150 CPU-minutes of `signoff run` fall to
+about 90. The calibration bench's 14 runs save about 25 minutes, the channel bench's four about
+9, and the ac bench about 13 in its own four runs and 13 more in the planted fault's. The
+calibration and channel benches were timed at typ only.
 
 The noise, loop and startup benches were not changed, and their first-cut times stand in
 section 3.
