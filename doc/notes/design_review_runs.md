@@ -61,4 +61,8 @@ to end. These are not the review's results.
 | `trim-range` | `JOBS=1 benches/trim_range.sh 1 slow_cold` | seed 1: code 50, met (248 s) |
 | `mismatch-ac` | `JOBS=1 benches/mismatch_ac.sh 1 typ` | seed 1: 26.715 dB, 0.338 dB, 0.0102°, 1063 MHz (89 s) |
 | `linearity` | `JOBS=1 benches/linearity.sh typ` | -40 dBc at 170 mV, -49.7 dBc at 98 mV (268 s) |
+| `linearity` | `JOBS=1 benches/linearity.sh slow_cold` | -40 dBc at 117 mV, -39.1 dBc at 123 mV (277 s) |
 | `crossed` | `benches/crossed.sh slow_fast` | 0 of 19 judged rows missed, top-code gain 26.60 dB, bandwidth 1039 MHz (268 s) |
+
+The gain expands at large amplitudes. At slow_cold the output of the 15.2 mV level is 662 mV,
+4.2 dB above a linear extension of the 3 mV level (1.3 dB at typ).
