@@ -8,10 +8,10 @@
 .option method=gear reltol=1e-4 klu
 
 * Every ac call repeats the operating point, once a code. Newton from zero
-* fails on the amplifier and gmin stepping then takes about 18 s at typ, so
-* the first Newton pass and gmin stepping are skipped for source stepping,
-* about 5 s, with the same response to 0.001 dB. The first operating point
-* is kept for the switch probe.
+* fails on the amplifier, and gmin stepping then takes about 18 s at typ.
+* Source stepping on KLU takes 3.5 s and gives the same response to 0.001 dB.
+* At slow_cold it fails at code 0, where ngspice's transient operating point
+* takes over. The first operating point is kept for the switch probe.
 .option noopiter gminsteps=0 keepopinfo
 .csparam supply={vdd}
 
