@@ -17,10 +17,10 @@ Xloadp outp 0 sampling_load
 Xloadn outn 0 sampling_load
 Xprobe outp ron 0 switch_probe
 
-* clock, enable just after the edge at 150 ns, gain 15 then 0 from 900 ns
+* clock, enable just after the edge at 150 ns, gain 15 then 0 from 1.0 us
 vclock clock_source 0 pulse(0 {vdd} 0 100p 100p 24.9n 50n)
 venable enable_source 0 pulse(0 {vdd} 151n 100p 100p 10u 20u)
-vgain gain_source 0 pwl(0 {vdd} 900n {vdd} 900.1n 0)
+vgain gain_source 0 pwl(0 {vdd} 1.0u {vdd} 1.0001u 0)
 Rclock clock_source clock 100
 Renable enable_source enable 100
 Rgain3 gain_source gain3 100
@@ -33,7 +33,7 @@ Xdut inp inn outp outn gain3 gain2 gain1 gain0 enable clock done vdd 0 channel
 .control
 set num_threads=1
 save vdd outp outn emfp emfn done vsupply#branch ron xdut.trim5 xdut.trim4 xdut.trim3 xdut.trim2 xdut.trim1 xdut.trim0
-tran 50p 1.1u 0 0.5n
+tran 50p 1.25u 0 0.5n
 rusage time
 
 set supply = "$&v(vdd)[0]"
@@ -41,14 +41,14 @@ let half = v(vdd)[0] / 2
 meas tran switch_ron_ohm find v(ron) at=120n
 meas tran done_at when v(done)=$&half rise=1
 let done_ns = (done_at - 151n) * 1e9
-meas tran supply_current avg i(vsupply) from=800n to=900n
+meas tran supply_current avg i(vsupply) from=800n to=1.0u
 let power_mw = -supply_current * v(vdd)[0] * 1e3
-meas tran trim5 find v(xdut.trim5) at=850n
-meas tran trim4 find v(xdut.trim4) at=850n
-meas tran trim3 find v(xdut.trim3) at=850n
-meas tran trim2 find v(xdut.trim2) at=850n
-meas tran trim1 find v(xdut.trim1) at=850n
-meas tran trim0 find v(xdut.trim0) at=850n
+meas tran trim5 find v(xdut.trim5) at=950n
+meas tran trim4 find v(xdut.trim4) at=950n
+meas tran trim3 find v(xdut.trim3) at=950n
+meas tran trim2 find v(xdut.trim2) at=950n
+meas tran trim1 find v(xdut.trim1) at=950n
+meas tran trim0 find v(xdut.trim0) at=950n
 let trim_code = 32*(trim5 gt half) + 16*(trim4 gt half) + 8*(trim3 gt half) + 4*(trim2 gt half) + 2*(trim1 gt half) + (trim0 gt half)
 echo "done_ns = $&done_ns"
 echo "power_mw = $&power_mw"

@@ -13,11 +13,11 @@ idle machine.
 |---|---|---|---|---|---|---|
 | ac, 16 codes | (AC) | | 60 s | 241 s | 51 s | 75 s |
 | calibration | 0.65 ns | 1.1 µs | 250 s | | | |
-| channel | 0.5 ns | 1.1 µs | 306 s | | | |
+| channel | 0.5 ns | 1.25 µs | 343 s | 361 s | | |
 
 Scaled by the ratios of section 2, the first cut's 150 CPU-minutes of `signoff run` fall to
 about 90. The calibration bench's 14 runs save about 25 minutes, the channel bench's four about
-9, and the ac bench about 13 in its own four runs and 13 more in the planted fault's. The
+7, and the ac bench about 13 in its own four runs and 13 more in the planted fault's. The
 calibration and channel benches were timed at typ only.
 
 The noise, loop and startup benches were not changed, and their first-cut times stand in
@@ -42,23 +42,26 @@ figure that a row or the review table uses agrees, as listed in the following ta
 | | time_ns, trim_code | 424.27, 31 | 424.27, 31 |
 | | offset_mv, offset_before_mv | 0.0461, 0.0145 | 0.0462, 0.0144 |
 | | output_offset_mv, gain_db | -1.0092, 26.799 | -1.0094, 26.784 |
-| channel, typ | analysis time | 491 s | 306 s |
-| | gain_top_db, gain_bottom_db | 26.811, 0.698 | 26.815, 0.683 |
-| | power_mw, done_ns, trim_code | 7.173, 424.27, 31 | 7.174, 424.27, 31 |
+| channel, typ | analysis time | 491 s | 343 s |
+| | gain_top_db, gain_bottom_db | 26.811, 0.698 | 26.808, 0.700 |
+| | power_mw, done_ns, trim_code | 7.173, 424.27, 31 | 7.173, 424.27, 31 |
+| channel, slow_cold | analysis time | 503 s | 361 s |
+| | gain_top_db, gain_bottom_db | 28.840, 2.411 | 28.833, 2.403 |
+| | power_mw, done_ns, trim_code | 4.216, 424.28, 31 | 4.216, 424.28, 31 |
 
-The ac bench's first cut ran its slow_cold corner through `benches/run_corner.sh`, and every
-other run came from `signoff sim` (runs `build/sim/ac_typ_before`, `ac_typ_after`,
-`ac_slow_cold_after`, `cal_typ_before`, `cal_typ_step065`, `chan_typ_before`,
-`chan_typ_after` and `build/hand/ac_slow_cold_before`). The phase spread at slow_cold moved by
+The first-cut decks at slow_cold ran through `benches/run_corner.sh`, and every other run came
+from `signoff sim` (runs `build/sim/ac_typ_before`, `ac_typ_after`, `ac_slow_cold_after`,
+`cal_typ_before`, `cal_typ_step065`, `chan_typ_before`, `chan_typ_after2`,
+`chan_slow_cold_after2`, `build/hand/ac_slow_cold_before` and `build/hand/chan_slow_cold_before`). The phase spread at slow_cold moved by
 0.008°, which is the operating point's own tolerance: each code's phase moved by a few
 millidegrees.
 
-The channel record was cut from 1.4 µs to 1.1 µs. Enable comes 100 ns earlier (151 ns), and the
-tone and code change follow calibration as before, with the top-code window 225 ns after done.
-Both tone windows are 100 ns (10 periods) long, the top one from 800 ns and the bottom one 100 ns
-after the change to code 0 at 900 ns. The bottom-code gain moved by 0.015 dB because it is
-still settling 100 ns after the change, and it is printed only. The switch probe is read at
-120 ns, before enable.
+The channel record was cut from 1.4 µs to 1.25 µs. Enable comes 100 ns earlier (151 ns), and
+the tone (from 700 ns) and the change to code 0 (at 1.0 µs) follow calibration 100 ns earlier as
+well. Both tone windows are 100 ns (10 periods) long and centred where the first cut's 200 ns
+windows were, at 850 to 950 ns and 1150 to 1250 ns, because the gain still settles within them
+(see the note on the channel's tone window). Power is averaged over 800 ns to 1.0 µs, and the
+switch probe is read at 120 ns, before enable.
 
 The calibration bench keeps its record, because its offset windows are set by settling. The
 output still drifts by 0.56 mV over the window after calibration, and the window before enable
