@@ -18,7 +18,7 @@ idle machine.
 Scaled by the ratios of section 2, the first cut's 150 CPU-minutes of `signoff run` fall to
 about 90. The calibration bench's 14 runs save about 25 minutes, the channel bench's four about
 7, and the ac bench about 13 in its own four runs and 13 more in the planted fault's. The
-calibration and channel benches were timed at typ only.
+calibration bench was timed at typ only.
 
 The noise, loop and startup benches were not changed, and their first-cut times stand in
 section 3.
