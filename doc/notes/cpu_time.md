@@ -25,8 +25,10 @@ section 3.
 
 ## 2. Changes against the first cut
 
-The first-cut decks and the present ones were run back to back under the same load. Every
-figure that a row or the review table uses agrees, as listed in the following table.
+The first-cut decks and the present ones were run on the same machine within the same hour,
+with other jobs sharing it. Their figures are listed in the following table. Gains agree within
+0.02 dB, offsets within 0.001 mV at the input (a hundredth of a trim step) and the calibration
+time and trim code exactly.
 
 | bench, corner | figure | first cut | present |
 |---|---|---|---|
