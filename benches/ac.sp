@@ -8,11 +8,12 @@
 .option method=gear reltol=1e-4 klu
 
 * Every ac call repeats the operating point, once a code. Newton from zero
-* fails on the amplifier, and gmin stepping then takes about 18 s at typ.
-* Source stepping on KLU takes 3.5 s and gives the same response to 0.001 dB.
-* At slow_cold it fails at code 0, where ngspice's transient operating point
-* takes over. The first operating point is kept for the switch probe.
-.option noopiter gminsteps=0 keepopinfo
+* fails on the amplifier, so its first pass is skipped for gmin stepping,
+* which takes about 8 s at typ on KLU. Source stepping is faster at typ but
+* fails at code 0 at slow_cold, where ngspice then falls back to its
+* transient operating point. The first operating point is kept for the
+* switch probe.
+.option noopiter keepopinfo
 .csparam supply={vdd}
 
 * supply, source and load

@@ -7,11 +7,11 @@ about 0.1 s. Raising itl1 to 400 did not help. The sweep was left at 10 points a
 10 MHz to 10 GHz (the post program refuses coarser sweeps) and the cost was accepted for this
 first cut. A faster start (source stepping, a stored operating point) is still open.
 
-The bench now skips the first Newton pass and gmin stepping and goes to source stepping, with
-the KLU solver. At typ that brought one operating point from about 18 s to 3.5 s and the whole
-bench from 303 s to 60 s of analysis time, and every figure agrees with the gmin-stepped run to
-0.001 dB and 0.01°. At slow_cold source stepping fails at code 0, where ngspice's transient
-operating point takes over, and is slow at the other codes, so the bench went only from 308 s to
-241 s there. Dynamic gmin stepping with the first Newton pass skipped costs about the same at
-slow_cold (14 s an operating point in a three-code run). The runs are listed in the note on
-bench CPU time.
+The bench now skips the first Newton pass, which always failed, and goes straight to dynamic
+gmin stepping, with the KLU solver. That brought the bench from 303 s to 139 s of analysis time
+at typ and from 308 s to 231 s at slow_cold, with the same figures to the last printed digit.
+Source stepping (gmin stepping off) was faster at typ, 3.5 s an operating point and 60 s for the
+bench, with the response within 0.001 dB. At slow_cold it failed at code 0, where ngspice's
+transient operating point took over (53 s for that code), and the bench took 241 s. It was not
+kept, so that no corner depends on the transient fallback that the design review (DR19) rules
+out for the loop bench. The runs are listed in the note on bench CPU time.

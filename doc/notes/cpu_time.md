@@ -3,22 +3,24 @@
 ## 1. Present benches
 
 Each transient bench sets its largest time step. The ac bench takes each code's operating point
-by source stepping with the KLU solver, and the calibration and channel benches use KLU as well.
-KLU stays out of the noise bench, where it breaks `.noise`. The times below are ngspice's total
-analysis time from the run logs of `signoff sim signoff/pga.toml BENCH --corner CORNER` (schematic),
-made while two other simulation jobs shared the 8-core machine, so they are upper bounds for an
-idle machine.
+by gmin stepping without a first Newton pass, and the ac, calibration and channel benches use
+the KLU solver. KLU stays out of the noise bench, where it breaks `.noise`. The times below are
+ngspice's total analysis time from the run logs of `signoff sim signoff/pga.toml BENCH --corner
+CORNER` (schematic), made while two other simulation jobs shared the 8-core machine, so they are
+upper bounds for an idle machine.
 
 | bench | largest step | record | typ | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|---|
-| ac, 16 codes | (AC) | | 60 s | 241 s | 51 s | 75 s |
+| ac, 16 codes | (AC) | | 139 s | 231 s | 147 s | 141 s |
 | calibration | 0.65 ns | 1.1 µs | 250 s | | | |
 | channel | 0.5 ns | 1.25 µs | 343 s | 361 s | | |
 
 Scaled by the ratios of section 2, the first cut's 150 CPU-minutes of `signoff run` fall to
-about 90. The calibration bench's 14 runs save about 25 minutes, the channel bench's four about
-7, and the ac bench about 13 in its own four runs and 13 more in the planted fault's. The
-calibration bench was timed at typ only.
+about 100. The calibration bench's 14 runs save about 25 minutes, the channel bench's four about
+7, and the ac bench about 9 in its own four runs and 9 more in the planted fault's. The
+calibration bench was timed at typ only. Source stepping in the ac bench would save about 4
+minutes more in each set of four runs, but it needs ngspice's transient operating point at
+slow_cold (see the note on the ac bench's operating points).
 
 The noise, loop and startup benches were not changed, and their first-cut times stand in
 section 3.
@@ -32,14 +34,14 @@ time and trim code exactly.
 
 | bench, corner | figure | first cut | present |
 |---|---|---|---|
-| ac, typ | analysis time | 303 s | 60 s |
-| | gain_top_db, gain_bottom_db | 26.7136, 0.6939 | 26.7135, 0.6939 |
+| ac, typ | analysis time | 303 s | 139 s |
+| | gain_top_db, gain_bottom_db | 26.7136, 0.6939 | 26.7136, 0.6939 |
 | | bandwidth_min_mhz, step_error_db | 1022.16, 0.4482 | 1022.16, 0.4482 |
-| | phase_spread_deg, switch_ron_ohm | 0.0060, 89.64 | 0.0059, 89.64 |
-| ac, slow_cold | analysis time | 308 s | 241 s |
-| | gain_top_db, gain_bottom_db | 28.4733, 2.4524 | 28.4717, 2.4517 |
-| | bandwidth_min_mhz, step_error_db | 1087.94, 0.4483 | 1087.63, 0.4484 |
-| | phase_spread_deg, switch_ron_ohm | 0.0021, 110.42 | 0.0106, 110.42 |
+| | phase_spread_deg, switch_ron_ohm | 0.00596, 89.64 | 0.00596, 89.64 |
+| ac, slow_cold | analysis time | 308 s | 231 s |
+| | gain_top_db, gain_bottom_db | 28.4733, 2.4524 | 28.4733, 2.4524 |
+| | bandwidth_min_mhz, step_error_db | 1087.94, 0.4483 | 1087.94, 0.4483 |
+| | phase_spread_deg, switch_ron_ohm | 0.00212, 110.42 | 0.00212, 110.42 |
 | calibration, typ | analysis time | 387 s | 250 s |
 | | time_ns, trim_code | 424.27, 31 | 424.27, 31 |
 | | offset_mv, offset_before_mv | 0.0461, 0.0145 | 0.0462, 0.0144 |
@@ -52,11 +54,10 @@ time and trim code exactly.
 | | power_mw, done_ns, trim_code | 4.216, 424.28, 31 | 4.216, 424.28, 31 |
 
 The first-cut decks at slow_cold ran through `benches/run_corner.sh`, and every other run came
-from `signoff sim` (runs `build/sim/ac_typ_before`, `ac_typ_after`, `ac_slow_cold_after`,
+from `signoff sim` (runs `build/sim/ac_typ_before`, `ac_typ_gmin`, `ac_slow_cold_gmin`,
 `cal_typ_before`, `cal_typ_step065`, `chan_typ_before`, `chan_typ_after2`,
-`chan_slow_cold_after2`, `build/hand/ac_slow_cold_before` and `build/hand/chan_slow_cold_before`). The phase spread at slow_cold moved by
-0.008°, which is the operating point's own tolerance: each code's phase moved by a few
-millidegrees.
+`chan_slow_cold_after2`, `build/hand/ac_slow_cold_before` and
+`build/hand/chan_slow_cold_before`). These run folders are not kept in the repository.
 
 The channel record was cut from 1.4 µs to 1.25 µs. Enable comes 100 ns earlier (151 ns), and
 the tone (from 700 ns) and the change to code 0 (at 1.0 µs) follow calibration 100 ns earlier as
