@@ -13,9 +13,9 @@ schematic.
 |---|---|---|---|
 | `mismatch-dc` | `common_mode_dc.sp`, nominal and 10 samples at typ, slow_cold and fast_cold | X and OUT common-mode error against the nominal run, within ±50 mV | 14 min |
 | `trim-range` | `calibration.sp`, 10 samples at slow_cold and fast_cold | final trim code, never 0 or 63 | 80 min |
-| `mismatch-ac` | `ac.sp`, 5 samples at typ | gain_top_db, gain_bottom_db, phase_spread_deg and bandwidth_min_mhz of each sample | 8 min |
+| `mismatch-ac` | `ac.sp`, 5 samples at typ | gain_top_db, gain_bottom_db, phase_spread_deg and bandwidth_min_mhz of each sample | 19 min |
 | `linearity` | `linearity.sp` at typ and slow_cold | output amplitude (differential, peak) where HD3 of a 100 MHz tone reaches -40 dBc | 9 min |
-| `crossed` | the block benches, `ac.sp`, `loop.sp` and `startup.sp` at five crossed corners | each row against the specification's limit and the architecture's budget | 30 min |
+| `crossed` | the block benches, `ac.sp`, `loop.sp` and `startup.sp` at five crossed corners | each row against the specification's limit and the architecture's budget | 40 min |
 
 Samples take the kit's mismatch libraries with seeds 1 to N.
 
@@ -59,10 +59,10 @@ to end. These are not the review's results.
 |---|---|---|
 | `mismatch-dc` | `JOBS=1 benches/mismatch_dc.sh 1 typ` | seed 1: X -13.6 mV, OUT -8.2 mV, met |
 | `trim-range` | `JOBS=1 benches/trim_range.sh 1 slow_cold` | seed 1: code 50, met (248 s) |
-| `mismatch-ac` | `JOBS=1 benches/mismatch_ac.sh 1 typ` | seed 1: 26.715 dB, 0.338 dB, 0.0102°, 1063 MHz (89 s) |
+| `mismatch-ac` | `JOBS=1 benches/mismatch_ac.sh 1 typ` | seed 1: 26.715 dB, 0.338 dB, 0.0102°, 1063 MHz (223 s) |
 | `linearity` | `JOBS=1 benches/linearity.sh typ` | -40 dBc at 170 mV, -49.7 dBc at 98 mV (268 s) |
 | `linearity` | `JOBS=1 benches/linearity.sh slow_cold` | -40 dBc at 117 mV, -39.1 dBc at 123 mV (277 s) |
-| `crossed` | `benches/crossed.sh slow_fast` | 0 of 19 judged rows missed, top-code gain 26.60 dB, bandwidth 1039 MHz (268 s) |
+| `crossed` | `benches/crossed.sh slow_fast` | 0 of 19 judged rows missed, top-code gain 26.60 dB, bandwidth 1039 MHz (388 s) |
 
 The gain expands at large amplitudes. At slow_cold the output of the 15.2 mV level is 662 mV,
 4.2 dB above a linear extension of the 3 mV level (1.3 dB at typ).
