@@ -9,12 +9,12 @@
 
 * Source stepping alone, because every ac run repeats the operating point.
 * Newton from zero fails on the amplifier, and gmin stepping then takes
-* about 350 iterations at typ where source stepping takes about 100. Where
-* source stepping fails (seen at slow_cold), ngspice falls back to its
-* transient operating point, which leaves only the idle comparator's latch
-* undecided. The operating point of the first ac run is kept for the switch
-* probe.
-.option noopiter gminsteps=0 keepopinfo
+* about 350 iterations at typ where source stepping takes about 100. The
+* source nodes of the disabled pairs float at slow_cold, where source
+* stepping then failed and ngspice fell back to its transient operating
+* point, so every node gets a 1 TOhm shunt. The operating point of the first
+* ac run is kept for the switch probe.
+.option noopiter gminsteps=0 keepopinfo rshunt=1e12
 
 * ---------------------------------------------------------------------------
 * supply, quiet source and sampling loads
@@ -37,6 +37,11 @@ Xgm    gp_n gp_p gn_n gn_p xp xn vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 Xload  xp xn outp outn fbp fbn cm_out cm_gate bias_n bias_p 0 vdd 0 load
 Xtrim  outp outn vdd 0 0 0 0 0 bias_n vdd 0 trim_dac
 Xcomparator outp outn 0 decision vdd 0 comparator
+
+* idle latch
+* The idle comparator's SR latch has a metastable operating point, which
+* source stepping finds unless one state is favoured.
+rdecision decision 0 10meg
 
 * ---------------------------------------------------------------------------
 * loop breaks
