@@ -105,10 +105,48 @@ Xg3e g3p_n g3p_p g3n_n g3n_p xp xn vbtn vbtp vdd vss load_unit
 * ---------------------------------------------------------------------------
 * X loads and X common-mode loop
 * ---------------------------------------------------------------------------
-XMxpn xp xp vss vss sg13_lv_nmos w=5.0u l=0.13u ng=2 as=1.0p ad=1.0p ps=8u pd=8u     $ diode loads: damping and a top gain near 27 dB
-XMxpp xp xp vdd vdd sg13_lv_pmos w=10u  l=0.13u ng=4 as=2.0p ad=2.0p ps=16u pd=16u
-XMxnn xn xn vss vss sg13_lv_nmos w=5.0u l=0.13u ng=2 as=1.0p ad=1.0p ps=8u pd=8u
-XMxnp xn xn vdd vdd sg13_lv_pmos w=10u  l=0.13u ng=4 as=2.0p ad=2.0p ps=16u pd=16u
+* Split-gate inverters like the units, each gate coupled from its own drain.
+* The NMOS gates take bias_n and the PMOS gates a local diode at the units'
+* PMOS density, both at the unit density, so g_X holds over the corners. The
+* PMOS gates are kept off bias_p on purpose: the X loop then has one path,
+* which the loop bench breaks at bias_p.
+XMl1  vbl   bias_n vss vss sg13_lv_nmos w=1.20u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u   $ 60 uA
+XMl2  vbl   vbl    vdd vdd sg13_lv_pmos w=2.40u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u   $ 25 uA/um, as the units' PMOS
+Xclpn xp  glp_n cap_cmim w=14.1e-6 l=14.1e-6
+Xclpp xp  glp_p cap_cmim w=14.1e-6 l=14.1e-6
+Xclnn xn  gln_n cap_cmim w=14.1e-6 l=14.1e-6
+Xclnp xn  gln_p cap_cmim w=14.1e-6 l=14.1e-6
+Xrlpn glp_n bias_n vss rhigh w=0.5e-6 l=120e-6 b=0
+Xrlnn gln_n bias_n vss rhigh w=0.5e-6 l=120e-6 b=0
+Xrlpp glp_p vbl    vss rhigh w=0.5e-6 l=120e-6 b=0
+Xrlnp gln_p vbl    vss rhigh w=0.5e-6 l=120e-6 b=0
+XMlpn xp glp_n vss vss sg13_lv_nmos w=1.8u l=0.13u ng=6 as=0.36p ad=0.36p ps=4.4u pd=4.4u   $ 90 uA, about 1.4 mS with the PMOS
+XMlpp xp glp_p vdd vdd sg13_lv_pmos w=3.6u l=0.13u ng=6 as=0.72p ad=0.72p ps=8u pd=8u
+XMlnn xn gln_n vss vss sg13_lv_nmos w=1.8u l=0.13u ng=6 as=0.36p ad=0.36p ps=4.4u pd=4.4u
+XMlnp xn gln_p vdd vdd sg13_lv_pmos w=3.6u l=0.13u ng=6 as=0.72p ad=0.72p ps=8u pd=8u
+
+* differential resistor
+* Silicided poly between xp and xn, 2 kOhm or 1 mS a side. Its conductance
+* rises at cold and falls at hot, which offsets the gain's own temperature
+* drift, and it sets the differential DC level of X.
+Xrx   xp  xn  vss rsil w=0.5e-6 l=141e-6 b=0
+
+* common-mode-only load
+* A pair of inverters with shared gates driven from the X midpoint adds
+* conductance for the common mode alone. It keeps the gm3-gm2 common-mode
+* path low without touching the damping of the differential loop, and its
+* NMOS and PMOS currents match, so the units' bias does not move.
+Xrcp  xp    xc     vss rhigh w=0.5e-6 l=10e-6 b=0
+Xrcn  xn    xc     vss rhigh w=0.5e-6 l=10e-6 b=0
+Xccn  xc    gcm_n  cap_cmim w=14.1e-6 l=14.1e-6
+Xccp  xc    gcm_p  cap_cmim w=14.1e-6 l=14.1e-6
+Xrcmn gcm_n bias_n vss rhigh w=0.5e-6 l=120e-6 b=0
+Xrcmp gcm_p vbl    vss rhigh w=0.5e-6 l=120e-6 b=0
+XMcpn xp gcm_n vss vss sg13_lv_nmos w=3.0u l=0.13u ng=10 as=0.60p ad=0.60p ps=7u pd=7u     $ 150 uA, about 2.3 mS of common-mode conductance
+XMcpp xp gcm_p vdd vdd sg13_lv_pmos w=6.0u l=0.13u ng=10 as=1.20p ad=1.20p ps=13u pd=13u
+XMcnn xn gcm_n vss vss sg13_lv_nmos w=3.0u l=0.13u ng=10 as=0.60p ad=0.60p ps=7u pd=7u
+XMcnp xn gcm_p vdd vdd sg13_lv_pmos w=6.0u l=0.13u ng=10 as=1.20p ad=1.20p ps=13u pd=13u
+
 XMrn  vm vm vss vss sg13_lv_nmos w=1.00u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ trip-point reference
 XMrp  vm vm vdd vdd sg13_lv_pmos w=2.00u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
