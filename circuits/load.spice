@@ -120,16 +120,16 @@ Xrlpn glp_n bias_n vss rhigh w=0.5e-6 l=120e-6 b=0
 Xrlnn gln_n bias_n vss rhigh w=0.5e-6 l=120e-6 b=0
 Xrlpp glp_p vbl    vss rhigh w=0.5e-6 l=120e-6 b=0
 Xrlnp gln_p vbl    vss rhigh w=0.5e-6 l=120e-6 b=0
-XMlpn xp glp_n vss vss sg13_lv_nmos w=1.8u l=0.13u ng=6 as=0.36p ad=0.36p ps=4.4u pd=4.4u   $ 90 uA, about 1.4 mS with the PMOS
-XMlpp xp glp_p vdd vdd sg13_lv_pmos w=3.6u l=0.13u ng=6 as=0.72p ad=0.72p ps=8u pd=8u
-XMlnn xn gln_n vss vss sg13_lv_nmos w=1.8u l=0.13u ng=6 as=0.36p ad=0.36p ps=4.4u pd=4.4u
-XMlnp xn gln_p vdd vdd sg13_lv_pmos w=3.6u l=0.13u ng=6 as=0.72p ad=0.72p ps=8u pd=8u
+XMlpn xp glp_n vss vss sg13_lv_nmos w=1.2u l=0.13u ng=4 as=0.24p ad=0.24p ps=3.2u pd=3.2u   $ 60 uA, about 0.9 mS with the PMOS
+XMlpp xp glp_p vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=4 as=0.48p ad=0.48p ps=5.6u pd=5.6u
+XMlnn xn gln_n vss vss sg13_lv_nmos w=1.2u l=0.13u ng=4 as=0.24p ad=0.24p ps=3.2u pd=3.2u
+XMlnp xn gln_p vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=4 as=0.48p ad=0.48p ps=5.6u pd=5.6u
 
 * differential resistor
-* Silicided poly between xp and xn, 2 kOhm or 1 mS a side. Its conductance
+* Silicided poly between xp and xn, 1.8 kOhm or 1.1 mS a side. Its conductance
 * rises at cold and falls at hot, which offsets the gain's own temperature
 * drift, and it sets the differential DC level of X.
-Xrx   xp  xn  vss rsil w=0.5e-6 l=141e-6 b=0
+Xrx   xp  xn  vss rsil w=0.5e-6 l=128e-6 b=0
 
 * common-mode-only load
 * A pair of inverters with shared gates driven from the X midpoint adds

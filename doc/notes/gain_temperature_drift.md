@@ -6,9 +6,9 @@ and 27.42 dB at fast_cold, a spread of 1.14 dB whose high end left the bottom co
 (schematic). Separating the loop gain from the ratio of the input to the feedback
 transconductance, (gm1/gm3)·C_c/(C_c + C_in), showed the ratio 0.70 dB above typ at slow_cold
 and 0.25 dB above at slow_hot. At slow_hot the loop gain fell by 21 % as well (1.91 against
-2.43), because gm2's intrinsic gain and gm3/g_X both drop when hot. The reference current falls
-at cold, and gm3, whose tails copy it exactly, falls further than the units, which are biased
-by voltage.
+2.43), because gm2's intrinsic gain and gm3/g_X both drop when hot. gm3 itself fell by 24 %
+at slow_cold (0.63 mS against 0.82 mS), more than the units did to judge by the ratio, but the
+ratio was not taken apart further.
 
 Part of g_X was moved into a silicided poly resistor between xp and xn. Its conductance rises
 by about 17 % at -20 °C and falls by about 15 % at 85 °C (3100 ppm/K), so it lowers the loop
