@@ -142,10 +142,10 @@ Xccn  xc    gcm_n  cap_cmim w=14.1e-6 l=14.1e-6
 Xccp  xc    gcm_p  cap_cmim w=14.1e-6 l=14.1e-6
 Xrcmn gcm_n bias_n vss rhigh w=0.5e-6 l=120e-6 b=0
 Xrcmp gcm_p vbl    vss rhigh w=0.5e-6 l=120e-6 b=0
-XMcpn xp gcm_n vss vss sg13_lv_nmos w=3.0u l=0.13u ng=10 as=0.60p ad=0.60p ps=7u pd=7u     $ 150 uA, about 2.3 mS of common-mode conductance
-XMcpp xp gcm_p vdd vdd sg13_lv_pmos w=6.0u l=0.13u ng=10 as=1.20p ad=1.20p ps=13u pd=13u
-XMcnn xn gcm_n vss vss sg13_lv_nmos w=3.0u l=0.13u ng=10 as=0.60p ad=0.60p ps=7u pd=7u
-XMcnp xn gcm_p vdd vdd sg13_lv_pmos w=6.0u l=0.13u ng=10 as=1.20p ad=1.20p ps=13u pd=13u
+XMcpn xp gcm_n vss vss sg13_lv_nmos w=4.2u l=0.13u ng=14 as=0.84p ad=0.84p ps=9.4u pd=9.4u   $ 210 uA, about 3 mS of common-mode conductance
+XMcpp xp gcm_p vdd vdd sg13_lv_pmos w=8.4u l=0.13u ng=14 as=1.68p ad=1.68p ps=18u pd=18u
+XMcnn xn gcm_n vss vss sg13_lv_nmos w=4.2u l=0.13u ng=14 as=0.84p ad=0.84p ps=9.4u pd=9.4u
+XMcnp xn gcm_p vdd vdd sg13_lv_pmos w=8.4u l=0.13u ng=14 as=1.68p ad=1.68p ps=18u pd=18u
 
 XMrn  vm vm vss vss sg13_lv_nmos w=1.00u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ trip-point reference
 XMrp  vm vm vdd vdd sg13_lv_pmos w=2.00u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
