@@ -50,6 +50,8 @@ XMb5  vbtp  vbtp   vdd vdd sg13_lv_pmos w=2.40u l=0.13u as=0.816p ad=0.816p ps=5
 XMb6  vbtp  bias_n vss vss sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.48u pd=1.48u
 XMb7  vbap  vbap   vdd vdd sg13_lv_pmos w=2.00u l=0.50u as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ amplifier tails, 4 uA
 XMb8  vbap  bias_n vss vss sg13_lv_nmos w=0.15u l=0.52u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMb9  vbl   bias_n vss vss sg13_lv_nmos w=1.20u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u   $ X load PMOS bias, 60 uA
+XMb10 vbl   vbl    vdd vdd sg13_lv_pmos w=2.40u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u   $ 25 uA/um, the units' PMOS density
 
 * gm3 gate bias: a pair replica at the unit density over 0.25 V of tail headroom
 XMg1  vb3n  vb3n   r3n vss sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.48u pd=1.48u
@@ -105,13 +107,10 @@ Xg3e g3p_n g3p_p g3n_n g3n_p xp xn vbtn vbtp vdd vss load_unit
 * ---------------------------------------------------------------------------
 * X loads and X common-mode loop
 * ---------------------------------------------------------------------------
-* Split-gate inverters like the units, each gate coupled from its own drain.
-* The NMOS gates take bias_n and the PMOS gates a local diode at the units'
-* PMOS density, both at the unit density, so g_X holds over the corners. The
-* PMOS gates are kept off bias_p on purpose: the X loop then has one path,
-* which the loop bench breaks at bias_p.
-XMl1  vbl   bias_n vss vss sg13_lv_nmos w=1.20u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u   $ 60 uA
-XMl2  vbl   vbl    vdd vdd sg13_lv_pmos w=2.40u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u   $ 25 uA/um, as the units' PMOS
+* differential loads
+* Split-gate inverters at the unit density, each gate coupled from its own
+* drain. The PMOS gates take vbl rather than bias_p, so that the X loop keeps
+* a single path, through the units, where the loop bench breaks it.
 Xclpn xp  glp_n cap_cmim w=14.1e-6 l=14.1e-6
 Xclpp xp  glp_p cap_cmim w=14.1e-6 l=14.1e-6
 Xclnn xn  gln_n cap_cmim w=14.1e-6 l=14.1e-6
@@ -120,7 +119,7 @@ Xrlpn glp_n bias_n vss rhigh w=0.5e-6 l=120e-6 b=0
 Xrlnn gln_n bias_n vss rhigh w=0.5e-6 l=120e-6 b=0
 Xrlpp glp_p vbl    vss rhigh w=0.5e-6 l=120e-6 b=0
 Xrlnp gln_p vbl    vss rhigh w=0.5e-6 l=120e-6 b=0
-XMlpn xp glp_n vss vss sg13_lv_nmos w=1.2u l=0.13u ng=4 as=0.24p ad=0.24p ps=3.2u pd=3.2u   $ 60 uA, about 0.9 mS with the PMOS
+XMlpn xp glp_n vss vss sg13_lv_nmos w=1.2u l=0.13u ng=4 as=0.24p ad=0.24p ps=3.2u pd=3.2u   $ 60 uA, about 0.8 mS with the PMOS
 XMlpp xp glp_p vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=4 as=0.48p ad=0.48p ps=5.6u pd=5.6u
 XMlnn xn gln_n vss vss sg13_lv_nmos w=1.2u l=0.13u ng=4 as=0.24p ad=0.24p ps=3.2u pd=3.2u
 XMlnp xn gln_p vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=4 as=0.48p ad=0.48p ps=5.6u pd=5.6u
@@ -147,6 +146,7 @@ XMcpp xp gcm_p vdd vdd sg13_lv_pmos w=8.4u l=0.13u ng=14 as=1.68p ad=1.68p ps=18
 XMcnn xn gcm_n vss vss sg13_lv_nmos w=4.2u l=0.13u ng=14 as=0.84p ad=0.84p ps=9.4u pd=9.4u
 XMcnp xn gcm_p vdd vdd sg13_lv_pmos w=8.4u l=0.13u ng=14 as=1.68p ad=1.68p ps=18u pd=18u
 
+* X common-mode loop
 XMrn  vm vm vss vss sg13_lv_nmos w=1.00u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ trip-point reference
 XMrp  vm vm vdd vdd sg13_lv_pmos w=2.00u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
