@@ -109,16 +109,17 @@ Xg3e g3p_n g3p_p g3n_n g3n_p xp xn vbtn vbtp vdd vss load_unit
 * ---------------------------------------------------------------------------
 * differential loads
 * Split-gate inverters at the unit density, each gate coupled from its own
-* drain. The PMOS gates take vbl rather than bias_p, so that the X loop keeps
-* a single path, through the units, where the loop bench breaks it.
+* drain with about 40 ns, kept short for start-up. The PMOS gates take vbl
+* rather than bias_p, so that the X loop keeps a single path, through the
+* units, where the loop bench breaks it.
 Xclpn xp  glp_n cap_cmim w=14.1e-6 l=14.1e-6
 Xclpp xp  glp_p cap_cmim w=14.1e-6 l=14.1e-6
 Xclnn xn  gln_n cap_cmim w=14.1e-6 l=14.1e-6
 Xclnp xn  gln_p cap_cmim w=14.1e-6 l=14.1e-6
-Xrlpn glp_n bias_n vss rhigh w=0.5e-6 l=120e-6 b=0
-Xrlnn gln_n bias_n vss rhigh w=0.5e-6 l=120e-6 b=0
-Xrlpp glp_p vbl    vss rhigh w=0.5e-6 l=120e-6 b=0
-Xrlnp gln_p vbl    vss rhigh w=0.5e-6 l=120e-6 b=0
+Xrlpn glp_n bias_n vss rhigh w=0.5e-6 l=40e-6 b=0
+Xrlnn gln_n bias_n vss rhigh w=0.5e-6 l=40e-6 b=0
+Xrlpp glp_p vbl    vss rhigh w=0.5e-6 l=40e-6 b=0
+Xrlnp gln_p vbl    vss rhigh w=0.5e-6 l=40e-6 b=0
 XMlpn xp glp_n vss vss sg13_lv_nmos w=1.2u l=0.13u ng=4 as=0.24p ad=0.24p ps=3.2u pd=3.2u   $ 60 uA, about 0.8 mS with the PMOS
 XMlpp xp glp_p vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=4 as=0.48p ad=0.48p ps=5.6u pd=5.6u
 XMlnn xn gln_n vss vss sg13_lv_nmos w=1.2u l=0.13u ng=4 as=0.24p ad=0.24p ps=3.2u pd=3.2u
@@ -139,8 +140,8 @@ Xrcp  xp    xc     vss rhigh w=0.5e-6 l=10e-6 b=0
 Xrcn  xn    xc     vss rhigh w=0.5e-6 l=10e-6 b=0
 Xccn  xc    gcm_n  cap_cmim w=14.1e-6 l=14.1e-6
 Xccp  xc    gcm_p  cap_cmim w=14.1e-6 l=14.1e-6
-Xrcmn gcm_n bias_n vss rhigh w=0.5e-6 l=120e-6 b=0
-Xrcmp gcm_p vbl    vss rhigh w=0.5e-6 l=120e-6 b=0
+Xrcmn gcm_n bias_n vss rhigh w=0.5e-6 l=40e-6 b=0
+Xrcmp gcm_p vbl    vss rhigh w=0.5e-6 l=40e-6 b=0
 XMcpn xp gcm_n vss vss sg13_lv_nmos w=4.2u l=0.13u ng=14 as=0.84p ad=0.84p ps=9.4u pd=9.4u   $ 210 uA, about 3 mS of common-mode conductance
 XMcpp xp gcm_p vdd vdd sg13_lv_pmos w=8.4u l=0.13u ng=14 as=1.68p ad=1.68p ps=18u pd=18u
 XMcnn xn gcm_n vss vss sg13_lv_nmos w=4.2u l=0.13u ng=14 as=0.84p ad=0.84p ps=9.4u pd=9.4u
