@@ -16,5 +16,8 @@ run; its figure is the wall time between its deck and its last result file.
 
 The calibration bench also runs ten mismatch samples at typ, about 300 s each. The whole run
 took 22 min of wall time and 150 CPU-minutes, of which the planted fault's four ac runs took
-about 4 min of wall time. At slow_cold the loop bench's operating point converged only through
-ngspice's transient fallback, which the sign-off tool notes.
+about 4 min of wall time. At slow_cold the loop bench's operating point then converged only
+through ngspice's transient fallback, which the sign-off tool notes. With the shunt and the
+latch pull-down now in the bench it converges directly at every corner, and one loop run took
+56 s at typ, 79 s at slow_cold, 36 s at slow_hot and 41 s at fast_cold (`signoff sim`, four
+runs at once beside other work on 8 cores).
