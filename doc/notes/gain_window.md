@@ -42,7 +42,8 @@ slow_hot and fast_cold. The attempts are listed in the following table.
 | 5 | as 4, 1.8 µm | 4.61, 3.89, not run, 5.08 | 2.10, 2.01, not run, 2.27 | 0.83, 0.86, not run, 0.84 | -10.8, -11.3, not run, -10.0 | 26.85, 27.40, 26.54, 26.90 |
 | 6 | as 5, common-mode inverter pair of 3.0 µm | 4.59, 3.88, 4.24, 5.07 | 2.11, 2.01, 1.75, 2.28 | 0.83, 0.86, 0.86, 0.84 | -11.7, -12.3, -11.3, -11.0 | 26.67, 27.21, 26.37, 26.71 |
 | 7 | as 6, 1.2 µm, 1.8 kΩ resistor | 4.28, 3.65, 3.94, 4.76 | 2.27, 2.14, 1.89, 2.43 | 0.78, 0.81, 0.81, 0.80 | -11.1, -11.6, -10.7, -10.4 | 26.87, 27.39, 26.61, 26.88 |
-| 8, final | as 7, common-mode inverter pair of 4.2 µm | 4.33, 3.69, 3.99, 4.82 | 2.24, 2.12, 1.86, 2.40 | 0.79, 0.82, 0.82, 0.81 | -12.2, -12.7, -11.8, -11.4 | 26.84, 27.36, 26.56, 26.85 |
+| 8 | as 7, common-mode inverter pair of 4.2 µm | 4.33, 3.69, 3.99, 4.82 | 2.24, 2.12, 1.86, 2.40 | 0.79, 0.82, 0.82, 0.81 | -12.2, -12.7, -11.8, -11.4 | 26.84, 27.36, 26.56, 26.85 |
+| 9, final | as 8, gate-bias resistors of 40 µm | 4.25, 3.67, 3.94, 4.67 | 2.23, 2.11, 1.86, 2.40 | 0.75, 0.80, 0.79, 0.74 | -11.9, -12.4, -11.5, -11.1 | 26.83, 27.35, 26.55, 26.84 |
 
 Attempt 1 hid part of the X common-mode loop from the loop bench. Attempt 2 lost the
 common-mode path budget. Attempt 3 met the spread target (1.14 dB) but reached 27.98 dB at
@@ -50,24 +51,33 @@ slow_cold, so the bottom code stood at 1.96 dB. The NMOS common-mode pair of att
 drew its current through the units' PMOS, and its removal in attempt 6 lowered the gain by
 about 0.18 dB at every corner. The sizes of attempt 7 were chosen from K and LG as measured in
 attempt 6, which predicted its gains within 0.03 dB. Attempt 8 widened the common-mode pair
-for margin on the common-mode path, and moved the gain by 0.03 dB or less.
+for margin on the common-mode path, and moved the gain by 0.03 dB or less. Attempt 9 shortened
+the loads' gate-bias resistors for start-up (see the note on start-up and the X load
+coupling). The bench's C_X, taken at 100 MHz, then includes about 30 fF from the high-pass
+admittance of the AC-coupled loads, so its ζ reads 0.03 to 0.07 lower.
 
 ## 3. Result
 
-The final design's figures are listed in the following table (ac, loop and noise benches,
-schematic, runs of the final load at each corner).
+The final design's figures are listed in the following table (ac, loop, noise and startup
+benches, schematic, the runs of attempt 9 at each corner). Phase margins are the lowest over
+every crossing of each loop.
 
 | figure | typ | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|
-| top-code gain (dB) | 26.84 | 27.36 | 26.56 | 26.85 |
-| bottom-code gain (dB) | 0.82 | 1.34 | 0.55 | 0.83 |
-| lowest bandwidth over the codes (MHz) | 1054 | 839 | 909 | 1110 |
+| top-code gain (dB) | 26.83 | 27.35 | 26.55 | 26.84 |
+| bottom-code gain (dB) | 0.81 | 1.33 | 0.53 | 0.82 |
+| lowest bandwidth over the codes (MHz) | 1051 | 837 | 907 | 1105 |
 | phase spread at 400 MHz (°) | 0.006 | 0.002 | 0.014 | 0.004 |
-| g_X (mS) | 4.33 | 3.69 | 3.99 | 4.82 |
-| ζ | 0.79 | 0.82 | 0.82 | 0.81 |
-| loop gain | 2.24 | 2.12 | 1.86 | 2.40 |
+| g_X (mS) | 4.25 | 3.67 | 3.94 | 4.67 |
+| ζ | 0.75 | 0.80 | 0.79 | 0.74 |
+| loop gain | 2.23 | 2.11 | 1.86 | 2.40 |
+| phase margin, differential loop (°) | 94.2 | 97.6 | 105.2 | 89.8 |
+| phase margin, X common-mode loop (°) | 70.2 | 71.6 | 69.7 | 71.8 |
+| phase margin, OUT common-mode loop (°) | 67.7 | 67.7 | 75.8 | 60.9 |
+| gm3-gm2 common-mode path (dB) | -11.9 | -12.4 | -11.5 | -11.1 |
+| start-up settling (ns) | 261 | 590 | 437 | 195 |
 | input noise at 200 MHz (nV/√Hz) | 1.63 | 1.58 | 1.86 | 1.47 |
 
-The top-code gain spreads over 0.80 dB, and g_X stays within -15 % and +11 % of typ. The
+The top-code gain spreads over 0.80 dB, and g_X stays within -14 % and +10 % of typ. The
 figures come from the schematic, with the transconductor's wire estimates, which extraction
 will replace.
