@@ -8,7 +8,6 @@
 .option method=gear reltol=1e-4 rshunt=1e12
 
 * supply, quiet source and sampling loads
-
 vsupply vdd 0 {vdd}
 Xsource 0 0 inp inn source_100ohm
 Xloadp outp 0 sampling_load
@@ -23,6 +22,7 @@ vclock comparator_clock 0 0
 vsegment segment 0 {vdd}
 vtrim5 trim5 0 {vdd}
 vtrim trim 0 0
+
 * idle latch held in one state, as in the loop bench
 rdecision decision 0 10meg
 
