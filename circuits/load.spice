@@ -132,29 +132,31 @@ XMlnp xn gln_p vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=4 as=0.48p ad=0.48p ps=5.6
 Xrx   xp  xn  vss rsil w=0.5e-6 l=128e-6 b=0
 
 * common-mode-only load
-* A pair of inverters with shared gates driven from the X midpoint adds
+* A pair of inverters with shared gates driven from the X sense node adds
 * conductance for the common mode alone. It keeps the gm3-gm2 common-mode
 * path low without touching the damping of the differential loop, and its
-* NMOS and PMOS currents match, so the units' bias does not move.
-Xrcp  xp    xc     vss rhigh w=0.5e-6 l=10e-6 b=0
-Xrcn  xn    xc     vss rhigh w=0.5e-6 l=10e-6 b=0
-Xccn  xc    gcm_n  cap_cmim w=14.1e-6 l=14.1e-6
-Xccp  xc    gcm_p  cap_cmim w=14.1e-6 l=14.1e-6
+* NMOS and PMOS currents match, so the units' bias does not move. A separate
+* resistive midpoint at X made the transient benches factor their matrix
+* twenty times slower, so the sense divider is used instead.
+Xccn  xs    gcm_n  cap_cmim w=14.1e-6 l=14.1e-6
+Xccp  xs    gcm_p  cap_cmim w=14.1e-6 l=14.1e-6
 Xrcmn gcm_n bias_n vss rhigh w=0.5e-6 l=40e-6 b=0
 Xrcmp gcm_p vbl    vss rhigh w=0.5e-6 l=40e-6 b=0
-XMcpn xp gcm_n vss vss sg13_lv_nmos w=4.2u l=0.13u ng=14 as=0.84p ad=0.84p ps=9.4u pd=9.4u   $ 210 uA, about 3 mS of common-mode conductance
-XMcpp xp gcm_p vdd vdd sg13_lv_pmos w=8.4u l=0.13u ng=14 as=1.68p ad=1.68p ps=18u pd=18u
-XMcnn xn gcm_n vss vss sg13_lv_nmos w=4.2u l=0.13u ng=14 as=0.84p ad=0.84p ps=9.4u pd=9.4u
-XMcnp xn gcm_p vdd vdd sg13_lv_pmos w=8.4u l=0.13u ng=14 as=1.68p ad=1.68p ps=18u pd=18u
+XMcpn xp gcm_n vss vss sg13_lv_nmos w=7.2u l=0.13u ng=24 as=1.44p ad=1.44p ps=16u pd=16u   $ 360 uA, about 3 mS of common-mode conductance from xs
+XMcpp xp gcm_p vdd vdd sg13_lv_pmos w=14.4u l=0.13u ng=24 as=2.88p ad=2.88p ps=30u pd=30u
+XMcnn xn gcm_n vss vss sg13_lv_nmos w=7.2u l=0.13u ng=24 as=1.44p ad=1.44p ps=16u pd=16u
+XMcnp xn gcm_p vdd vdd sg13_lv_pmos w=14.4u l=0.13u ng=24 as=2.88p ad=2.88p ps=30u pd=30u
 
 * X common-mode loop
 XMrn  vm vm vss vss sg13_lv_nmos w=1.00u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ trip-point reference
 XMrp  vm vm vdd vdd sg13_lv_pmos w=2.00u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * sensing at 0.6 of the common mode
-Xrxp  xp  xs  vss rhigh w=0.5e-6 l=40e-6 b=0
-Xrxn  xn  xs  vss rhigh w=0.5e-6 l=40e-6 b=0
-Xrxs  xs  vss vss rhigh w=0.5e-6 l=30e-6 b=0
+* The divider is short, about 10 kOhm Thevenin, so that xs follows X up to
+* a few hundred MHz for the common-mode load.
+Xrxp  xp  xs  vss rhigh w=0.5e-6 l=10e-6 b=0
+Xrxn  xn  xs  vss rhigh w=0.5e-6 l=10e-6 b=0
+Xrxs  xs  vss vss rhigh w=0.5e-6 l=7.5e-6 b=0
 Xrvm  vm  vs  vss rhigh w=0.5e-6 l=20e-6 b=0
 Xrvs  vs  vss vss rhigh w=0.5e-6 l=30e-6 b=0
 Xax   xs  vs  bias_p vbap vdd vss load_cmamp
