@@ -6,11 +6,12 @@ the current-biased X loads sized for the gain window, g_X fell to 3.0 to 3.9 mS 
 reached -9.1 dB at typ and -8.5 dB at fast_cold, against the -10 dB worst-corner budget (loop
 bench, schematic).
 
-Conductance for the common mode alone was added at X. Two 32 kΩ rhigh resistors form the X
-midpoint, which drives shared gates through coupling capacitors. A first version used an NMOS
-pair only (3.6 µm each, 180 µA). It brought the path to -11.5 dB at typ and -10.7 dB at
-fast_cold, but its current had to come from the units' PMOS, which raised their current by
-about 7 % and moved the top-code gain by 0.18 dB when it was later removed. The final version
-is an inverter pair (3.0 µm NMOS, 6.0 µm PMOS, 150 µA each side), whose NMOS and PMOS currents
-match. The path is -11.7 dB at typ and at most -11.0 dB over the corners. The midpoint
-resistors add 31 µS a side to the differential g_X.
+Conductance for the common mode alone was added at X, as a pair of inverters with shared gates
+driven through coupling capacitors from a common-mode sense point. A first version used an
+NMOS pair only (3.6 µm each, 180 µA) on its own 32 kΩ midpoint. It brought the path to -11.5 dB
+at typ and -10.7 dB at fast_cold, but its current had to come from the units' PMOS, which
+raised their current by about 7 % and moved the top-code gain by 0.18 dB when it was later
+removed. An inverter pair, whose NMOS and PMOS currents match, replaced it. Its midpoint then
+proved to slow the transient benches (see the note on the midpoint at X), so the final pair
+takes the X sense node of the common-mode loop. With 7.2 µm NMOS and 14.4 µm PMOS (360 µA a
+side) the path is -12.5 dB at typ and at most -11.7 dB over the corners (fast_cold).
