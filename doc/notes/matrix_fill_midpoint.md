@@ -13,4 +13,5 @@ the existing sense node xs instead, factoring took 7 to 8 s.
 The pair now takes its gates from xs. That divider was made four times shorter, about 10 kΩ
 Thevenin, so that xs follows X's common mode well past the 60 MHz where the common-mode path
 peaks, and the pair was widened to 7.2 µm and 14.4 µm (360 µA a side) for the divider's 0.6.
-The divider adds the same 31 µS a side to the differential g_X as the midpoint did.
+The divider adds the same 31 µS a side to the differential g_X as the midpoint did. The
+calibration bench then took 248 s and the channel bench 323 s at typ.
