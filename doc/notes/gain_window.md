@@ -43,7 +43,8 @@ slow_hot and fast_cold. The attempts are listed in the following table.
 | 6 | as 5, common-mode inverter pair of 3.0 µm | 4.59, 3.88, 4.24, 5.07 | 2.11, 2.01, 1.75, 2.28 | 0.83, 0.86, 0.86, 0.84 | -11.7, -12.3, -11.3, -11.0 | 26.67, 27.21, 26.37, 26.71 |
 | 7 | as 6, 1.2 µm, 1.8 kΩ resistor | 4.28, 3.65, 3.94, 4.76 | 2.27, 2.14, 1.89, 2.43 | 0.78, 0.81, 0.81, 0.80 | -11.1, -11.6, -10.7, -10.4 | 26.87, 27.39, 26.61, 26.88 |
 | 8 | as 7, common-mode inverter pair of 4.2 µm | 4.33, 3.69, 3.99, 4.82 | 2.24, 2.12, 1.86, 2.40 | 0.79, 0.82, 0.82, 0.81 | -12.2, -12.7, -11.8, -11.4 | 26.84, 27.36, 26.56, 26.85 |
-| 9, final | as 8, gate-bias resistors of 40 µm | 4.25, 3.67, 3.94, 4.67 | 2.23, 2.11, 1.86, 2.40 | 0.75, 0.80, 0.79, 0.74 | -11.9, -12.4, -11.5, -11.1 | 26.83, 27.35, 26.55, 26.84 |
+| 9 | as 8, gate-bias resistors of 40 µm | 4.25, 3.67, 3.94, 4.67 | 2.23, 2.11, 1.86, 2.40 | 0.75, 0.80, 0.79, 0.74 | -11.9, -12.4, -11.5, -11.1 | 26.83, 27.35, 26.55, 26.84 |
+| 10, final | as 9, common-mode pair of 7.2 µm on the sense node | 4.39, 3.77, 4.08, 4.80 | 2.16, 2.05, 1.80, 2.33 | 0.77, 0.82, 0.81, 0.76 | -12.5, -13.0, -12.1, -11.7 | 26.76, 27.28, 26.46, 26.79 |
 
 Attempt 1 hid part of the X common-mode loop from the loop bench. Attempt 2 lost the
 common-mode path budget. Attempt 3 met the spread target (1.14 dB) but reached 27.98 dB at
@@ -54,30 +55,35 @@ attempt 6, which predicted its gains within 0.03 dB. Attempt 8 widened the commo
 for margin on the common-mode path, and moved the gain by 0.03 dB or less. Attempt 9 shortened
 the loads' gate-bias resistors for start-up (see the note on start-up and the X load
 coupling). The bench's C_X, taken at 100 MHz, then includes about 30 fF from the high-pass
-admittance of the AC-coupled loads, so its ζ reads 0.03 to 0.07 lower.
+admittance of the AC-coupled loads, so its ζ reads 0.03 to 0.07 lower. Attempt 10 moved the
+common-mode pair onto the X sense node, because its own midpoint slowed the transient benches
+(see the note on the midpoint at X). The wider pair's output conductance lowered the gain by
+about 0.08 dB, which was left, since every corner stays inside the window with margin.
 
 ## 3. Result
 
 The final design's figures are listed in the following table (ac, loop, noise and startup
-benches, schematic, the runs of attempt 9 at each corner). Phase margins are the lowest over
+benches, schematic, the runs of attempt 10 at each corner). Phase margins are the lowest over
 every crossing of each loop.
 
 | figure | typ | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|
-| top-code gain (dB) | 26.83 | 27.35 | 26.55 | 26.84 |
-| bottom-code gain (dB) | 0.81 | 1.33 | 0.53 | 0.82 |
-| lowest bandwidth over the codes (MHz) | 1051 | 837 | 907 | 1105 |
+| top-code gain (dB) | 26.76 | 27.28 | 26.46 | 26.79 |
+| bottom-code gain (dB) | 0.74 | 1.26 | 0.44 | 0.77 |
+| lowest bandwidth over the codes (MHz) | 1032 | 824 | 887 | 1084 |
 | phase spread at 400 MHz (°) | 0.006 | 0.002 | 0.014 | 0.004 |
-| g_X (mS) | 4.25 | 3.67 | 3.94 | 4.67 |
-| ζ | 0.75 | 0.80 | 0.79 | 0.74 |
-| loop gain | 2.23 | 2.11 | 1.86 | 2.40 |
-| phase margin, differential loop (°) | 94.2 | 97.6 | 105.2 | 89.8 |
-| phase margin, X common-mode loop (°) | 70.2 | 71.6 | 69.7 | 71.8 |
-| phase margin, OUT common-mode loop (°) | 67.7 | 67.7 | 75.8 | 60.9 |
-| gm3-gm2 common-mode path (dB) | -11.9 | -12.4 | -11.5 | -11.1 |
-| start-up settling (ns) | 261 | 590 | 437 | 195 |
-| input noise at 200 MHz (nV/√Hz) | 1.63 | 1.58 | 1.86 | 1.47 |
+| g_X (mS) | 4.39 | 3.77 | 4.08 | 4.80 |
+| ζ | 0.77 | 0.82 | 0.81 | 0.76 |
+| loop gain | 2.16 | 2.05 | 1.80 | 2.33 |
+| phase margin, differential loop (°) | 95.8 | 99.1 | 107.3 | 91.1 |
+| phase margin, X common-mode loop (°) | 66.0 | 67.0 | 66.3 | 67.4 |
+| phase margin, OUT common-mode loop (°) | 67.5 | 67.6 | 75.5 | 60.8 |
+| gm3-gm2 common-mode path (dB) | -12.5 | -13.0 | -12.1 | -11.7 |
+| start-up settling (ns) | 259 | 619 | 447 | 194 |
+| input noise at 200 MHz (nV/√Hz) | 1.67 | 1.62 | 1.92 | 1.50 |
 
-The top-code gain spreads over 0.80 dB, and g_X stays within -14 % and +10 % of typ. The
+The top-code gain spreads over 0.83 dB, and g_X stays within -14 % and +9 % of typ. At typ
+the calibration bench settled in 424.3 ns with the trim at code 31, and the channel bench gave
+26.84 dB at the top code, 0.73 dB at the bottom code and 7.87 mW (first cut: 7.17 mW). The
 figures come from the schematic, with the transconductor's wire estimates, which extraction
 will replace.
