@@ -9,5 +9,6 @@ constants. rhigh is slowest at slow_cold, being at its highest sheet resistance 
 negative temperature coefficient, higher still at -20 °C.
 
 The resistors were shortened to 40 µm, about 130 kΩ and 39 ns at typ. Start-up then took
-590 ns at slow_cold, where the OUT loop's bias now settles last. The coupling corner moves to
+590 ns at slow_cold, where the OUT loop's bias now settles last, and 619 ns with the final
+common-mode pair. The coupling corner moves to
 about 4 MHz, still 25 times below the 100 MHz where the gain is measured.

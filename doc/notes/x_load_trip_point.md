@@ -10,5 +10,5 @@ slow_cold against the 2 dB limit.
 
 The diodes were replaced by split-gate inverters whose gates are coupled from their own drain
 and biased at the unit's current density (NMOS from bias_n, PMOS from a local diode). g_X then
-held within -16 % and +11 % of typ, and ζ within 0.83 to 0.86. The gain-window note gives the
+held within -14 % and +9 % of typ, and ζ within 0.76 to 0.82. The gain-window note gives the
 attempts that led to the final sizes.
