@@ -10,11 +10,11 @@ listed in the following table.
 
 | corner | X difference, worst (mV) | OUT difference before trim, worst (mV) | closest node to a rail (V) |
 |---|---|---|---|
-| typ | 22.8 | 86.1 | 0.551 |
-| slow_cold | 23.2 | 69.5 | 0.488 |
-| fast_cold | 22.4 | 103.4 | 0.583 |
+| typ | 30.0 | 86.0 | 0.526 |
+| slow_cold | 23.5 | 69.6 | 0.477 |
+| fast_cold | 30.8 | 103.5 | 0.557 |
 
-The X difference stays within ±23 mV, well inside the 50 mV that the script allows, and every
-one of xp, xn, outp and outn stays at least 0.49 V from either rail. The OUT difference comes
+The X difference stays within ±31 mV, inside the 50 mV that the script allows, and every one
+of xp, xn, outp and outn stays at least 0.47 V from either rail. The OUT difference comes
 from gm2 and the output loads, which the X loads do not reach at DC, and is taken out by the
 trim.
