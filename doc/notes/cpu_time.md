@@ -18,6 +18,15 @@ The calibration bench also runs ten mismatch samples at typ, about 300 s each. T
 took 22 min of wall time and 150 CPU-minutes, of which the planted fault's four ac runs took
 about 4 min of wall time. At slow_cold the loop bench's operating point then converged only
 through ngspice's transient fallback, which the sign-off tool notes. With the shunt and the
-latch pull-down now in the bench it converges directly at every corner, and one loop run took
-56 s at typ, 79 s at slow_cold, 36 s at slow_hot and 41 s at fast_cold (`signoff sim`, four
-runs at once beside other work on 8 cores).
+latch pull-down now in the bench it converges directly at every corner. With the
+current-biased X loads, one run of each bench took the analysis times below (`signoff sim`,
+up to four runs at once beside other work on 8 cores).
+
+| bench | typ | slow_cold | slow_hot | fast_cold |
+|---|---|---|---|---|
+| ac, 16 codes | 224 s | 207 s | 217 s | 184 s |
+| noise | 32 s | 27 s | 21 s | 19 s |
+| loop | 42 s | 43 s | 24 s | 28 s |
+| startup, 3 µs | 94 s | 104 s | 94 s | 106 s |
+| calibration, no mismatch samples | 248 s | not run | not run | not run |
+| channel | 323 s | not run | not run | not run |
