@@ -50,6 +50,8 @@ XMb5  vbtp  vbtp   vdd vdd sg13_lv_pmos w=2.40u l=0.13u as=0.816p ad=0.816p ps=5
 XMb6  vbtp  bias_n vss vss sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.48u pd=1.48u
 XMb7  vbap  vbap   vdd vdd sg13_lv_pmos w=2.00u l=0.50u as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ amplifier tails, 4 uA
 XMb8  vbap  bias_n vss vss sg13_lv_nmos w=0.15u l=0.52u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMb9  vbl   bias_n vss vss sg13_lv_nmos w=1.20u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u   $ X load PMOS bias, 60 uA
+XMb10 vbl   vbl    vdd vdd sg13_lv_pmos w=2.40u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u   $ 25 uA/um, the units' PMOS density
 
 * gm3 gate bias: a pair replica at the unit density over 0.25 V of tail headroom
 XMg1  vb3n  vb3n   r3n vss sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.48u pd=1.48u
@@ -105,17 +107,56 @@ Xg3e g3p_n g3p_p g3n_n g3n_p xp xn vbtn vbtp vdd vss load_unit
 * ---------------------------------------------------------------------------
 * X loads and X common-mode loop
 * ---------------------------------------------------------------------------
-XMxpn xp xp vss vss sg13_lv_nmos w=5.0u l=0.13u ng=2 as=1.0p ad=1.0p ps=8u pd=8u     $ diode loads: damping and a top gain near 27 dB
-XMxpp xp xp vdd vdd sg13_lv_pmos w=10u  l=0.13u ng=4 as=2.0p ad=2.0p ps=16u pd=16u
-XMxnn xn xn vss vss sg13_lv_nmos w=5.0u l=0.13u ng=2 as=1.0p ad=1.0p ps=8u pd=8u
-XMxnp xn xn vdd vdd sg13_lv_pmos w=10u  l=0.13u ng=4 as=2.0p ad=2.0p ps=16u pd=16u
+* differential loads
+* Split-gate inverters at the unit density, each gate coupled from its own
+* drain with about 40 ns, kept short for start-up. The PMOS gates take vbl
+* rather than bias_p, so that the X loop keeps a single path, through the
+* units, where the loop bench breaks it.
+Xclpn xp  glp_n cap_cmim w=14.1e-6 l=14.1e-6
+Xclpp xp  glp_p cap_cmim w=14.1e-6 l=14.1e-6
+Xclnn xn  gln_n cap_cmim w=14.1e-6 l=14.1e-6
+Xclnp xn  gln_p cap_cmim w=14.1e-6 l=14.1e-6
+Xrlpn glp_n bias_n vss rhigh w=0.5e-6 l=40e-6 b=0
+Xrlnn gln_n bias_n vss rhigh w=0.5e-6 l=40e-6 b=0
+Xrlpp glp_p vbl    vss rhigh w=0.5e-6 l=40e-6 b=0
+Xrlnp gln_p vbl    vss rhigh w=0.5e-6 l=40e-6 b=0
+XMlpn xp glp_n vss vss sg13_lv_nmos w=1.2u l=0.13u ng=4 as=0.24p ad=0.24p ps=3.2u pd=3.2u   $ 60 uA, about 0.8 mS with the PMOS
+XMlpp xp glp_p vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=4 as=0.48p ad=0.48p ps=5.6u pd=5.6u
+XMlnn xn gln_n vss vss sg13_lv_nmos w=1.2u l=0.13u ng=4 as=0.24p ad=0.24p ps=3.2u pd=3.2u
+XMlnp xn gln_p vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=4 as=0.48p ad=0.48p ps=5.6u pd=5.6u
+
+* differential resistor
+* Silicided poly between xp and xn, 1.8 kOhm or 1.1 mS a side. Its conductance
+* rises at cold and falls at hot, which offsets the gain's own temperature
+* drift, and it sets the differential DC level of X.
+Xrx   xp  xn  vss rsil w=0.5e-6 l=128e-6 b=0
+
+* common-mode-only load
+* A pair of inverters with shared gates driven from the X sense node adds
+* conductance for the common mode alone. It keeps the gm3-gm2 common-mode
+* path low without touching the damping of the differential loop, and its
+* NMOS and PMOS currents match, so the units' bias does not move. A separate
+* resistive midpoint at X made the transient benches factor their matrix
+* twenty times slower, so the sense divider is used instead.
+Xccn  xs    gcm_n  cap_cmim w=14.1e-6 l=14.1e-6
+Xccp  xs    gcm_p  cap_cmim w=14.1e-6 l=14.1e-6
+Xrcmn gcm_n bias_n vss rhigh w=0.5e-6 l=40e-6 b=0
+Xrcmp gcm_p vbl    vss rhigh w=0.5e-6 l=40e-6 b=0
+XMcpn xp gcm_n vss vss sg13_lv_nmos w=7.2u l=0.13u ng=24 as=1.44p ad=1.44p ps=16u pd=16u   $ 360 uA, about 3 mS of common-mode conductance from xs
+XMcpp xp gcm_p vdd vdd sg13_lv_pmos w=14.4u l=0.13u ng=24 as=2.88p ad=2.88p ps=30u pd=30u
+XMcnn xn gcm_n vss vss sg13_lv_nmos w=7.2u l=0.13u ng=24 as=1.44p ad=1.44p ps=16u pd=16u
+XMcnp xn gcm_p vdd vdd sg13_lv_pmos w=14.4u l=0.13u ng=24 as=2.88p ad=2.88p ps=30u pd=30u
+
+* X common-mode loop
 XMrn  vm vm vss vss sg13_lv_nmos w=1.00u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ trip-point reference
 XMrp  vm vm vdd vdd sg13_lv_pmos w=2.00u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * sensing at 0.6 of the common mode
-Xrxp  xp  xs  vss rhigh w=0.5e-6 l=40e-6 b=0
-Xrxn  xn  xs  vss rhigh w=0.5e-6 l=40e-6 b=0
-Xrxs  xs  vss vss rhigh w=0.5e-6 l=30e-6 b=0
+* The divider is short, about 10 kOhm Thevenin, so that xs follows X up to
+* a few hundred MHz for the common-mode load.
+Xrxp  xp  xs  vss rhigh w=0.5e-6 l=10e-6 b=0
+Xrxn  xn  xs  vss rhigh w=0.5e-6 l=10e-6 b=0
+Xrxs  xs  vss vss rhigh w=0.5e-6 l=7.5e-6 b=0
 Xrvm  vm  vs  vss rhigh w=0.5e-6 l=20e-6 b=0
 Xrvs  vs  vss vss rhigh w=0.5e-6 l=30e-6 b=0
 Xax   xs  vs  bias_p vbap vdd vss load_cmamp
