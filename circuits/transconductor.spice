@@ -130,11 +130,4 @@ Xd13 segment13 en13 enb13 vdd vss transconductor_driver
 Xd14 segment14 en14 enb14 vdd vss transconductor_driver
 Xd15 segment15 en15 enb15 vdd vss transconductor_driver
 
-* wire estimates: array-long X and gate nets
-Cwxp  xp   vss 40f   $ wire estimate
-Cwxn  xn   vss 40f   $ wire estimate
-Cwgpn gp_n vss 30f   $ wire estimate
-Cwgpp gp_p vss 30f   $ wire estimate
-Cwgnn gn_n vss 30f   $ wire estimate
-Cwgnp gn_p vss 30f   $ wire estimate
 .ends transconductor

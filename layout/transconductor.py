@@ -1,0 +1,415 @@
+# ---------------------------------------------------------------------------
+# transconductor.py    unit array of the transconductor, drawn on kit PCells
+# ---------------------------------------------------------------------------
+# Run as: klayout -zz -r layout/transconductor.py -rd out=build/layout/transconductor.gds
+# with KLAYOUT_PATH pointing at the kit's klayout folder.
+
+import os
+
+import pya
+
+OUT = globals().get("out") or "build/layout/transconductor.gds"
+
+# ---------------------------------------------------------------------------
+# placement map
+# ---------------------------------------------------------------------------
+# Row 0 is at the bottom, column 0 at the left. F is an always-forward unit,
+# a number is the segment of the code table. Position (c, r) pairs with
+# (15 - c, 9 - r), so even segments are point-symmetric about the centre.
+PLACEMENT = [
+    # 0   1   2   3   4   5   6   7   8   9  10  11  12  13  14  15
+    " F   F   F   F   F   F   F   F   F   F   F   F   F   F   F   F",   # 0
+    " F   F   F   F  15  15  15  15  15  15  15  15   F   F   F   F",   # 1
+    "14  14  14  13  13  13  12  12  12  12  13  13  14  14  14  14",   # 2
+    " F   F   F   F  10   9  11   8   8  11   9  10   F   F   F   F",   # 3
+    " F   F   F   F   F   6   4   1   3   5   7   F   F   F   F   F",   # 4
+    " F   F   F   F   F   7   5   7   2   4   6   F   F   F   F   F",   # 5
+    " F   F   F   F  10   9  11   8  11  11   9  10   F   F   F   F",   # 6
+    "14  14  14  14  13  13  12  12  15  12  13  13  13  14  14  14",   # 7
+    " F   F   F   F  15  15  15  15  15  15  15  15   F   F   F   F",   # 8
+    " F   F   F   F   F   F   F   F   F   F   F   F   F   F   F   F",   # 9
+]
+SEGMENT_SIZES = [1, 1, 1, 2, 2, 2, 3, 3, 4, 4, 5, 7, 10, 14, 17]
+COLUMNS, ROWS = 16, 10
+
+# ---------------------------------------------------------------------------
+# pitches and positions, um
+# ---------------------------------------------------------------------------
+UNIT_WIDTH   = 6.0
+ROW_PITCH    = 8.1
+HALF         = UNIT_WIDTH / 2
+PAIR_X       = 1.05      # left edge of the signal pairs in the forward half
+NMOS_PAIR_Y  = 2.45
+PMOS_PAIR_Y  = 4.45
+NMOS_ENABLE_Y = 0.62
+PMOS_ENABLE_Y = 6.07
+
+GATE_LINES = {"gn_n": 1.70, "gp_n": 2.12, "gp_p": 5.38, "gn_p": 5.80}
+INNER_VIA_Y = 3.20
+BAR_Y       = (3.72, 4.14)
+TRACK_Y0, TRACK_PITCH, TRACKS = 1.60, 0.42, 14
+
+VSS_RAIL = (0.0, 0.44)
+VDD_RAIL = (7.17, 7.61)
+PTAP     = (0.07, 0.37)
+NTAP     = (7.24, 7.54)
+NWELL    = (4.14, 7.85)
+
+# X nets: inner strap of each half, outer strap of each half
+XP_STRIPE = PAIR_X + 1.17
+XN_STRIPE = UNIT_WIDTH - XP_STRIPE
+OUTER_LEFT = PAIR_X + 0.15
+OUTER_RIGHT = UNIT_WIDTH - OUTER_LEFT
+
+# enable pads: NMOS enable at the bottom, PMOS enable at the top
+NMOS_ENABLE_PAD = (PAIR_X - 0.165, NMOS_ENABLE_Y + 0.405)
+PMOS_ENABLE_PAD = (PAIR_X - 0.665, PMOS_ENABLE_Y + 0.405)
+
+DRIVER_PITCH = 5.9
+DRIVER_Y0    = -3.4
+DRIVER_X     = -22.0
+
+# ---------------------------------------------------------------------------
+# layers
+# ---------------------------------------------------------------------------
+layout = pya.Layout()
+layout.dbu = 0.001
+LAYERS = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
+    "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0),
+    "via3": (49, 0), "m4": (50, 0),
+    "m1_label": (8, 25), "m3_label": (30, 25), "m4_label": (50, 25),
+}
+LAYER = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
+
+
+def nm(value):
+    return int(round(value * 1000))
+
+
+def box(cell, layer, x1, y1, x2, y2):
+    cell.shapes(LAYER[layer]).insert(pya.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2))))
+
+
+def square(cell, layer, x, y, half_width, half_height=None):
+    box(cell, layer, x - half_width, y - (half_height or half_width), x + half_width, y + (half_height or half_width))
+
+
+def label(cell, layer, text, x, y):
+    cell.shapes(LAYER[layer]).insert(pya.Text(text, nm(x), nm(y)))
+
+
+def place(parent, child, x, y, rotation=pya.Trans.R0):
+    parent.insert(pya.CellInstArray(child.cell_index(), pya.Trans(rotation, nm(x), nm(y))))
+
+
+# ---------------------------------------------------------------------------
+# contacts and vias
+# ---------------------------------------------------------------------------
+def poly_contact(cell, x, y, via=False, grow=0.0):
+    square(cell, "poly", x, y, 0.15)
+    square(cell, "cont", x, y, 0.08)
+    box(cell, "m1", x - 0.145 + min(grow, 0), y - 0.145, x + 0.145 + max(grow, 0), y + 0.145)
+    if via:
+        square(cell, "via1", x, y, 0.095)
+        square(cell, "m2", x, y, 0.145, 0.10)
+
+
+# Landings are 0.72 um long, so that a landing alone meets the minimum area.
+def landing(cell, layer, x, y, along):
+    square(cell, layer, x, y, *((0.36, 0.10) if along == "x" else (0.10, 0.36)))
+
+
+def via1(cell, x, y, along="x"):
+    square(cell, "via1", x, y, 0.095)
+    square(cell, "m1", x, y, 0.145)
+    landing(cell, "m2", x, y, along)
+
+
+def via2(cell, x, y, along="x"):
+    square(cell, "via2", x, y, 0.095)
+    landing(cell, "m2", x, y, along)
+    landing(cell, "m3", x, y, "y")
+
+
+def via3(cell, x, y):
+    square(cell, "via3", x, y, 0.095)
+    landing(cell, "m3", x, y, "y")
+    square(cell, "m4", x, y, 0.145, 0.10)
+
+
+def stack_to_m3(cell, x, y, along="x"):
+    via1(cell, x, y, along)
+    via2(cell, x, y, along)
+
+
+# ---------------------------------------------------------------------------
+# kit devices
+# ---------------------------------------------------------------------------
+def device(kind, width):
+    return layout.create_cell(kind, "SG13_dev", {"w": f"{width}u", "l": "0.13u", "ng": "1"})
+
+
+nmos_signal = device("nmos", 0.3)
+pmos_signal = device("pmos", 0.6)
+nmos_switch = device("nmos", 1.0)
+pmos_switch = device("pmos", 2.0)
+
+# ---------------------------------------------------------------------------
+# forward half of the unit cell
+# ---------------------------------------------------------------------------
+# The pair shares its source column: device A is mirrored onto device B's
+# source diffusion. The inverted half is this cell mirrored about the unit's
+# axis, so both halves are one drawing.
+half = layout.create_cell("array_half")
+x = PAIR_X
+
+# signal pairs
+for kind, y in ((nmos_signal, NMOS_PAIR_Y), (pmos_signal, PMOS_PAIR_Y)):
+    place(half, kind, x + 0.81, y, pya.Trans.M90)
+    place(half, kind, x + 0.51, y)
+
+# enable switches, gates horizontal
+place(half, nmos_switch, x + 1.16, NMOS_ENABLE_Y, pya.Trans.R90)
+place(half, pmos_switch, x + 1.66, PMOS_ENABLE_Y, pya.Trans.R90)
+
+# signal gates: A pads on the inner level, B pads one line further out
+nmos_top = NMOS_PAIR_Y + 0.3
+pmos_top = PMOS_PAIR_Y + 0.6
+poly_contact(half, x + 0.255, GATE_LINES["gp_n"], via=True, grow=-0.03)
+box(half, "poly", x + 0.34, GATE_LINES["gp_n"], x + 0.47, NMOS_PAIR_Y - 0.15)
+poly_contact(half, x + 1.065, GATE_LINES["gn_n"], via=True, grow=0.03)
+box(half, "poly", x + 0.85, GATE_LINES["gn_n"], x + 0.98, NMOS_PAIR_Y - 0.15)
+poly_contact(half, x + 0.255, GATE_LINES["gp_p"], via=True, grow=-0.03)
+box(half, "poly", x + 0.34, pmos_top + 0.15, x + 0.47, GATE_LINES["gp_p"])
+poly_contact(half, x + 1.065, GATE_LINES["gn_p"], via=True, grow=0.03)
+box(half, "poly", x + 0.85, pmos_top + 0.15, x + 0.98, GATE_LINES["gn_p"])
+
+# enable gates, up to a Metal3 landing for the stub
+for pad_x, pad_y, gate_end in ((*NMOS_ENABLE_PAD, x + 0.05), (*PMOS_ENABLE_PAD, x - 0.45)):
+    poly_contact(half, pad_x, pad_y, grow=-0.03)
+    box(half, "poly", pad_x, pad_y - 0.065, gate_end, pad_y + 0.065)
+    stack_to_m3(half, pad_x, pad_y, along="y")
+
+# sources: switch to pair, switch to rail
+box(half, "m1", x + 0.58, NMOS_ENABLE_Y + 0.58, x + 0.74, NMOS_PAIR_Y + 0.05)
+box(half, "m1", x + 0.58, pmos_top - 0.05, x + 0.74, PMOS_ENABLE_Y + 0.23)
+box(half, "m1", x + 0.16, VSS_RAIL[1] - 0.14, x + 1.16, NMOS_ENABLE_Y + 0.23)
+box(half, "m1", x - 0.34, PMOS_ENABLE_Y + 0.58, x + 1.66, VDD_RAIL[0] + 0.13)
+
+# drain straps, NMOS to PMOS
+for strap_x in (OUTER_LEFT, XP_STRIPE):
+    box(half, "m1", strap_x - 0.125, NMOS_PAIR_Y, strap_x + 0.125, pmos_top)
+stack_to_m3(half, XP_STRIPE, INNER_VIA_Y)
+
+# ---------------------------------------------------------------------------
+# unit cells
+# ---------------------------------------------------------------------------
+# The outer straps cross to the far stripe on two bars. The two variants
+# swap the bars' heights and alternate by column, so no gate net sees one X
+# net's bar more often than the other's.
+units = []
+for name, (xn_bar, xp_bar) in (("array_unit_even", BAR_Y), ("array_unit_odd", BAR_Y[::-1])):
+    unit = layout.create_cell(name)
+    place(unit, half, 0, 0)
+    place(unit, half, UNIT_WIDTH, 0, pya.Trans.M90)
+    via1(unit, OUTER_LEFT, xn_bar)
+    box(unit, "m2", OUTER_LEFT - 0.145, xn_bar - 0.10, XN_STRIPE + 0.145, xn_bar + 0.10)
+    via2(unit, XN_STRIPE, xn_bar)
+    via1(unit, OUTER_RIGHT, xp_bar)
+    box(unit, "m2", XP_STRIPE - 0.145, xp_bar - 0.10, OUTER_RIGHT + 0.145, xp_bar + 0.10)
+    via2(unit, XP_STRIPE, xp_bar)
+    units.append(unit)
+
+# ---------------------------------------------------------------------------
+# segment driver
+# ---------------------------------------------------------------------------
+# Two inverters: segment to enb, enb to en. Input on Metal1 at the left
+# edge, outputs leave on Metal2 at two heights.
+driver = layout.create_cell("array_driver")
+first, second = 0.6, 2.1
+DRIVER_NMOS_Y = 0.72
+DRIVER_PMOS_Y = 2.45
+DRIVER_PAD_Y = 2.035
+DRIVER_OUT_Y = {"enb": 3.2, "en": 3.8}
+DRIVER_RAIL = {"vss": (0.0, 0.44), "vdd": (4.86, 5.30)}
+DRIVER_WIDTH = 3.4
+
+for device_x in (first, second):
+    place(driver, nmos_switch, device_x, DRIVER_NMOS_Y)
+    place(driver, pmos_switch, device_x, DRIVER_PMOS_Y)
+    box(driver, "poly", device_x + 0.34, DRIVER_NMOS_Y + 1.1, device_x + 0.47, DRIVER_PMOS_Y - 0.1)
+    poly_contact_x = device_x + 0.255
+    square(driver, "poly", poly_contact_x, DRIVER_PAD_Y, 0.15)
+    square(driver, "cont", poly_contact_x, DRIVER_PAD_Y, 0.08)
+    square(driver, "m1", poly_contact_x, DRIVER_PAD_Y, 0.08, 0.13)
+    box(driver, "m1", device_x + 0.07, VSS_RAIL[1] - 0.1, device_x + 0.23, DRIVER_NMOS_Y + 0.1)
+    box(driver, "m1", device_x + 0.07, DRIVER_PMOS_Y + 1.9, device_x + 0.23, DRIVER_RAIL["vdd"][0] + 0.1)
+    box(driver, "m1", device_x + 0.58, DRIVER_NMOS_Y + 0.1, device_x + 0.74, DRIVER_PMOS_Y + 1.9)
+
+box(driver, "m1", 0.0, DRIVER_PAD_Y - 0.08, first + 0.335, DRIVER_PAD_Y + 0.08)
+box(driver, "m1", first + 0.58, DRIVER_PAD_Y - 0.08, second + 0.335, DRIVER_PAD_Y + 0.08)
+via1(driver, first + 0.66, DRIVER_OUT_Y["enb"])
+via1(driver, second + 0.66, DRIVER_OUT_Y["en"])
+
+# rails and taps
+for rail in DRIVER_RAIL.values():
+    box(driver, "m1", 0.0, rail[0], DRIVER_WIDTH, rail[1])
+box(driver, "activ", 0.2, 0.07, DRIVER_WIDTH - 0.2, 0.37)
+box(driver, "psd", 0.17, 0.04, DRIVER_WIDTH - 0.17, 0.40)
+box(driver, "activ", 0.3, 4.93, DRIVER_WIDTH - 0.3, 5.23)
+box(driver, "nwell", 0.0, DRIVER_PMOS_Y - 0.31, DRIVER_WIDTH, 5.54)
+for index in range(int((DRIVER_WIDTH - 0.9) / 0.5) + 1):
+    square(driver, "cont", 0.45 + 0.5 * index, 0.22, 0.08)
+    square(driver, "cont", 0.45 + 0.5 * index, 5.08, 0.08)
+
+# ---------------------------------------------------------------------------
+# array
+# ---------------------------------------------------------------------------
+top = layout.create_cell("transconductor")
+array_width = COLUMNS * UNIT_WIDTH
+array_height = ROWS * ROW_PITCH
+
+
+def segment_rows():
+    rows = {}
+    for row, text in enumerate(PLACEMENT):
+        for name in text.split():
+            rows.setdefault(row, [])
+            if name not in rows[row]:
+                rows[row].append(name)
+    return {row: ["F"] + sorted((name for name in names if name != "F"), key=int) for row, names in rows.items()}
+
+
+def check_placement():
+    cells = {}
+    for row, text in enumerate(PLACEMENT):
+        names = text.split()
+        assert len(names) == COLUMNS, f"row {row} has {len(names)} columns"
+        for column, name in enumerate(names):
+            cells.setdefault(name, []).append((column, row))
+    sizes = {str(index + 1): size for index, size in enumerate(SEGMENT_SIZES)}
+    sizes["F"] = COLUMNS * ROWS - sum(SEGMENT_SIZES)
+    assert {name: len(where) for name, where in cells.items()} == sizes, "segment sizes differ from the code table"
+    centre = ((COLUMNS - 1) / 2, (ROWS - 1) / 2)
+    for name, where in cells.items():
+        cx = sum(c for c, _ in where) / len(where) - centre[0]
+        cy = sum(r for _, r in where) / len(where) - centre[1]
+        assert (cx * cx + cy * cy) ** 0.5 <= 1.0, f"centroid of {name} is off centre"
+        if len(where) % 2 == 0:
+            assert {(COLUMNS - 1 - c, ROWS - 1 - r) for c, r in where} == set(where), f"{name} is not point-symmetric"
+
+
+check_placement()
+ROW_SEGMENTS = segment_rows()
+assert max(len(names) for names in ROW_SEGMENTS.values()) * 2 <= TRACKS
+
+# rails, taps and wells of every row
+LEFT_VSS, LEFT_VDD = -0.8, -1.5
+RIGHT_GATE = {"gp_n": 96.7, "gn_n": 97.25, "gp_p": 97.8, "gn_p": 98.35}
+RIGHT_VSS, RIGHT_VDD = 99.0, 99.7
+for row in range(ROWS):
+    base = row * ROW_PITCH
+    box(top, "m1", LEFT_VDD - 0.2, base + VSS_RAIL[0], RIGHT_VDD + 0.2, base + VSS_RAIL[1])
+    box(top, "m1", LEFT_VDD - 0.2, base + VDD_RAIL[0], RIGHT_VDD + 0.2, base + VDD_RAIL[1])
+    box(top, "activ", 0.1, base + PTAP[0], array_width - 0.1, base + PTAP[1])
+    box(top, "psd", 0.07, base + PTAP[0] - 0.03, array_width - 0.07, base + PTAP[1] + 0.03)
+    box(top, "activ", 0.3, base + NTAP[0], array_width - 0.3, base + NTAP[1])
+    box(top, "nwell", 0.0, base + NWELL[0], array_width, base + NWELL[1])
+    for index in range(int((array_width - 0.9) / 0.6) + 1):
+        square(top, "cont", 0.45 + 0.6 * index, base + (PTAP[0] + PTAP[1]) / 2, 0.08)
+        square(top, "cont", 0.45 + 0.6 * index, base + (NTAP[0] + NTAP[1]) / 2, 0.08)
+    for x, rail in ((LEFT_VSS, VSS_RAIL), (LEFT_VDD, VDD_RAIL), (RIGHT_VSS, VSS_RAIL), (RIGHT_VDD, VDD_RAIL)):
+        stack_to_m3(top, x, base + sum(rail) / 2)
+
+    # gate lines, out to the trunks at the right
+    for net, y in GATE_LINES.items():
+        box(top, "m2", 0.0, base + y - 0.10, RIGHT_GATE[net] + 0.145, base + y + 0.10)
+        via2(top, RIGHT_GATE[net], base + y)
+
+# units
+enable_tracks = {}
+for row in range(ROWS):
+    base = row * ROW_PITCH
+    for index, name in enumerate(ROW_SEGMENTS[row]):
+        enable_tracks[row, name, "en"] = base + TRACK_Y0 + TRACK_PITCH * 2 * index
+        enable_tracks[row, name, "enb"] = base + TRACK_Y0 + TRACK_PITCH * (2 * index + 1)
+    for column, name in enumerate(PLACEMENT[row].split()):
+        left = column * UNIT_WIDTH
+        place(top, units[column % 2], left, base)
+        stubs = ((NMOS_ENABLE_PAD, False, "en"), (NMOS_ENABLE_PAD, True, "enb"),
+                 (PMOS_ENABLE_PAD, False, "enb"), (PMOS_ENABLE_PAD, True, "en"))
+        for (pad_x, pad_y), mirrored, net in stubs:
+            stub_x = left + (UNIT_WIDTH - pad_x if mirrored else pad_x)
+            track = enable_tracks[row, name, net]
+            box(top, "m3", stub_x - 0.10, base + pad_y, stub_x + 0.10, track)
+            via3(top, stub_x, track)
+
+# enable tracks, out to the trunks at the left
+ENABLE_TRUNK_X0 = -2.2
+trunk_x = {"F": {"en": LEFT_VDD, "enb": LEFT_VSS}}
+for segment in range(1, 16):
+    trunk_x[str(segment)] = {"en": ENABLE_TRUNK_X0 - 0.84 * (segment - 1),
+                             "enb": ENABLE_TRUNK_X0 - 0.84 * (segment - 1) - 0.42}
+trunk_span = {}
+for (row, name, net), y in enable_tracks.items():
+    x = trunk_x[name][net]
+    box(top, "m4", x - 0.145, y - 0.10, array_width, y + 0.10)
+    via3(top, x, y)
+    if name != "F":
+        low, high = trunk_span.get((name, net), (y, y))
+        trunk_span[name, net] = (min(low, y), max(high, y))
+
+# drivers at the left edge
+DRIVER_VSS, DRIVER_VDD = DRIVER_X + DRIVER_WIDTH + 0.5, DRIVER_X + DRIVER_WIDTH + 1.2
+for segment in range(1, 16):
+    y = DRIVER_Y0 + DRIVER_PITCH * (segment - 1)
+    place(top, driver, DRIVER_X, y)
+    label(top, "m1_label", f"segment{segment}", DRIVER_X + 0.1, y + DRIVER_PAD_Y)
+    for net, rail in DRIVER_RAIL.items():
+        trunk = DRIVER_VSS if net == "vss" else DRIVER_VDD
+        box(top, "m1", DRIVER_X + DRIVER_WIDTH, y + rail[0], trunk + 0.2, y + rail[1])
+        stack_to_m3(top, trunk, y + sum(rail) / 2)
+    for net, source_x in (("enb", first + 0.66), ("en", second + 0.66)):
+        out_y = y + DRIVER_OUT_Y[net]
+        x = trunk_x[str(segment)][net]
+        box(top, "m2", DRIVER_X + source_x, out_y - 0.10, x + 0.145, out_y + 0.10)
+        via2(top, x, out_y)
+        low, high = trunk_span[str(segment), net]
+        box(top, "m3", x - 0.10, min(low, out_y), x + 0.10, max(high, out_y))
+
+# supply and gate trunks
+driver_bottom = DRIVER_Y0
+bottom_vss, bottom_vdd = driver_bottom - 1.0, driver_bottom - 1.7
+for x, strap in ((DRIVER_VSS, bottom_vss), (DRIVER_VDD, bottom_vdd), (LEFT_VSS, bottom_vss),
+                 (LEFT_VDD, bottom_vdd), (RIGHT_VSS, bottom_vss), (RIGHT_VDD, bottom_vdd)):
+    high = array_height if x > DRIVER_VDD else DRIVER_Y0 + DRIVER_PITCH * 15
+    box(top, "m3", x - 0.2, strap - 0.2, x + 0.2, high)
+    square(top, "via3", x, strap, 0.095)
+for strap, net in ((bottom_vss, "vss"), (bottom_vdd, "vdd")):
+    box(top, "m4", DRIVER_VSS - 0.4, strap - 0.2, RIGHT_VDD + 0.4, strap + 0.2)
+    label(top, "m4_label", net, RIGHT_VDD, strap)
+for net, x in RIGHT_GATE.items():
+    box(top, "m3", x - 0.15, GATE_LINES["gn_n"] - 0.2, x + 0.15, (ROWS - 1) * ROW_PITCH + GATE_LINES["gn_p"] + 0.2)
+    label(top, "m3_label", net, x, GATE_LINES["gn_n"])
+
+# X stripes over every column, buses below and above the array
+# Each stripe passes the other net's bus once, at the bottom for xn and at
+# the top for xp.
+BUSES = {"xp": (-0.8, array_height + 1.45), "xn": (-1.45, array_height + 0.8)}
+STRIPE_ENDS = {"xp": (-1.0, array_height + 1.65), "xn": (-1.65, array_height + 1.0)}
+for column in range(COLUMNS):
+    for net, stripe in (("xp", XP_STRIPE), ("xn", XN_STRIPE)):
+        x = column * UNIT_WIDTH + stripe
+        box(top, "m3", x - 0.14, STRIPE_ENDS[net][0], x + 0.14, STRIPE_ENDS[net][1])
+        for y in BUSES[net]:
+            square(top, "via3", x, y, 0.095)
+for net, ys in BUSES.items():
+    for y in ys:
+        box(top, "m4", 0.5, y - 0.2, array_width - 0.5, y + 0.2)
+    label(top, "m4_label", net, array_width / 2, ys[0])
+
+os.makedirs(os.path.dirname(os.path.abspath(OUT)), exist_ok=True)
+layout.write(OUT)
+box_um = top.dbbox()
+print(f"transconductor: {box_um.width():.2f} um x {box_um.height():.2f} um -> {OUT}")
