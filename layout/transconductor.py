@@ -35,25 +35,27 @@ COLUMNS, ROWS = 16, 10
 # ---------------------------------------------------------------------------
 # pitches and positions, um
 # ---------------------------------------------------------------------------
-UNIT_WIDTH   = 6.0
-ROW_PITCH    = 8.1
-HALF         = UNIT_WIDTH / 2
-PAIR_X       = 1.05      # left edge of the signal pairs in the forward half
-NMOS_PAIR_Y  = 2.45
-PMOS_PAIR_Y  = 4.45
+UNIT_WIDTH    = 6.0
+ROW_PITCH     = 8.6
+PAIR_X        = 1.05      # left edge of the signal pairs in the forward half
 NMOS_ENABLE_Y = 0.62
-PMOS_ENABLE_Y = 6.07
+NMOS_PAIR_Y   = 2.03
+PMOS_PAIR_Y   = 5.33
+PMOS_ENABLE_Y = 6.53
 
-GATE_LINES = {"gn_n": 1.70, "gp_n": 2.12, "gp_p": 5.38, "gn_p": 5.80}
-INNER_VIA_Y = 3.20
-BAR_Y       = (3.72, 4.14)
+# The gp pads sit between the pairs and the gn pads outside them, so that no
+# gate line runs next to one of the other polarity: such a neighbour would
+# count twice its coupling as input capacitance.
+GATE_LINES  = {"gn_n": 1.70, "gp_n": 2.83, "gp_p": 4.83, "gn_p": 6.26}
+INNER_VIA_Y = 3.33
+BAR_Y       = (3.83, 4.33)
 TRACK_Y0, TRACK_PITCH, TRACKS = 1.60, 0.42, 14
 
 VSS_RAIL = (0.0, 0.44)
-VDD_RAIL = (7.17, 7.61)
+VDD_RAIL = (7.63, 8.07)
 PTAP     = (0.07, 0.37)
-NTAP     = (7.24, 7.54)
-NWELL    = (4.14, 7.85)
+NTAP     = (7.70, 8.00)
+NWELL    = (5.02, 8.31)
 
 # X nets: inner strap of each half, outer strap of each half
 XP_STRIPE = PAIR_X + 1.17
@@ -67,7 +69,7 @@ PMOS_ENABLE_PAD = (PAIR_X - 0.665, PMOS_ENABLE_Y + 0.405)
 
 DRIVER_PITCH = 5.9
 DRIVER_Y0    = -3.4
-DRIVER_X     = -22.0
+DRIVER_X     = -19.6
 
 # ---------------------------------------------------------------------------
 # layers
@@ -173,23 +175,32 @@ for kind, y in ((nmos_signal, NMOS_PAIR_Y), (pmos_signal, PMOS_PAIR_Y)):
 place(half, nmos_switch, x + 1.16, NMOS_ENABLE_Y, pya.Trans.R90)
 place(half, pmos_switch, x + 1.66, PMOS_ENABLE_Y, pya.Trans.R90)
 
-# signal gates: A pads on the inner level, B pads one line further out
+# signal gates: gn pads outside the pairs, gp pads between them
 nmos_top = NMOS_PAIR_Y + 0.3
 pmos_top = PMOS_PAIR_Y + 0.6
-poly_contact(half, x + 0.255, GATE_LINES["gp_n"], via=True, grow=-0.03)
-box(half, "poly", x + 0.34, GATE_LINES["gp_n"], x + 0.47, NMOS_PAIR_Y - 0.15)
 poly_contact(half, x + 1.065, GATE_LINES["gn_n"], via=True, grow=0.03)
 box(half, "poly", x + 0.85, GATE_LINES["gn_n"], x + 0.98, NMOS_PAIR_Y - 0.15)
-poly_contact(half, x + 0.255, GATE_LINES["gp_p"], via=True, grow=-0.03)
-box(half, "poly", x + 0.34, pmos_top + 0.15, x + 0.47, GATE_LINES["gp_p"])
 poly_contact(half, x + 1.065, GATE_LINES["gn_p"], via=True, grow=0.03)
 box(half, "poly", x + 0.85, pmos_top + 0.15, x + 0.98, GATE_LINES["gn_p"])
+
+# The gp pads fit between the drain straps only as a bare contact column,
+# with the via above it on a wider piece of Metal1.
+for edge, side in ((nmos_top, 1), (PMOS_PAIR_Y, -1)):
+    contact_y = edge + side * 0.31
+    box(half, "poly", x + 0.34, edge + side * 0.16, x + 0.64, edge + side * 0.46)
+    square(half, "cont", x + 0.49, contact_y, 0.08)
+    box(half, "m1", x + 0.41, edge + side * 0.18, x + 0.62, edge + side * 0.65)
+    square(half, "via1", x + 0.515, edge + side * 0.50, 0.095)
+    square(half, "m2", x + 0.515, edge + side * 0.50, 0.145, 0.10)
 
 # enable gates, up to a Metal3 landing for the stub
 for pad_x, pad_y, gate_end in ((*NMOS_ENABLE_PAD, x + 0.05), (*PMOS_ENABLE_PAD, x - 0.45)):
     poly_contact(half, pad_x, pad_y, grow=-0.03)
     box(half, "poly", pad_x, pad_y - 0.065, gate_end, pad_y + 0.065)
     stack_to_m3(half, pad_x, pad_y, along="y")
+
+# one pSD region over the PMOS pair and its switch
+box(half, "psd", x - 0.64, pmos_top, x + 1.96, PMOS_ENABLE_Y)
 
 # sources: switch to pair, switch to rail
 box(half, "m1", x + 0.58, NMOS_ENABLE_Y + 0.58, x + 0.74, NMOS_PAIR_Y + 0.05)
@@ -199,7 +210,7 @@ box(half, "m1", x - 0.34, PMOS_ENABLE_Y + 0.58, x + 1.66, VDD_RAIL[0] + 0.13)
 
 # drain straps, NMOS to PMOS
 for strap_x in (OUTER_LEFT, XP_STRIPE):
-    box(half, "m1", strap_x - 0.125, NMOS_PAIR_Y, strap_x + 0.125, pmos_top)
+    box(half, "m1", strap_x - 0.08, NMOS_PAIR_Y, strap_x + 0.08, pmos_top)
 stack_to_m3(half, XP_STRIPE, INNER_VIA_Y)
 
 # ---------------------------------------------------------------------------
@@ -393,21 +404,16 @@ for net, x in RIGHT_GATE.items():
     box(top, "m3", x - 0.15, GATE_LINES["gn_n"] - 0.2, x + 0.15, (ROWS - 1) * ROW_PITCH + GATE_LINES["gn_p"] + 0.2)
     label(top, "m3_label", net, x, GATE_LINES["gn_n"])
 
-# X stripes over every column, buses below and above the array
-# Each stripe passes the other net's bus once, at the bottom for xn and at
-# the top for xp.
-BUSES = {"xp": (-0.8, array_height + 1.45), "xn": (-1.45, array_height + 0.8)}
-STRIPE_ENDS = {"xp": (-1.0, array_height + 1.65), "xn": (-1.65, array_height + 1.0)}
+# X stripes over every column, xp bus above the array and xn bus below
+BUSES = {"xp": array_height + 0.8, "xn": -0.8}
 for column in range(COLUMNS):
     for net, stripe in (("xp", XP_STRIPE), ("xn", XN_STRIPE)):
         x = column * UNIT_WIDTH + stripe
-        box(top, "m3", x - 0.14, STRIPE_ENDS[net][0], x + 0.14, STRIPE_ENDS[net][1])
-        for y in BUSES[net]:
-            square(top, "via3", x, y, 0.095)
-for net, ys in BUSES.items():
-    for y in ys:
-        box(top, "m4", 0.5, y - 0.2, array_width - 0.5, y + 0.2)
-    label(top, "m4_label", net, array_width / 2, ys[0])
+        box(top, "m3", x - 0.14, min(0.0, BUSES[net]) - 0.2, x + 0.14, max(array_height, BUSES[net]) + 0.2)
+        square(top, "via3", x, BUSES[net], 0.095)
+for net, y in BUSES.items():
+    box(top, "m4", 0.5, y - 0.2, array_width - 0.5, y + 0.2)
+    label(top, "m4_label", net, array_width / 2, y)
 
 os.makedirs(os.path.dirname(os.path.abspath(OUT)), exist_ok=True)
 layout.write(OUT)
