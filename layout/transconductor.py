@@ -35,37 +35,39 @@ COLUMNS, ROWS = 16, 10
 # ---------------------------------------------------------------------------
 # pitches and positions, um
 # ---------------------------------------------------------------------------
-UNIT_WIDTH    = 6.0
-ROW_PITCH     = 8.6
-PAIR_X        = 1.05      # left edge of the signal pairs in the forward half
-NMOS_ENABLE_Y = 0.62
-NMOS_PAIR_Y   = 2.03
-PMOS_PAIR_Y   = 5.33
-PMOS_ENABLE_Y = 6.53
+UNIT_WIDTH    = 5.4
+ROW_PITCH     = 9.0
+PAIR_X        = 1.25      # left edge of the signal pairs in the forward half
+SWITCH_X      = PAIR_X - 1.02
+NMOS_SWITCH_Y = 0.72
+NMOS_PAIR_Y   = 1.84
+PMOS_PAIR_Y   = 5.44
+PMOS_SWITCH_Y = 5.70
 
-# The gp pads sit between the pairs and the gn pads outside them, so that no
-# gate line runs next to one of the other polarity: such a neighbour would
-# count twice its coupling as input capacitance.
-GATE_LINES  = {"gn_n": 1.70, "gp_n": 2.83, "gp_p": 4.83, "gn_p": 6.26}
-INNER_VIA_Y = 3.33
-BAR_Y       = (3.83, 4.33)
-TRACK_Y0, TRACK_PITCH, TRACKS = 1.60, 0.42, 14
+# Each gp line sits between the pairs and each gn line outside them, so that
+# lines of opposite polarity are far apart. Their coupling counts twice as
+# input capacitance.
+GATE_LINES  = {"gn_n": 1.10, "gp_n": 2.64, "gp_p": 4.94, "gn_p": 7.50}
+BAR_Y       = (3.45, 4.05)
+
+# enable tracks on Metal4, in order of use, kept off the gate lines
+TRACKS = [1.55, 1.97, 3.00, 3.42, 3.84, 4.26, 5.30, 5.72, 6.14, 6.56, 6.98, 0.45, 7.95, 8.37]
 
 VSS_RAIL = (0.0, 0.44)
-VDD_RAIL = (7.63, 8.07)
+VDD_RAIL = (8.11, 8.55)
 PTAP     = (0.07, 0.37)
-NTAP     = (7.70, 8.00)
-NWELL    = (5.02, 8.31)
+NTAP     = (8.18, 8.48)
+NWELL    = (5.13, 8.72)
 
-# X nets: inner strap of each half, outer strap of each half
-XP_STRIPE = PAIR_X + 1.17
-XN_STRIPE = UNIT_WIDTH - XP_STRIPE
-OUTER_LEFT = PAIR_X + 0.15
-OUTER_RIGHT = UNIT_WIDTH - OUTER_LEFT
+# X nets: drain straps of each half, stripes between the straps
+OUTER_STRAP = PAIR_X + 0.15
+INNER_STRAP = PAIR_X + 1.17
+XN_STRIPE   = 1.70
+XP_STRIPE   = UNIT_WIDTH - XN_STRIPE
 
-# enable pads: NMOS enable at the bottom, PMOS enable at the top
-NMOS_ENABLE_PAD = (PAIR_X - 0.165, NMOS_ENABLE_Y + 0.405)
-PMOS_ENABLE_PAD = (PAIR_X - 0.665, PMOS_ENABLE_Y + 0.405)
+# enable pads: NMOS switch above its device, PMOS switch below its device
+NMOS_ENABLE_PAD = (0.42, NMOS_SWITCH_Y + 1.34)
+PMOS_ENABLE_PAD = (0.85, PMOS_SWITCH_Y - 0.325)
 
 DRIVER_PITCH = 5.9
 DRIVER_Y0    = -3.4
@@ -161,30 +163,29 @@ pmos_switch = device("pmos", 2.0)
 # forward half of the unit cell
 # ---------------------------------------------------------------------------
 # The pair shares its source column: device A is mirrored onto device B's
-# source diffusion. The inverted half is this cell mirrored about the unit's
-# axis, so both halves are one drawing.
+# source diffusion. The switches stand beside the pairs. The inverted half is
+# this cell mirrored about the unit's axis, so both halves are one drawing.
 half = layout.create_cell("array_half")
 x = PAIR_X
+nmos_top = NMOS_PAIR_Y + 0.3
+pmos_top = PMOS_PAIR_Y + 0.6
 
-# signal pairs
+# devices
 for kind, y in ((nmos_signal, NMOS_PAIR_Y), (pmos_signal, PMOS_PAIR_Y)):
     place(half, kind, x + 0.81, y, pya.Trans.M90)
     place(half, kind, x + 0.51, y)
+place(half, nmos_switch, SWITCH_X, NMOS_SWITCH_Y)
+place(half, pmos_switch, SWITCH_X, PMOS_SWITCH_Y)
 
-# enable switches, gates horizontal
-place(half, nmos_switch, x + 1.16, NMOS_ENABLE_Y, pya.Trans.R90)
-place(half, pmos_switch, x + 1.66, PMOS_ENABLE_Y, pya.Trans.R90)
-
-# signal gates: gn pads outside the pairs, gp pads between them
-nmos_top = NMOS_PAIR_Y + 0.3
-pmos_top = PMOS_PAIR_Y + 0.6
+# gn gates, pads outside the pairs
 poly_contact(half, x + 1.065, GATE_LINES["gn_n"], via=True, grow=0.03)
 box(half, "poly", x + 0.85, GATE_LINES["gn_n"], x + 0.98, NMOS_PAIR_Y - 0.15)
 poly_contact(half, x + 1.065, GATE_LINES["gn_p"], via=True, grow=0.03)
 box(half, "poly", x + 0.85, pmos_top + 0.15, x + 0.98, GATE_LINES["gn_p"])
 
-# The gp pads fit between the drain straps only as a bare contact column,
-# with the via above it on a wider piece of Metal1.
+# gp gates, pads between the pairs
+# They fit between the drain straps only as a bare contact column, with the
+# via above it on a wider piece of Metal1.
 for edge, side in ((nmos_top, 1), (PMOS_PAIR_Y, -1)):
     contact_y = edge + side * 0.31
     box(half, "poly", x + 0.34, edge + side * 0.16, x + 0.64, edge + side * 0.46)
@@ -193,43 +194,52 @@ for edge, side in ((nmos_top, 1), (PMOS_PAIR_Y, -1)):
     square(half, "via1", x + 0.515, edge + side * 0.50, 0.095)
     square(half, "m2", x + 0.515, edge + side * 0.50, 0.145, 0.10)
 
-# enable gates, up to a Metal3 landing for the stub
-for pad_x, pad_y, gate_end in ((*NMOS_ENABLE_PAD, x + 0.05), (*PMOS_ENABLE_PAD, x - 0.45)):
-    poly_contact(half, pad_x, pad_y, grow=-0.03)
-    box(half, "poly", pad_x, pad_y - 0.065, gate_end, pad_y + 0.065)
-    stack_to_m3(half, pad_x, pad_y, along="y")
+# switch gates, up to a Metal3 landing for the enable stub
+gate_x = SWITCH_X + 0.34
+# The NMOS landing is square because a long one would reach the gp_n line.
+for (pad_x, pad_y), grow, landing_size in ((NMOS_ENABLE_PAD, -0.03, (0.19, 0.19)),
+                                           (PMOS_ENABLE_PAD, 0.03, (0.36, 0.10))):
+    poly_contact(half, pad_x, pad_y, grow=grow)
+    box(half, "poly", min(pad_x, gate_x), pad_y - 0.07, max(pad_x, gate_x + 0.13), pad_y + 0.07)
+    square(half, "via1", pad_x, pad_y, 0.095)
+    square(half, "m2", pad_x, pad_y, *landing_size)
+    square(half, "via2", pad_x, pad_y, 0.095)
+    landing(half, "m3", pad_x, pad_y, "y")
+box(half, "poly", gate_x, NMOS_SWITCH_Y + 1.1, gate_x + 0.13, NMOS_ENABLE_PAD[1])
+box(half, "poly", gate_x, PMOS_ENABLE_PAD[1], gate_x + 0.13, PMOS_SWITCH_Y - 0.1)
 
-# one pSD region over the PMOS pair and its switch
-box(half, "psd", x - 0.64, pmos_top, x + 1.96, PMOS_ENABLE_Y)
+# pSD of the PMOS switches joined across the unit edge
+box(half, "psd", 0.0, PMOS_SWITCH_Y - 0.3, SWITCH_X, PMOS_SWITCH_Y + 2.3)
 
-# sources: switch to pair, switch to rail
-box(half, "m1", x + 0.58, NMOS_ENABLE_Y + 0.58, x + 0.74, NMOS_PAIR_Y + 0.05)
-box(half, "m1", x + 0.58, pmos_top - 0.05, x + 0.74, PMOS_ENABLE_Y + 0.23)
-box(half, "m1", x + 0.16, VSS_RAIL[1] - 0.14, x + 1.16, NMOS_ENABLE_Y + 0.23)
-box(half, "m1", x - 0.34, PMOS_ENABLE_Y + 0.58, x + 1.66, VDD_RAIL[0] + 0.13)
+# sources: switch to rail, switch to pair
+box(half, "m1", SWITCH_X + 0.07, VSS_RAIL[1] - 0.14, SWITCH_X + 0.23, NMOS_SWITCH_Y + 0.1)
+box(half, "m1", SWITCH_X + 0.07, PMOS_SWITCH_Y + 1.9, SWITCH_X + 0.23, VDD_RAIL[0] + 0.1)
+box(half, "m1", SWITCH_X + 0.58, NMOS_PAIR_Y - 0.34, x + 0.74, NMOS_PAIR_Y - 0.18)
+box(half, "m1", x + 0.58, NMOS_PAIR_Y - 0.34, x + 0.74, NMOS_PAIR_Y + 0.05)
+box(half, "m1", SWITCH_X + 0.58, pmos_top + 0.18, x + 0.74, pmos_top + 0.34)
+box(half, "m1", x + 0.58, pmos_top - 0.05, x + 0.74, pmos_top + 0.34)
 
 # drain straps, NMOS to PMOS
-for strap_x in (OUTER_LEFT, XP_STRIPE):
+for strap_x in (OUTER_STRAP, INNER_STRAP):
     box(half, "m1", strap_x - 0.08, NMOS_PAIR_Y, strap_x + 0.08, pmos_top)
-stack_to_m3(half, XP_STRIPE, INNER_VIA_Y)
 
 # ---------------------------------------------------------------------------
 # unit cells
 # ---------------------------------------------------------------------------
-# The outer straps cross to the far stripe on two bars. The two variants
-# swap the bars' heights and alternate by column, so no gate net sees one X
-# net's bar more often than the other's.
+# Each bar joins an inner strap, the stripe of its net and the outer strap
+# of the same net. The two variants swap the bars' heights and alternate by
+# column, so no gate net sees one X net's bar more often than the other's.
 units = []
 for name, (xn_bar, xp_bar) in (("array_unit_even", BAR_Y), ("array_unit_odd", BAR_Y[::-1])):
     unit = layout.create_cell(name)
     place(unit, half, 0, 0)
     place(unit, half, UNIT_WIDTH, 0, pya.Trans.M90)
-    via1(unit, OUTER_LEFT, xn_bar)
-    box(unit, "m2", OUTER_LEFT - 0.145, xn_bar - 0.10, XN_STRIPE + 0.145, xn_bar + 0.10)
-    via2(unit, XN_STRIPE, xn_bar)
-    via1(unit, OUTER_RIGHT, xp_bar)
-    box(unit, "m2", XP_STRIPE - 0.145, xp_bar - 0.10, OUTER_RIGHT + 0.145, xp_bar + 0.10)
-    via2(unit, XP_STRIPE, xp_bar)
+    for y, straps, stripe in ((xn_bar, (OUTER_STRAP, UNIT_WIDTH - INNER_STRAP), XN_STRIPE),
+                              (xp_bar, (INNER_STRAP, UNIT_WIDTH - OUTER_STRAP), XP_STRIPE)):
+        box(unit, "m2", straps[0] - 0.145, y - 0.10, straps[1] + 0.145, y + 0.10)
+        for strap_x in straps:
+            via1(unit, strap_x, y)
+        via2(unit, stripe, y)
     units.append(unit)
 
 # ---------------------------------------------------------------------------
@@ -313,12 +323,12 @@ def check_placement():
 
 check_placement()
 ROW_SEGMENTS = segment_rows()
-assert max(len(names) for names in ROW_SEGMENTS.values()) * 2 <= TRACKS
+assert max(len(names) for names in ROW_SEGMENTS.values()) * 2 <= len(TRACKS)
 
 # rails, taps and wells of every row
 LEFT_VSS, LEFT_VDD = -0.8, -1.5
-RIGHT_GATE = {"gp_n": 96.7, "gn_n": 97.25, "gp_p": 97.8, "gn_p": 98.35}
-RIGHT_VSS, RIGHT_VDD = 99.0, 99.7
+RIGHT_GATE = {net: array_width + 0.7 + 0.55 * index for index, net in enumerate(("gp_n", "gn_n", "gp_p", "gn_p"))}
+RIGHT_VSS, RIGHT_VDD = array_width + 3.0, array_width + 3.7
 for row in range(ROWS):
     base = row * ROW_PITCH
     box(top, "m1", LEFT_VDD - 0.2, base + VSS_RAIL[0], RIGHT_VDD + 0.2, base + VSS_RAIL[1])
@@ -343,8 +353,8 @@ enable_tracks = {}
 for row in range(ROWS):
     base = row * ROW_PITCH
     for index, name in enumerate(ROW_SEGMENTS[row]):
-        enable_tracks[row, name, "en"] = base + TRACK_Y0 + TRACK_PITCH * 2 * index
-        enable_tracks[row, name, "enb"] = base + TRACK_Y0 + TRACK_PITCH * (2 * index + 1)
+        enable_tracks[row, name, "en"] = base + TRACKS[2 * index]
+        enable_tracks[row, name, "enb"] = base + TRACKS[2 * index + 1]
     for column, name in enumerate(PLACEMENT[row].split()):
         left = column * UNIT_WIDTH
         place(top, units[column % 2], left, base)
