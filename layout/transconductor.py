@@ -71,7 +71,7 @@ PMOS_ENABLE_PAD = (0.85, PMOS_SWITCH_Y - 0.325)
 
 DRIVER_PITCH = 5.9
 DRIVER_Y0    = -3.4
-DRIVER_X     = -19.6
+DRIVER_X     = -19.9
 
 # ---------------------------------------------------------------------------
 # layers
@@ -326,7 +326,7 @@ ROW_SEGMENTS = segment_rows()
 assert max(len(names) for names in ROW_SEGMENTS.values()) * 2 <= len(TRACKS)
 
 # rails, taps and wells of every row
-LEFT_VSS, LEFT_VDD = -0.8, -1.5
+LEFT_VSS, LEFT_VDD = -1.1, -1.8
 RIGHT_GATE = {net: array_width + 0.7 + 0.55 * index for index, net in enumerate(("gp_n", "gn_n", "gp_p", "gn_p"))}
 RIGHT_VSS, RIGHT_VDD = array_width + 3.0, array_width + 3.7
 for row in range(ROWS):
@@ -348,6 +348,19 @@ for row in range(ROWS):
         box(top, "m2", 0.0, base + y - 0.10, RIGHT_GATE[net] + 0.145, base + y + 0.10)
         via2(top, RIGHT_GATE[net], base + y)
 
+# Dummy gates at both array edges take the place of the missing neighbour's
+# switch gates. They lie on no diffusion and are tied to the rails, so they
+# form no device and no floating node.
+for row in range(ROWS):
+    base = row * ROW_PITCH
+    for x in (-(SWITCH_X + 0.405), array_width + SWITCH_X + 0.405):
+        for low, high, rail in ((VSS_RAIL[0] + 0.07, NMOS_SWITCH_Y + 1.18, VSS_RAIL),
+                                (PMOS_SWITCH_Y - 0.18, VDD_RAIL[1] - 0.07, VDD_RAIL)):
+            box(top, "poly", x - 0.065, base + low, x + 0.065, base + high)
+            rail_y = base + sum(rail) / 2
+            square(top, "poly", x, rail_y, 0.15)
+            square(top, "cont", x, rail_y, 0.08)
+
 # units
 enable_tracks = {}
 for row in range(ROWS):
@@ -367,7 +380,7 @@ for row in range(ROWS):
             via3(top, stub_x, track)
 
 # enable tracks, out to the trunks at the left
-ENABLE_TRUNK_X0 = -2.2
+ENABLE_TRUNK_X0 = -2.5
 trunk_x = {"F": {"en": LEFT_VDD, "enb": LEFT_VSS}}
 for segment in range(1, 16):
     trunk_x[str(segment)] = {"en": ENABLE_TRUNK_X0 - 0.84 * (segment - 1),
