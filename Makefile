@@ -7,7 +7,7 @@ CONFIGS  := $(filter-out %.limits.toml, $(CONFIGS))
 CORNERS  := typ slow_cold slow_hot fast_cold
 PYTHON   ?= python3
 
-.PHONY: all build channel check test signoff sweep tone-calibration short-resistance mismatch-dc clean
+.PHONY: all build channel check test signoff layout admittance sweep tone-calibration short-resistance mismatch-dc clean
 
 all: channel
 
@@ -22,6 +22,19 @@ channel: build
 	signoff sim signoff/pga.toml channel --corner typ
 
 # ---------------------------------------------------------------------------
+# transconductor layout
+# ---------------------------------------------------------------------------
+# Always rebuilt, in seconds, because a planted fault patches the script in a
+# copy whose build folder may look newer than the patch.
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+LAYOUT_GDS   := build/layout/transconductor.gds
+
+layout:
+	mkdir -p $(dir $(LAYOUT_GDS))
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/transconductor.py -rd out=$(LAYOUT_GDS)
+	$(PYTHON) -m doc.plots.layout_plot $(LAYOUT_GDS) doc/plots/layout.png
+
+# ---------------------------------------------------------------------------
 # tests and sign-off
 # ---------------------------------------------------------------------------
 check: test signoff
@@ -29,7 +42,7 @@ check: test signoff
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: build
+signoff: build layout
 	@status=0; for config in $(CONFIGS); do \
 	    signoff run $$config || status=1; \
 	done; exit $$status
