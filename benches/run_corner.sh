@@ -3,6 +3,7 @@
 # run_corner.sh    run a plain deck at one named corner
 # ---------------------------------------------------------------------------
 # usage: benches/run_corner.sh DECK CORNER RUNDIR [SEED]
+# TRANSCONDUCTOR_NETLIST, when set, replaces the array's schematic.
 set -euo pipefail
 
 deck=$1
@@ -34,6 +35,9 @@ cells=""
 for block in "$root"/circuits/*.spice; do
   name=$(basename "$block")
   [ "$name" = channel.spice ] && continue
+  if [ "$name" = transconductor.spice ] && [ -n "${TRANSCONDUCTOR_NETLIST:-}" ]; then
+    block=$TRANSCONDUCTOR_NETLIST
+  fi
   sed "s|\$ROOT|$root|g" "$block" > "$rundir/cells/$name"
   cells="$cells $rundir/cells/$name"
 done

@@ -1,0 +1,38 @@
+#!/usr/bin/env bash
+# ---------------------------------------------------------------------------
+# admittance.sh    gate-net admittance and coupling of the drawn array
+# ---------------------------------------------------------------------------
+# usage: benches/admittance.sh CORNER
+set -euo pipefail
+root=$(cd "$(dirname "$0")/.." && pwd)
+corner=$1
+build=$root/build/admittance/$corner
+netlist=$root/build/extracted/transconductor.spice
+mkdir -p "$build"
+
+# extracted array and its couplings
+(cd "$root" && signoff extract signoff/transconductor.toml transconductor)
+python3 -m model.coupling "$netlist" || status=$?
+
+# Amplifier with sense sources on the gate nets. The array's gate pins are
+# renamed so that each sense source sits between the input network and the
+# array.
+{
+    echo "* amplifier with gate-net sense sources, written by benches/admittance.sh"
+    sed -n '/^\.subckt amplifier /,/^\.ends amplifier/p' "$root/circuits/channel.spice" |
+        sed -e 's/^\.subckt amplifier /.subckt amplifier_sensed gp_n gp_p gn_n gn_p gp_n_array gp_p_array gn_n_array gn_p_array /' \
+            -e 's/^\.ends amplifier/.ends amplifier_sensed/' \
+            -e 's/^Xgm gp_n gp_p gn_n gn_p /Xgm gp_n_array gp_p_array gn_n_array gn_p_array /'
+    sed -e 's/^Xamp /Xamp gp_n gp_p gn_n gn_p gp_n_array gp_p_array gn_n_array gn_p_array /' \
+        -e 's/ amplifier$/ amplifier_sensed/' -e "s|\$ROOT|$root|g" "$root/benches/ac_setup.spice"
+    for net in gp_n gp_p gn_n gn_p; do
+        echo "vsense_$net $net ${net}_array 0"
+    done
+} > "$build/setup_sensed.spice"
+grep -q '^Xgm gp_n_array' "$build/setup_sensed.spice" && grep -q 'amplifier_sensed$' "$build/setup_sensed.spice" ||
+    { echo "admittance.sh: the sense sources could not be placed" >&2; exit 1; }
+
+# extracted array in place of its schematic
+TRANSCONDUCTOR_NETLIST=$netlist "$root/benches/run_corner.sh" "$root/benches/admittance.sp" "$corner" "$build"
+python3 -m model.admittance "$build"
+exit ${status:-0}
