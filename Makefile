@@ -68,5 +68,8 @@ short-resistance:
 mismatch-dc:
 	benches/mismatch_dc.sh typ 10
 
+admittance: layout
+	benches/admittance.sh typ
+
 clean:
 	rm -rf build
