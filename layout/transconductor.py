@@ -47,11 +47,13 @@ PMOS_SWITCH_Y = 5.70
 # Each gp line sits between the pairs and each gn line outside them, so that
 # lines of opposite polarity are far apart. Their coupling counts twice as
 # input capacitance.
-GATE_LINES  = {"gn_n": 1.10, "gp_n": 2.64, "gp_p": 4.94, "gn_p": 7.50}
-BAR_Y       = (3.45, 4.05)
+GATE_LINES  = {"gn_n": 1.10, "gp_n": 2.65, "gp_p": 4.93, "gn_p": 7.50}
+BAR_Y       = (3.58, 4.00)
 
 # enable tracks on Metal4, in order of use, kept off the gate lines
-TRACKS = [1.55, 1.97, 3.00, 3.42, 3.84, 4.26, 5.30, 5.72, 6.14, 6.56, 6.98, 0.45, 7.95, 8.37]
+# The first ones lie between the gp lines, where a stub from either switch
+# crosses only one gp line.
+TRACKS = [3.00, 3.42, 3.84, 4.26, 1.55, 1.97, 5.30, 5.72, 6.14, 6.56, 6.98, 0.45, 7.95, 8.37]
 
 VSS_RAIL = (0.0, 0.44)
 VDD_RAIL = (8.11, 8.55)
@@ -59,10 +61,10 @@ PTAP     = (0.07, 0.37)
 NTAP     = (8.18, 8.48)
 NWELL    = (5.13, 8.72)
 
-# X nets: drain straps of each half, stripes between the straps
+# X nets: drain straps of each half, stripes over the outer straps
 OUTER_STRAP = PAIR_X + 0.15
 INNER_STRAP = PAIR_X + 1.17
-XN_STRIPE   = 1.70
+XN_STRIPE   = OUTER_STRAP
 XP_STRIPE   = UNIT_WIDTH - XN_STRIPE
 
 # enable pads: NMOS switch above its device, PMOS switch below its device
@@ -184,15 +186,16 @@ poly_contact(half, x + 1.065, GATE_LINES["gn_p"], via=True, grow=0.03)
 box(half, "poly", x + 0.85, pmos_top + 0.15, x + 0.98, GATE_LINES["gn_p"])
 
 # gp gates, pads between the pairs
-# They fit between the drain straps only as a bare contact column, with the
-# via above it on a wider piece of Metal1.
+# Each pad sits midway between the drain straps, with the via on the
+# contact, because its side coupling to the straps loads the gate net.
 for edge, side in ((nmos_top, 1), (PMOS_PAIR_Y, -1)):
-    contact_y = edge + side * 0.31
-    box(half, "poly", x + 0.34, edge + side * 0.16, x + 0.64, edge + side * 0.46)
-    square(half, "cont", x + 0.49, contact_y, 0.08)
-    box(half, "m1", x + 0.41, edge + side * 0.18, x + 0.62, edge + side * 0.65)
-    square(half, "via1", x + 0.515, edge + side * 0.50, 0.095)
-    square(half, "m2", x + 0.515, edge + side * 0.50, 0.145, 0.10)
+    contact_y = edge + side * 0.51
+    box(half, "poly", x + 0.34, edge + side * 0.10, x + 0.47, edge + side * 0.66)
+    box(half, "poly", x + 0.34, edge + side * 0.36, x + 0.81, edge + side * 0.66)
+    square(half, "cont", x + 0.66, contact_y, 0.08)
+    box(half, "m1", x + 0.515, edge + side * 0.35, x + 0.805, edge + side * 0.67)
+    square(half, "via1", x + 0.66, contact_y, 0.095)
+    square(half, "m2", x + 0.66, contact_y, 0.145, 0.10)
 
 # switch gates, up to a Metal3 landing for the enable stub
 gate_x = SWITCH_X + 0.34
