@@ -153,7 +153,10 @@ def stack_to_m3(cell, x, y, along="x"):
 # kit devices
 # ---------------------------------------------------------------------------
 def device(kind, width):
-    return layout.create_cell(kind, "SG13_dev", {"w": f"{width}u", "l": "0.13u", "ng": "1"})
+    cell = layout.create_cell(kind, "SG13_dev", {"w": f"{width}u", "l": "0.13u", "ng": "1"})
+    if cell is None:
+        raise RuntimeError(f"no {kind} PCell, is KLAYOUT_PATH the kit's klayout folder?")
+    return cell
 
 
 nmos_signal = device("nmos", 0.3)
