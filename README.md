@@ -53,6 +53,26 @@ tuned yet.
 | model agreement | ≤ 0.5 dB | not built | | model | pending |
 | flow slack and routing | ≥ 0 ns, 0 | not built | | flow | pending |
 
+The transconductor array is drawn (`layout/transconductor.py`, 110.4 µm by 96.3 µm or
+10,632 µm² with its drivers and trunks, 86.4 µm by 90.0 µm for the units alone). It has no DRC
+violation in the kit's deck and matches its schematic in LVS (1980 devices). Its extracted
+netlist replaces the schematic in both sign-off configurations. The figures below compare the
+extracted array with the schematic at typ, all from the ac bench.
+
+| figure | schematic | extracted array | run |
+|---|---|---|---|
+| gain, top code | 26.71 dB | 26.11 dB | `signoff sim signoff/pga.toml ac --corner typ` |
+| gain, bottom code | 0.69 dB | 0.09 dB | same |
+| bandwidth, lowest over 16 codes | 1022 MHz | 868 MHz | same |
+| phase spread at 400 MHz | 0.006° | 0.013° | same |
+| gain, top code, four corners | 26.05 to 28.47 dB | 25.39 to 27.95 dB | `signoff run signoff/transconductor.toml` |
+
+The extracted gate nets carry 200 to 270 fF of wiring each, against 30 fF estimated on the
+schematic, which costs 0.6 dB of gain. The top-code gain at fast_cold (25.39 dB) misses the
+26 dB row of the analog configuration. The gate-net coupling to xp less that to xn is at most
+0.87 fF against 8 fF, and the forward coupling is 0.45 fF against 4 fF (`make admittance`).
+The datasheet's section 7 gives the placement map and the layout figures.
+
 Rows that are not met yet, and every part of the specification that is not built, are listed
 with their reasons in `signoff/pending`.
 
@@ -67,7 +87,9 @@ machines and is not part of this repository. Only a run whose last line is SIGNO
 signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 Further make targets run the design-review checks that are not sign-off rows:
-`make sweep` (unit device sweep at four corners), `make tone-calibration` (a 1 mV, 100 MHz tone
+`make layout` (the array's GDS in `build/layout/` and `doc/plots/layout.png`, also run by
+`make check`), `make admittance` (gate-net admittance at 400 MHz at codes 0 and 15, and the
+gate-net coupling to X of the extracted array), `make sweep` (unit device sweep at four corners), `make tone-calibration` (a 1 mV, 100 MHz tone
 through calibration at typ and slow_cold), `make short-resistance` (the input short at four
 corners) and `make mismatch-dc` (X and OUT common modes over 10 mismatch samples). `make logic-bench` runs the logic's own testbench in Icarus.
 
@@ -77,11 +99,13 @@ corners) and `make mismatch-dc` (X and OUT common modes over 10 mismatch samples
 |---|---|
 | `circuits/` | one SPICE subcircuit per block, `channel.spice` on top |
 | `benches/` | ngspice testbenches and the corner runner for hand runs |
+| `layout/` | KLayout script of the transconductor array on the kit's PCells |
 | `rtl/`, `tb/` | calibration logic and its testbenches |
 | `model/` | measurement programs that turn bench output into figures |
 | `tests/` | pytest tests of the measurement programs, planted faults in `tests/faults/` |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `doc/` | datasheet, design review table and design notes |
 
-Tools used: ngspice 45 with the kit's PSP models, Icarus Verilog 13 through ngspice's
+Tools used: ngspice 45 with the kit's PSP models, KLayout 0.30 with the kit's PCells (and the
+klayout Python module for the layout picture), Icarus Verilog 13 through ngspice's
 `d_cosim`, Yosys, Python 3 with numpy, scipy, pytest and matplotlib, and `signoff`.

@@ -93,3 +93,84 @@ corners is the next step of the design.
 The plots in `doc/plots/` were made by `doc/plots/make_plots.py` from the typical-corner runs
 of the ac and calibration benches. `gain_phase.png` shows gain and phase at the 16 codes, and
 `calibration.png` shows the output during the offset search. The ac data come from `signoff sim signoff/pga.toml ac --corner typ` and the calibration data from the quiet typ run of `make tone-calibration`.
+
+## 7. Layout of the transconductor
+
+The transconductor is the drawn block. `layout/transconductor.py` places the kit's PCells in a
+grid of 16 columns by 10 rows of unit cells at a pitch of 5.4 µm by 9.0 µm, with the segment
+drivers in a column at the left edge and the supply and gate-net trunks at the edges. The unit
+cell is drawn once as its forward half, and the inverted half is that drawing mirrored about the
+cell's vertical axis. Each half holds its NMOS and PMOS signal pairs, each pair on one diffusion
+with a shared source, and its two enable switches upright beside the pairs. The gp gate lines
+run between the NMOS and PMOS pairs and the gn lines outside them, so that no gate line runs
+next to one of the other polarity. xp and xn run as a pair of Metal3 stripes over every column,
+and two Metal2 bars in each unit join the drain straps to them. The bars' heights alternate from
+column to column, so that neither X net is nearer a gate line over the row. Each row carries on
+Metal4 only the enable lines of the segments placed in it, and every line crosses every stripe
+of the row. Poly lines tied to the rails stand beside the outer columns in place of the missing
+neighbours' switch gates and form no device.
+
+The placement map is given in the following table, with row 9 at the top as drawn. F is an
+always-forward unit and a number is the segment of the code table. Every segment of even
+size, and the always-forward group, is point-symmetric about the array's centre. The odd
+segments have one unit off the symmetric pairs, and their centroids lie within 0.71 unit pitch
+of the centre (segments 1 to 3, a single unit each next to the centre) and within 0.53 pitch
+for the others.
+
+| row | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 9 | F | F | F | F | F | F | F | F | F | F | F | F | F | F | F | F |
+| 8 | F | F | F | F | 15 | 15 | 15 | 15 | 15 | 15 | 15 | 15 | F | F | F | F |
+| 7 | 14 | 14 | 14 | 14 | 13 | 13 | 12 | 12 | 15 | 12 | 13 | 13 | 13 | 14 | 14 | 14 |
+| 6 | F | F | F | F | 10 | 9 | 11 | 8 | 11 | 11 | 9 | 10 | F | F | F | F |
+| 5 | F | F | F | F | F | 7 | 5 | 7 | 2 | 4 | 6 | F | F | F | F | F |
+| 4 | F | F | F | F | F | 6 | 4 | 1 | 3 | 5 | 7 | F | F | F | F | F |
+| 3 | F | F | F | F | 10 | 9 | 11 | 8 | 8 | 11 | 9 | 10 | F | F | F | F |
+| 2 | 14 | 14 | 14 | 13 | 13 | 13 | 12 | 12 | 12 | 12 | 13 | 13 | 14 | 14 | 14 | 14 |
+| 1 | F | F | F | F | 15 | 15 | 15 | 15 | 15 | 15 | 15 | 15 | F | F | F | F |
+| 0 | F | F | F | F | F | F | F | F | F | F | F | F | F | F | F | F |
+
+The checks and the figures of the drawn array are listed in the following table. They come
+from `signoff run signoff/transconductor.toml` and `make admittance` at typ, on the extracted
+array, with the other blocks as schematics.
+
+| item | value |
+|---|---|
+| size, drivers and trunks included | 110.4 µm by 96.3 µm, 10,632 µm² |
+| unit array alone | 86.4 µm by 90.0 µm |
+| DRC, kit deck | no violation |
+| LVS | 1980 devices and 23 ports match |
+| extracted wiring capacitance | 3545 fF |
+| coupling of gp_n, gp_p, gn_n, gn_p to xp less that to xn | 0.87, 0.07, -0.23, 0.26 fF (at most 8 fF) |
+| forward coupling C_ff | 0.45 fF (at most 4 fF) |
+| gate-net capacitance at 400 MHz, code 0 | 374, 458, 363, 393 fF |
+| its change from code 0 to code 15 | -2.1, -4.2, +3.5, +3.2 fF |
+
+The gate-net capacitance is the susceptance of each gate net at 400 MHz seen from the input
+network, with the amplifier driven differentially, divided by 2π·400 MHz. With the schematic
+array and no wire estimate the same bench gives 144 fF (gp_n, gn_n) and 238 fF (gp_p, gn_p), and
+changes of at most 2.9 fF.
+
+The ac figures at typ are compared in the following table. The schematic figures are those of
+section 5, taken with estimated wire loads of 30 fF a gate net and 40 fF a node of X, and the
+extracted figures come from `signoff sim signoff/pga.toml ac --corner typ` with the extracted
+array.
+
+| figure | schematic | extracted array |
+|---|---|---|
+| gain, code 15 | 26.71 dB | 26.11 dB |
+| gain, code 0 | 0.69 dB | 0.09 dB |
+| lowest -3 dB bandwidth | 1022 MHz | 868 MHz |
+| phase spread at 400 MHz | 0.006° | 0.013° |
+
+The extracted array costs 0.6 dB of gain at both ends of the range, because its gate nets carry
+200 to 270 fF of wiring where the schematic estimated 30 fF. The top-code gain of the
+analog configuration's ac bench, on the extracted array, is given in the following table for
+the four corners.
+
+| corner | typ | slow_cold | slow_hot | fast_cold |
+|---|---|---|---|---|
+| gain, code 15 | 26.11 dB | 27.95 dB | 26.59 dB | 25.39 dB |
+
+The fast_cold figure misses the specification's 26 dB, and is listed as pending. The picture of
+the layout is `doc/plots/layout.png`, written by `doc/plots/layout_plot.py` in `make layout`.
