@@ -58,7 +58,10 @@ The findings and their present state are listed in the following table.
        imbalance gives ±1°.
      - risks phase after extraction
      - Mirror-symmetric unit paths, extracted gate-net coupling to xp and xn within 8 fF.
-     - Not run: the array is not drawn yet, and the input-admittance run is not built.
+     - ``make admittance`` on the extracted array at typ: gate-net coupling to xp less that to
+       xn of 0.87, 0.07, -0.23 and 0.26 fF (gp_n, gp_p, gn_n, gn_p), forward coupling 0.45 fF,
+       and a change of gate-net capacitance at 400 MHz from code 0 to code 15 of -4.2 to
+       +3.5 fF (-10.6 to +8.8 µS). ``ac`` with the extracted array at typ: phase spread 0.013°.
    * - DR6
      - With a registered set-up state, enable just after a clock edge gives done at 500 ns
        plus delays.
@@ -136,4 +139,8 @@ The findings and their present state are listed in the following table.
      - risks phase after extraction
      - A configuration of kind analog for the transconductor, with the ac bench run on the
        extracted array at all four corners.
-     - Not built: the array is not drawn yet. Listed as pending.
+     - ``signoff run signoff/transconductor.toml``: no DRC violation, LVS match of 1980
+       devices, and a top-code gain of 25.39 dB (fast_cold) to 27.95 dB (slow_cold) on the
+       extracted array, 26.11 dB at typ. fast_cold misses 26 dB and is listed as pending. The
+       16-code ``ac`` of ``signoff/pga.toml`` at typ on the extracted array gives 0.013° of
+       phase spread and 868 MHz of bandwidth.
