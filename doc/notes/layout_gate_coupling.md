@@ -8,8 +8,8 @@ to 24.88 dB (`signoff sim signoff/transconductor.toml ac --corner typ`, extracte
 
 The lines were ordered by polarity instead. Each gp line runs between the NMOS and PMOS pairs
 and each gn line outside them, the gp pads sit between the drain straps, the enable switches
-stand beside the pairs, and the gate lines keep off the rails. The top-code gain rose to 26.09 dB
-with the same bench, and to 26.09 dB in the 16-code `ac` run of `signoff/pga.toml` at typ.
+stand beside the pairs, and the gate lines keep off the rails. The top-code gain rose to 26.11 dB
+with the same bench, and to 26.11 dB in the 16-code `ac` run of `signoff/pga.toml` at typ.
 
 About 0.6 dB is still lost against the schematic, whose wire estimate was 30 fF a gate net. The
 extraction gives 200 to 270 fF of wiring a gate net. Some 60 fF of that is the fringe of 10 rows
