@@ -143,13 +143,14 @@ array, with the other blocks as schematics.
 | extracted wiring capacitance | 3545 fF |
 | coupling of gp_n, gp_p, gn_n, gn_p to xp less that to xn | 0.87, 0.07, -0.23, 0.26 fF (at most 8 fF) |
 | forward coupling C_ff | 0.45 fF (at most 4 fF) |
-| gate-net capacitance at 400 MHz, code 0 | 374, 458, 363, 393 fF |
+| gate-net capacitance at 400 MHz, code 0 (same order) | 374, 458, 363, 393 fF |
 | its change from code 0 to code 15 | -2.1, -4.2, +3.5, +3.2 fF |
 
 The gate-net capacitance is the susceptance of each gate net at 400 MHz seen from the input
-network, with the amplifier driven differentially, divided by 2π·400 MHz. With the schematic
-array and no wire estimate the same bench gives 144 fF (gp_n, gn_n) and 238 fF (gp_p, gn_p), and
-changes of at most 2.9 fF.
+network, with the amplifier driven differentially, divided by 2π·400 MHz. The same deck
+(`benches/admittance.sp` through `benches/run_corner.sh` at typ) on the schematic array, which
+has no wire estimate, gives 144 fF (gp_n, gn_n) and 238 fF (gp_p, gn_p), and changes of at most
+2.9 fF.
 
 The ac figures at typ are compared in the following table. The schematic figures are those of
 section 5, taken with estimated wire loads of 30 fF a gate net and 40 fF a node of X, and the
@@ -175,5 +176,6 @@ the four corners.
 The fast_cold figure misses the specification's 26 dB, and is listed as pending. The 16-code
 `ac` runs of `signoff/pga.toml` on the extracted array give, at fast_cold and slow_cold, a
 bottom-code gain of -0.63 dB and 1.93 dB, a lowest bandwidth of 845 MHz and 778 MHz, and a phase
-spread of 0.021° and 0.013°. The bottom-code gain at fast_cold misses its 0 to 2 dB window. The picture of
-the layout is `doc/plots/layout.png`, written by `doc/plots/layout_plot.py` in `make layout`.
+spread of 0.021° and 0.013°. The bottom-code gain at fast_cold misses its 0 to 2 dB window.
+The picture of the layout is `doc/plots/layout.png`, written by `doc/plots/layout_plot.py` in
+`make layout`.
