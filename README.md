@@ -66,10 +66,12 @@ extracted array with the schematic at typ, all from the ac bench.
 | bandwidth, lowest over 16 codes | 1022 MHz | 868 MHz | same |
 | phase spread at 400 MHz | 0.006° | 0.013° | same |
 | gain, top code, four corners | 26.05 to 28.47 dB | 25.39 to 27.95 dB | `signoff run signoff/transconductor.toml` |
+| whole channel, calibrated, top-code tone | 26.81 dB | 26.19 dB | `signoff sim signoff/pga.toml channel --corner typ` |
+| same, fast_cold | 26.13 dB | 25.45 dB | same, `--corner fast_cold` |
 
 The extracted gate nets carry 200 to 270 fF of wiring each, against 30 fF estimated on the
-schematic, which costs 0.6 dB of gain. The top-code gain at fast_cold (25.39 dB) misses the
-26 dB row of the analog configuration. The gate-net coupling to xp less that to xn is at most
+schematic, which costs 0.6 dB of gain. The top-code gain at fast_cold (25.39 dB in the ac
+bench, 25.45 dB in the whole channel) misses the 26 dB rows. The gate-net coupling to xp less that to xn is at most
 0.87 fF against 8 fF, and the forward coupling is 0.45 fF against 4 fF (`make admittance`).
 The datasheet's section 7 gives the placement map and the layout figures.
 

@@ -176,6 +176,8 @@ the four corners.
 The fast_cold figure misses the specification's 26 dB, and is listed as pending. The 16-code
 `ac` runs of `signoff/pga.toml` on the extracted array give, at fast_cold and slow_cold, a
 bottom-code gain of -0.63 dB and 1.93 dB, a lowest bandwidth of 845 MHz and 778 MHz, and a phase
-spread of 0.021° and 0.013°. The bottom-code gain at fast_cold misses its 0 to 2 dB window.
+spread of 0.021° and 0.013°. The bottom-code gain at fast_cold misses its 0 to 2 dB window. The
+whole channel, calibrated, gives a top-code gain of 26.19 dB at typ and 25.45 dB at fast_cold
+(`signoff sim signoff/pga.toml channel`), against 26.81 dB and 26.13 dB on the schematic.
 The picture of the layout is `doc/plots/layout.png`, written by `doc/plots/layout_plot.py` in
 `make layout`.
