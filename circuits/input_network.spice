@@ -5,14 +5,15 @@
 .subckt input_network inp inn gp_n gp_p gn_n gn_p bias_n bias_p short vdd vss
 
 * coupling, one capacitor per gate net
-* 2 pF against about 0.2 pF of gates keeps 0.9 of the signal
-Xcpn inp gp_n cap_cmim w=36.5e-6 l=36.5e-6
-Xcpp inp gp_p cap_cmim w=36.5e-6 l=36.5e-6
-Xcnn inn gn_n cap_cmim w=36.5e-6 l=36.5e-6
-Xcnp inn gn_p cap_cmim w=36.5e-6 l=36.5e-6
+* 4 pF against about 0.45 pF of gates and extracted wiring keeps 0.9 of the
+* signal
+Xcpn inp gp_n cap_cmim w=51.6e-6 l=51.6e-6
+Xcpp inp gp_p cap_cmim w=51.6e-6 l=51.6e-6
+Xcnn inn gn_n cap_cmim w=51.6e-6 l=51.6e-6
+Xcnp inn gn_p cap_cmim w=51.6e-6 l=51.6e-6
 
 * gate bias
-* 16.5 kOhm with 2.2 pF puts the high-pass corner near 4 MHz
+* 16.5 kOhm with 4.4 pF puts the high-pass corner near 2 MHz
 Xrpn gp_n bias_n vss rhigh w=0.5e-6 l=5e-6 b=0
 Xrnn gn_n bias_n vss rhigh w=0.5e-6 l=5e-6 b=0
 Xrpp gp_p bias_p vss rhigh w=0.5e-6 l=5e-6 b=0

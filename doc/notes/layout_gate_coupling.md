@@ -18,3 +18,9 @@ is the lines crossing the drain straps and X stripes and the other-polarity line
 Removing every gate-net capacitor from the extracted netlist in a scratch copy of the run gave
 27.07 dB, and removing every X-net capacitor other than those to the gate nets changed the gain
 by less than 0.01 dB, so the gate nets are the ones to watch in any later drawing.
+
+The coupling capacitors of the input network were raised from 2 pF to 4 pF (51.6 µm square
+cap_cmim), so the coupling ratio is about 0.9 again with the extracted gate nets. With the
+current-biased X loads and the extracted array the top-code gain is then 27.01 dB at typ and
+26.69 to 27.53 dB over the four corners (`signoff sim signoff/pga.toml ac --corner CORNER`,
+extracted array). The bias resistors' high-pass corner moved from about 4 MHz to about 2 MHz.
