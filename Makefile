@@ -7,7 +7,7 @@ CONFIGS  := $(filter-out %.limits.toml, $(CONFIGS))
 CORNERS  := typ slow_cold slow_hot fast_cold
 PYTHON   ?= python3
 
-.PHONY: all build channel check test signoff layout admittance sweep tone-calibration short-resistance mismatch-dc clean
+.PHONY: all build channel check test signoff layout extracted admittance sweep tone-calibration short-resistance mismatch-dc clean
 
 all: channel
 
@@ -33,6 +33,12 @@ layout:
 	mkdir -p $(dir $(LAYOUT_GDS))
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/transconductor.py -rd out=$(LAYOUT_GDS)
 	$(PYTHON) -m doc.plots.layout_plot $(LAYOUT_GDS) doc/plots/layout.png
+
+# extracted array for the hand runs
+EXTRACTED := $(CURDIR)/build/extracted/transconductor.spice
+
+extracted: layout
+	signoff extract signoff/transconductor.toml transconductor
 
 # ---------------------------------------------------------------------------
 # tests and sign-off
@@ -73,15 +79,15 @@ mismatch-dc:
 trim-range: build
 	benches/trim_range.sh 10 slow_cold fast_cold
 
-mismatch-ac:
-	benches/mismatch_ac.sh 5 typ
+mismatch-ac: extracted
+	TRANSCONDUCTOR_NETLIST=$(EXTRACTED) benches/mismatch_ac.sh 5 typ
 
 linearity:
 	benches/linearity.sh typ slow_cold
 
 # crossed corners are hand runs only and stay out of every configuration
-crossed:
-	benches/crossed.sh
+crossed: build extracted
+	TRANSCONDUCTOR_NETLIST=$(EXTRACTED) benches/crossed.sh
 
 admittance: layout
 	benches/admittance.sh typ
