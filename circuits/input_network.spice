@@ -13,11 +13,12 @@ Xcnn inn gn_n cap_cmim w=51.6e-6 l=51.6e-6
 Xcnp inn gn_p cap_cmim w=51.6e-6 l=51.6e-6
 
 * gate bias
-* 16.5 kOhm with 4.4 pF puts the high-pass corner near 2 MHz
-Xrpn gp_n bias_n vss rhigh w=0.5e-6 l=5e-6 b=0
-Xrnn gn_n bias_n vss rhigh w=0.5e-6 l=5e-6 b=0
-Xrpp gp_p bias_p vss rhigh w=0.5e-6 l=5e-6 b=0
-Xrnp gn_p bias_p vss rhigh w=0.5e-6 l=5e-6 b=0
+* About 8.5 kOhm with 4.4 pF keeps the high-pass corner near 4 MHz, and the
+* PMOS gate nets' pole inside the X common-mode loop where it was with 2 pF
+Xrpn gp_n bias_n vss rhigh w=0.5e-6 l=2.5e-6 b=0
+Xrnn gn_n bias_n vss rhigh w=0.5e-6 l=2.5e-6 b=0
+Xrpp gp_p bias_p vss rhigh w=0.5e-6 l=2.5e-6 b=0
+Xrnp gn_p bias_p vss rhigh w=0.5e-6 l=2.5e-6 b=0
 
 * input short
 * The NMOS gate nets sit near 0.78 V at slow_cold, too high for an NMOS

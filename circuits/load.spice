@@ -159,7 +159,7 @@ Xrxn  xn  xs  vss rhigh w=0.5e-6 l=10e-6 b=0
 Xrxs  xs  vss vss rhigh w=0.5e-6 l=7.5e-6 b=0
 Xrvm  vm  vs  vss rhigh w=0.5e-6 l=20e-6 b=0
 Xrvs  vs  vss vss rhigh w=0.5e-6 l=30e-6 b=0
-Xax   xs  vs  bias_p vbap vdd vss load_cmamp
+Xax   xs  vs  bias_p vbap vdd vss load_cmamp m=2   $ slews 9 pF of PMOS gate nets at start-up
 
 * ---------------------------------------------------------------------------
 * OUT common-mode loop
