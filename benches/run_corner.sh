@@ -63,4 +63,6 @@ done
 } > "$rundir/run.sp"
 
 cd "$rundir"
-PDK=ihp-sg13g2 ngspice -b run.sp > run.log 2>&1
+# ac_setup.spice and other nested includes name $ROOT, which ngspice reads
+# from the environment
+ROOT=$root PDK=ihp-sg13g2 ngspice -b run.sp > run.log 2>&1
