@@ -8,17 +8,9 @@ set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 samples=$1
 shift
-jobs=${JOBS:-2}
 
 # ac sweeps over the 16 codes
-for corner in "$@"; do
-    for seed in $(seq 1 "$samples"); do
-        "$root/benches/run_corner.sh" "$root/benches/ac.sp" "$corner" \
-            "$root/build/mismatch_ac/$corner/seed$seed" "$seed" &
-        while (( $(jobs -rp | wc -l) >= jobs )); do wait -n || true; done
-    done
-done
-wait
+"$root/benches/run_samples.sh" "$root/benches/ac.sp" mismatch_ac "$samples" "$@"
 
 # rows of each sample
 status=0

@@ -8,17 +8,9 @@ set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 samples=$1
 shift
-jobs=${JOBS:-2}
 
 # calibration runs
-for corner in "$@"; do
-    for seed in $(seq 1 "$samples"); do
-        "$root/benches/run_corner.sh" "$root/benches/calibration.sp" "$corner" \
-            "$root/build/trim_range/$corner/seed$seed" "$seed" &
-        while (( $(jobs -rp | wc -l) >= jobs )); do wait -n || true; done
-    done
-done
-wait
+"$root/benches/run_samples.sh" "$root/benches/calibration.sp" trim_range "$samples" "$@"
 
 # codes, never 0 or 63
 status=0

@@ -7,6 +7,7 @@ import math
 
 import numpy as np
 
+from model.offset import window_argument
 from model.wrdata import DataError, read, run, run_folder
 
 HARMONICS                 = 3
@@ -131,19 +132,6 @@ def figures(path, frequency, windows, target, limit):
 # ---------------------------------------------------------------------------
 # Command line
 # ---------------------------------------------------------------------------
-
-def window_argument(text):
-    parts = text.split(":")
-    if len(parts) == 2:
-        try:
-            start, stop = float(parts[0]), float(parts[1])
-        except ValueError:
-            pass
-        else:
-            if math.isfinite(start) and math.isfinite(stop) and start < stop:
-                return start, stop
-    raise argparse.ArgumentTypeError(f"'{text}' is not START:STOP in seconds, start first")
-
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(
