@@ -6,9 +6,10 @@ The plan was reviewed before design work by reviewers who had no part in it and 
 only the requirements and the plan. Each finding below is a case that was shown to fail, with
 its severity, the fix taken into the design or the reason for none, and the test or run that
 covers it. A second reading of the plan and the requirements, with no simulation, added
-DR14 to DR16. Results are from the schematic, at the typical corner unless the row names
-other corners. The blocks have been run once at the four corners but not yet tuned for them,
-and runs that have not been made are marked as not run.
+DR14 to DR16. A reading of the first cut's runs added DR17 to DR19, and a review of the revised
+plan DR20 to DR24. Unless a row says otherwise, results come from one ``signoff run`` of each
+configuration with the transconductor's extracted layout and the other blocks as schematics.
+Runs that have not been made are marked as not run.
 
 1. Findings
 ===========
@@ -31,28 +32,34 @@ The findings and their present state are listed in the following table.
      - Split-gate inverters, AC-coupled, NMOS biased from a mirrored reference, PMOS from the
        common-mode loop of the node each stage drives.
      - ``make sweep``: unit gm at 50 µA/µm stays within -12 % and +11 % of typ over the four
-       corners (0.606 to 0.761 mS/µm). ``ac`` bandwidth: 1088 MHz at slow_cold and 1035 MHz at
-       slow_hot, 873 MHz at fast_cold, met.
+       corners (0.606 to 0.761 mS/µm, schematic). ``ac`` lowest bandwidth: 700 MHz at slow_cold,
+       749 MHz at slow_hot, 865 MHz at typ and 936 MHz at fast_cold, met.
    * - DR2
      - The array's capacitance per mS was taken as 5 fF, while X carries 13 to 20 fF per mS.
      - blocks bandwidth
      - gm2 into C_OUT is the bandwidth lever and the budgets were redone.
-     - ``loop`` prints C_X, C_OUT, ζ and ω_n: C_X 368 fF, C_OUT 328 fF, ω_n 7.17 Grad/s and ζ 0.87 at typ (from sqrt(gm2·gm3/(C_X·C_OUT)) and g_X/(2·ω_n·C_X), not a fit). The first loop run gave
-       C_X within 364 to 376 fF and ζ from 0.52 to 1.13 over the four corners.
+     - ``loop`` prints C_X, C_OUT, ζ and ω_n from sqrt(gm2·gm3/(C_X·C_OUT)) and
+       g_X/(2·ω_n·C_X), not a fit. On the schematic C_X was 364 to 376 fF. With the extracted
+       array the bench's C_X reads 1041 to 1079 fF and C_OUT 326 to 344 fF, and ω_n 3.5 to
+       4.5 Grad/s, yet the lowest bandwidth is 700 MHz (see DR17 for ζ).
    * - DR3
      - X's damping needed less conductance than the units' own gds, so ζ was near 1 and
        bandwidth fell to 0.6 GHz.
      - blocks bandwidth
-     - Diode-connected loads at X make up g_X, with no negative conductance at X.
-     - ``loop`` prints g_X, ζ and the phase margin: g_X 4.58 mS, ζ 0.87 and a differential phase margin of 97.7° at typ.
+     - Loads at X make up g_X, with no negative conductance at X. They are biased by
+       current since DR17.
+     - ``loop`` prints g_X, ζ and the phase margins: g_X 4.38 mS at typ and 3.77 to 4.80 mS
+       over the corners, differential phase margin 92° to 106°.
    * - DR4
      - A loop gain of 17 rested on a 5 % residue of cross-coupled cancellation, and ±25 % in
        gds/gm swung it from 8 to -60.
      - risks both gain rows
      - No cancellation at the output, gm3 tails cut the positive common-mode path, and the
        gain ratio is centred on the measured loop gain.
-     - ``loop`` prints the loop gain and the output conductance: peak ``|T|`` of 2.13 and output conductance 0.60 mS at typ, from 1.79 to 3.44 over the corners in the first loop run. ``ac``:
-       top-code gain 26.71 dB at typ and 26.05 to 28.47 dB over the corners, bottom-code gain 0.69 dB at typ and 2.45 dB at slow_cold, which misses the 2 dB limit and is listed as pending.
+     - ``loop`` prints the loop gain and the output conductance: peak ``|T|`` of 2.12 and
+       output conductance 0.60 mS at typ, 1.77 to 2.27 over the corners. ``ac``: top-code
+       gain 26.96 dB at typ and 26.65 to 27.50 dB over the corners, bottom-code gain 0.63 to
+       1.48 dB, met.
    * - DR5
      - The Miller argument used the DC gate-to-X gain, and 13 fF of gate-net coupling
        imbalance gives ±1°.
@@ -77,19 +84,29 @@ The findings and their present state are listed in the following table.
      - risks offset
      - The short is a PMOS on the NMOS gate nets and an NMOS on the PMOS gate nets, sized for
        40 Ω at slow_cold.
-     - ``make tone-calibration`` at typ and slow_cold: final code 31 with and without the tone at both corners, met. ``make short-resistance`` gives 39.7 Ω and 39.5 Ω at slow_cold for the two shorted pairs.
+     - ``make tone-calibration`` at typ and slow_cold, run on the first cut's 2 pF coupling
+       capacitors and not rerun since: final code 31 with and without the tone at both
+       corners, met. ``make short-resistance`` gives 39.7 Ω and 39.5 Ω at slow_cold for the two
+       shorted pairs. At the crossed corners the PMOS short reaches 51.5 Ω and 56.3 Ω (section
+       2), listed as pending.
    * - DR8
      - Gate bias from an open-loop replica made X's common mode follow the replica's mismatch
        about 12 times, ±190 mV over 10 samples.
      - risks offset and function
      - Closed loops hold the X and OUT common modes through the PMOS gate bias, with the
        references made on chip.
-     - ``make mismatch-dc`` (10 samples at typ): X common-mode error within ±15.8 mV and OUT within ±42.4 mV of the nominal sample, met. Other corners not run.
+     - ``make mismatch-dc`` (10 samples at typ, slow_cold and fast_cold, schematic with the
+       current-biased X loads): X common-mode error within -30.4 to +31.8 mV and OUT within
+       -29.6 to +48.9 mV of the nominal sample, met. The OUT error reaches 48.9 mV at
+       fast_cold, close to the 50 mV bound.
    * - DR9
      - A separately referenced trim DAC covered only ±3 mV at fast_cold.
      - minor
      - The DAC sits at the output and mirrors its unit current from the common reference.
-     - Mismatch samples at fast_cold and slow_cold: not run.
+     - ``make trim-range`` (10 calibration samples at slow_cold and fast_cold, schematic with
+       the current-biased X loads and 2 pF coupling capacitors): final codes 1 to 43 at
+       slow_cold and 5 to 37 at fast_cold, never 0 or 63, met. Sample 9 ends at code 1 at
+       slow_cold, one code from the end of the range.
    * - DR10
      - A rail-driven sampling switch is off at slow_cold and hides the 200 fF, which can pass
        the bandwidth row falsely.
@@ -103,14 +120,21 @@ The findings and their present state are listed in the following table.
      - risks function at slow corners
      - The input pair is chosen for the output's common mode, and the calibration bench
        prints the trimmed offset and the slowest decision.
-     - ``calibration`` prints ``offset_mv`` and ``decision_ns_max``: offset after trim 0.08 to 0.55 mV over ten samples at typ, slowest decision 0.63 ns at typ; the comparator block bench gives 0.57 to 1.48 ns for a 1 mV input over the four corners and 3.7 mV of offset sigma.
+     - ``calibration`` prints ``offset_mv`` and ``decision_ns_max``: offset after trim 0.07
+       to 0.49 mV over ten samples at typ, slowest decision 0.62 ns. The comparator block
+       bench gives 0.57 to 1.48 ns for a 1 mV input over the four corners and 3.7 mV of offset
+       sigma (schematic).
    * - DR12
      - The whole-channel run with tones takes 7.5 to 12 CPU-minutes, near 120 minutes of CI
        on 2 cores.
      - risks the CI limit
      - Mismatch samples run on the calibration bench, every transient sets its largest step,
        and each run's CPU time is recorded.
-     - CPU times at typ are in the design notes: ac about 5 min (16 operating points by gmin stepping), noise 25 s, loop 35 s (90 s at slow_cold), startup 100 s, calibration 300 s and channel 350 s of analysis time at typ. A whole `signoff run` took 22 min on 8 cores and 150 CPU-minutes.
+     - CPU times are in the design notes. In the final ``signoff run signoff/pga.toml``
+       (five runs at once) the analysis times were ac 134 to 386 s, noise 22 to 41 s, loop
+       30 to 67 s, startup 133 to 145 s, calibration 238 to 317 s and channel 286 to 296 s. The
+       whole run took 25 min of wall time and 108 CPU-minutes, and the analog configuration
+       4.4 CPU-minutes.
    * - DR13
      - Steps of two units cannot meet the 0.3 dB stretch row near nets 12 to 14 and 98 to 126.
      - minor (stretch)
@@ -123,7 +147,11 @@ The findings and their present state are listed in the following table.
      - risks offset
      - gm2's gate nets are shorted differentially while the short is on, so neither X nor the
        feedback loop reaches the output during the search.
-     - ``calibration`` holds gain code 0 before enable and code 15 after it: with the code change carried by enable, the offset after trim is 0.08 to 0.55 mV over ten samples at typ. The largest offset before trim, 5.26 mV at the input, lies inside the DAC range of about ±6.6 mV at the input.
+     - ``calibration`` holds gain code 0 before enable and code 15 after it: with the code
+       change carried by enable, the offset after trim is 0.07 to 0.49 mV over ten samples at
+       typ. The offset before trim is read while the output still settles from the operating
+       point's trim of zero, so its figures (0.17 to 6.97 mV) read low, which is listed as
+       pending.
    * - DR15
      - Read as a peak loop gain, the common-mode row forbids the regulators' DC gain, and read
        as the gm2-gm3 path it leaves the regulators' stability unjudged.
@@ -131,7 +159,10 @@ The findings and their present state are listed in the following table.
      - ``common_mode_gain_db`` is the peak of the positive gm2-gm3 common-mode path, and
        ``phase_margin_deg`` is the lowest margin of the differential loop and of both
        common-mode regulators.
-     - ``loop``: at typ the lowest margin is the OUT loop's 68.2° (differential 97.7°, X loop 88.4°) and the gm2-gm3 common-mode path peaks at -10.5 dB. The first cut had 41.2° in the OUT loop, fixed by a lower-resistance sense divider.
+     - ``loop``: at typ the lowest margin is the X loop's 66.4° (differential 95.1°, OUT loop
+       67.5°), and over the corners the OUT loop's 60.7° at fast_cold. The gm2-gm3 common-mode
+       path peaks at -12.1 dB at typ and -11.3 dB at fast_cold. The first cut had 41.2° in the
+       OUT loop, fixed by a lower-resistance sense divider.
    * - DR16
      - Gain, bandwidth and phase are bound to extracted transistors, but the models
        configuration judges the schematic, so 50 fF of routing imbalance could fail the phase
@@ -140,7 +171,126 @@ The findings and their present state are listed in the following table.
      - A configuration of kind analog for the transconductor, with the ac bench run on the
        extracted array at all four corners.
      - ``signoff run signoff/transconductor.toml``: no DRC violation, LVS match of 1980
-       devices, and a top-code gain of 25.39 dB (fast_cold) to 27.95 dB (slow_cold) on the
-       extracted array, 26.11 dB at typ. fast_cold misses 26 dB and is listed as pending. The
-       16-code ``ac`` of ``signoff/pga.toml`` at typ on the extracted array gives 0.013° of
-       phase spread and 868 MHz of bandwidth.
+       devices, and a top-code gain of 26.65 dB (slow_hot) to 27.50 dB (slow_cold) on the
+       extracted array, 26.96 dB at typ. The 16-code ``ac`` of ``signoff/pga.toml`` on the
+       extracted array gives at most 0.019° of phase spread (fast_cold) and at least 700 MHz of
+       bandwidth (slow_cold).
+   * - DR17
+     - The X loads were trip-point diode inverters, the bias that DR1 ruled out. g_X moved
+       from 2.31 mS (slow_cold) to 6.69 mS (fast_cold), the loop gain from 3.38 to 1.74, and
+       the top-code gain from 28.47 to 26.05 dB, more than the 2.0 dB window of the fixed
+       26.02 dB range.
+     - failed gain_bottom at slow_cold
+     - The X loads are split-gate inverters biased by current, with a silicided resistor
+       between xp and xn whose temperature drift offsets the gain's, and a common-mode-only
+       load. The coupling capacitors were raised to 4 pF for the extracted gate nets.
+     - ``ac`` on the extracted array: top-code gain 26.65 dB (slow_hot) to 27.50 dB (slow_cold), 26.96 dB at typ, a spread of 0.85 dB, and
+       bottom-code gain 0.63 to 1.48 dB, met with at least 0.52 dB of margin. ``loop``: g_X
+       3.77 to 4.80 mS (-14 % and +9 % of typ), loop gain 1.77 to 2.27. ζ from the
+       schematic's C_X is 0.76 to 0.82. With the extracted array the bench's C_X reads about
+       1.05 pF, which gives a formula ζ of 0.49 to 0.52, while the 16-code responses peak at
+       most 0.03 dB above their 100 MHz level and the differential loop keeps 92° to 106° of
+       margin. That difference is not resolved and is listed as pending.
+   * - DR18
+     - At slow_cold a 100 MHz tone of 137 mV differential at the output had -38 dBc HD3, and
+       no row bounds it.
+     - no row
+     - ``make linearity`` states the output amplitude at -40 dBc HD3.
+     - ``make linearity`` (schematic, final load, 2 pF coupling capacitors): -40 dBc HD3 at 169 mV differential peak at typ and 130 mV at slow_cold. The first cut gave -38 dBc at 137 mV at slow_cold. The gain expands at larger amplitudes.
+   * - DR19
+     - The loop bench's operating point converged at slow_cold only through ngspice's
+       transient fallback, which leaves a node unsettled.
+     - risks a false pass
+     - A shunt of 1 TΩ on every node holds the switched-off pairs' sources at -20 °C, and a
+       10 MΩ pull-down on the idle comparator's decision starts its latch from a known state.
+     - ``loop`` at the four corners: the operating point converges directly, with no
+       transient fallback noted.
+   * - DR20
+     - The analog configuration of the transconductor could not run, because no locked
+       limits file existed and the ac deck defined only the channel.
+     - blocked the layout's checks
+     - ``signoff/transconductor.toml`` lists the six leaf blocks, the five not drawn with
+       ``layout = ""``, and runs ``benches/ac_top.sp`` at the top code alone.
+     - ``signoff run signoff/transconductor.toml``: no DRC violation, LVS match of 1980
+       devices and 23 ports, top-code gain 26.65 dB (slow_hot) to 27.50 dB (slow_cold), 26.96 dB
+       at typ. The row stays open because the other five blocks have no layout, which is by
+       design until every row stands.
+   * - DR21
+     - The planted fault patched the transconductor's schematic, which the extracted netlist
+       no longer reaches.
+     - failed CI once the layout landed
+     - The circuit fault is in the load, which stays schematic: the xp-xn resistor drawn ten
+       times too short. The layout fault is a patch to the layout script.
+     - Faults check of ``signoff/transconductor.toml``: the load fault drops the top-code gain
+       to 22.00 to 22.46 dB at the four corners, and the layout fault (the NMOS switch gates on
+       the other enable track) is caught by LVS.
+   * - DR22
+     - A ring of dummy units would add 672 transistors, which LVS does not drop and which
+       cost 29 % more per Newton iteration.
+     - blocked the LVS match
+     - Dummies are poly lines tied to the rails beside the outer columns, which form no
+       device.
+     - ``lvs``: 1980 devices, exactly the schematic's count.
+   * - DR23
+     - Extracted runs, layout checks, the model, the flow and their faults brought CI from 150
+       to about 190 to 240 CPU-minutes.
+     - CI over its limit on 2 cores
+     - The analog configuration runs one code. The ac, calibration and channel benches run on
+       KLU with fewer operating-point iterations, a longer largest step and shorter records,
+       and the 16-code fault run in the models configuration was dropped.
+     - The final ``signoff run`` of both configurations took 112 CPU-minutes, and the tests
+       take seconds. The CPU time of ``.ci/run`` is recorded with each landing.
+   * - DR24
+     - A bound of 8 fF per gate net on the coupling to xp and xn does not bound the forward
+       coupling C_ff into X.
+     - risks phase after extraction
+     - The magnitude of C_ff at most 4 fF, and of each δg at most 8 fF.
+     - ``make admittance`` on the extracted array: δg of 0.87, 0.07, -0.23 and 0.26 fF
+       (gp_n, gp_p, gn_n, gn_p) and C_ff of 0.45 fF. ``ac`` phase spread on the extracted
+       array at most 0.019°, and up to 0.15° over five mismatch samples at typ (``make mismatch-ac``).
+
+2. Crossed corners
+==================
+
+Each block's shortest bench was run once outside CI at the crossings of the specification's
+supply, temperature and process ranges (``make crossed``, extracted array, final design). The
+locked corners are unchanged. The crossings are listed in the following table with their
+misses. Every other row of the 95 judged passed: gain, bandwidth and phase (ac), phase margin
+and common-mode path (loop), start-up, bias start-up, input short, comparator decisions and
+the trim DAC's figures, each against the specification's limit and the architecture's
+worst-corner target.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 22 34 30
+
+   * - crossing
+     - process, supply, temperature, passives
+     - result
+     - action
+   * - fast_low_hot
+     - ff, 1.08 V, 85 °C, bcs
+     - top-code gain 25.90 dB and bottom-code gain -0.12 dB, both rows missed. Bandwidth
+       926 MHz, phase spread 0.016°, margin 66.8°, start-up 218 ns.
+     - Not mended. The loop gain falls when hot and at low supply, as at slow_hot, and the
+       gain's spread over the whole range (25.90 to 27.50 dB) is 1.6 dB, so the centre of the
+       window would have to move by about 0.2 dB. Listed as pending.
+   * - slow_cold_bcs
+     - ss, 1.08 V, -20 °C, bcs
+     - every row met: gain 26.86 and 0.84 dB, 833 MHz, 64.9°, start-up 383 ns
+     - none
+   * - fast_cold_wcs
+     - ff, 1.32 V, -20 °C, wcs
+     - rows met (gain 27.41 and 1.39 dB, 791 MHz, 60.0°, start-up 519 ns). The input short's
+       PMOS reaches 51.5 Ω against the 40 Ω target of DR7.
+     - Not mended. The tone-calibration run of DR7 has not been made at this crossing. Listed
+       as pending.
+   * - slow_fast
+     - sf, 1.20 V, 27 °C, typ
+     - every row met: gain 26.85 and 0.83 dB, 883 MHz, 66.1°, start-up 384 ns
+     - none
+   * - fast_slow
+     - fs, 1.20 V, 27 °C, typ
+     - rows met (gain 27.09 and 1.07 dB, 852 MHz, 66.7°, start-up 243 ns). The input short's
+       PMOS reaches 56.3 Ω against the 40 Ω target of DR7.
+     - As for fast_cold_wcs, listed as pending.

@@ -16,7 +16,7 @@ the output from a StrongARM comparator's decisions, and the code is then held.
           input_network          transconductor           load                      bench load
  inp ──┤├──●── gp_n, gp_p ──►┌────────────────┐ xp  ┌────────────────────┐ outp
  inn ──┤├──●── gn_n, gn_p ──►│ 160 unit cells │────►│ gm2  X to OUT      │───●─── switch ── 200 fF
-   4 x 2 pF  short, bias     │ 15 segments    │ xn  │ gm3  OUT to X,     │───●─── switch ── 200 fF
+   4 x 4 pF  short, bias     │ 15 segments    │ xn  │ gm3  OUT to X,     │───●─── switch ── 200 fF
                              └───────▲────────┘     │ crossed, tailed    │ outn│
                                      │              │ X and OUT CM loops │     │
                           segment[15:1]             └────────────────────┘     │
@@ -28,52 +28,52 @@ the output from a StrongARM comparator's decisions, and the code is then held.
 ## 1. Results
 
 The figures below were printed by the benches named beside them in one `signoff run
-signoff/pga.toml`, on the schematic (junction areas and estimated wire loads, no extracted
-layout). None comes from the model, which is not built yet. The typical corner is tt, 1.2 V,
-27 °C; the range covers typ, slow_cold, slow_hot and fast_cold, for which the blocks are not
-tuned yet.
+signoff/pga.toml`, with the transconductor's extracted layout (capacitance only) and the other
+blocks as schematics. None comes from the model, which is not built yet. The corners are typ
+(tt, 1.2 V, 27 °C), slow_cold and slow_hot (ss, 1.08 V, -20 °C and 85 °C, wcs passives) and
+fast_cold (ff, 1.32 V, -20 °C, bcs passives). The margin is the worst corner's distance from
+the limit.
 
-| row | limit | typ | four corners | bench | status |
+| row | limit | typ | worst corner | margin | bench |
 |---|---|---|---|---|---|
-| gain, top code | ≥ 26 dB | 26.71 dB | 26.05 to 28.47 dB | ac | met |
-| gain, bottom code | 0 to 2 dB | 0.69 dB | 0.03 to 2.45 dB | ac | missed at slow_cold |
-| bandwidth, lowest over 16 codes | ≥ 600 MHz | 1022 MHz | 873 to 1088 MHz | ac | met |
-| phase spread at 400 MHz | ≤ ±3° | 0.006° | 0.002° to 0.016° | ac | met |
-| offset after trim, 10 samples | ≤ 2 mV | 0.08 to 0.55 mV | typ only | calibration | met |
-| calibration time | ≤ 500 ns | 424.3 ns | 424.3 ns | calibration | met |
-| input noise at 200 MHz, top code | ≤ 4 nV/√Hz | 1.58 | 1.45 to 1.75 | noise | met |
-| power | ≤ 14 mW | 7.17 mW | typ only | channel | met |
-| whole channel, calibrated, top-code tone | ≥ 26 dB | 26.81 dB | 26.13 to 28.84 dB | channel | met |
-| feedback and common-mode loop phase margin | ≥ 45° | 68.2° | 61.3° to 77.7° | loop | met |
-| gm2-gm3 common-mode path | ≤ -6 dB | -10.5 dB | -12.4 to -7.6 dB | loop | met |
-| start-up settling | ≤ 1000 ns | 250 ns | 201 to 340 ns | startup | met |
-| logic testbench and reset test | 0 failures | 0 | once | logic | met |
-| gain step error (stretch) | ≤ 0.3 dB | 0.448 dB | 0.448 dB | ac | missed, by design |
-| offset before trim (stretch), 10 samples | ≤ 2 mV | 0.14 to 5.26 mV | typ only | calibration | missed |
-| model agreement | ≤ 0.5 dB | not built | | model | pending |
-| flow slack and routing | ≥ 0 ns, 0 | not built | | flow | pending |
+| gain, top code | ≥ 26 dB | 26.96 dB | 26.65 dB, slow_hot | 0.65 dB | ac |
+| gain, bottom code | 0 to 2 dB | 0.94 dB | 1.48 dB, slow_cold | 0.52 dB | ac |
+| bandwidth, lowest over 16 codes | ≥ 600 MHz | 865 MHz | 700 MHz, slow_cold | 100 MHz | ac |
+| phase spread at 400 MHz | ≤ ±3° | 0.013° | 0.019°, fast_cold | 2.98° | ac |
+| offset after trim, 10 samples | ≤ 2 mV | 0.07 to 0.49 mV | typ only | 1.51 mV | calibration |
+| calibration time | ≤ 500 ns | 424.3 ns | 424.3 ns, slow_hot | 75.7 ns | calibration |
+| input noise at 200 MHz, top code | ≤ 4 nV/√Hz | 1.72 | 1.97, slow_hot | 2.03 | noise |
+| power | ≤ 14 mW | 7.91 mW | typ only | 6.09 mW | channel |
+| whole channel, calibrated, top-code tone | ≥ 26 dB | 27.05 dB | 26.71 dB, slow_hot | 0.71 dB | channel |
+| feedback and common-mode loop phase margin | ≥ 45° | 66.4° | 60.7°, fast_cold | 15.7° | loop |
+| gm2-gm3 common-mode path | ≤ -6 dB | -12.1 dB | -11.3 dB, fast_cold | 5.3 dB | loop |
+| start-up settling | ≤ 1000 ns | 280 ns | 726 ns, slow_cold | 274 ns | startup |
+| logic testbench and reset test | 0 failures | 0 | once | | logic |
+| phase spread (stretch) | ≤ ±1° | 0.013° | 0.019°, fast_cold | 0.98° | ac |
+| gain step error (stretch) | ≤ 0.3 dB | 0.448 dB | 0.448 dB | missed by design | ac |
+| offset before trim (stretch), 10 samples | ≤ 2 mV | 0.17 to 6.97 mV | typ only | missed, reads low | calibration |
+| model agreement | ≤ 0.5 dB | not built | | | model |
+| flow slack and routing | ≥ 0 ns, 0 | not built | | | flow |
+
+The offset before trim is read while the output still settles from the operating point, which
+sees the trim at code 0 instead of mid-scale, so that figure reads low. It is listed in
+`signoff/pending`.
 
 The transconductor array is drawn (`layout/transconductor.py`, 110.4 µm by 96.3 µm or
 10,632 µm² with its drivers and trunks, 86.4 µm by 90.0 µm for the units alone). It has no DRC
-violation in the kit's deck and matches its schematic in LVS (1980 devices). Its extracted
-netlist replaces the schematic in both sign-off configurations. The figures below compare the
-extracted array with the schematic at typ, all from the ac bench.
+violation in the kit's deck and matches its schematic in LVS (1980 devices and 23 ports). The
+analog configuration's top-code gain on the extracted array is 26.96 dB at typ and 26.65 dB
+(slow_hot) to 27.50 dB (slow_cold) over the four corners (`signoff run
+signoff/transconductor.toml`). The extracted gate nets carry 200 to 270 fF of wiring each,
+which the 4 pF coupling capacitors absorb. The gate-net coupling to xp less that to xn is at
+most 0.87 fF against 8 fF, and the forward coupling is 0.45 fF against 4 fF (`make
+admittance`, extracted array).
 
-| figure | schematic | extracted array | run |
-|---|---|---|---|
-| gain, top code | 26.71 dB | 26.11 dB | `signoff sim signoff/pga.toml ac --corner typ` |
-| gain, bottom code | 0.69 dB | 0.09 dB | same |
-| bandwidth, lowest over 16 codes | 1022 MHz | 868 MHz | same |
-| phase spread at 400 MHz | 0.006° | 0.013° | same |
-| gain, top code, four corners | 26.05 to 28.47 dB | 25.39 to 27.95 dB | `signoff run signoff/transconductor.toml` |
-| whole channel, calibrated, top-code tone | 26.81 dB | 26.19 dB | `signoff sim signoff/pga.toml channel --corner typ` |
-| same, fast_cold | 26.13 dB | 25.45 dB | same, `--corner fast_cold` |
-
-The extracted gate nets carry 200 to 270 fF of wiring each, against 30 fF estimated on the
-schematic, which costs 0.6 dB of gain. The top-code gain at fast_cold (25.39 dB in the ac
-bench, 25.45 dB in the whole channel) misses the 26 dB rows. The gate-net coupling to xp less that to xn is at most
-0.87 fF against 8 fF, and the forward coupling is 0.45 fF against 4 fF (`make admittance`).
-The datasheet's section 7 gives the placement map and the layout figures.
+The design-review runs outside CI are recorded in the review table. Five mismatch samples at
+typ on the extracted array (`make mismatch-ac`) give top-code gains of 26.58 to 27.06 dB,
+bottom-code gains of 0.74 to 1.21 dB and phase spreads up to 0.15°. At the crossed corners
+(`make crossed`, extracted array) the top-code gain misses 26 dB at ff, 1.08 V and 85 °C
+(25.90 dB), and that case is pending.
 
 Rows that are not met yet, and every part of the specification that is not built, are listed
 with their reasons in `signoff/pending`.
@@ -93,7 +93,12 @@ Further make targets run the design-review checks that are not sign-off rows:
 `make check`), `make admittance` (gate-net admittance at 400 MHz at codes 0 and 15, and the
 gate-net coupling to X of the extracted array), `make sweep` (unit device sweep at four corners), `make tone-calibration` (a 1 mV, 100 MHz tone
 through calibration at typ and slow_cold), `make short-resistance` (the input short at four
-corners) and `make mismatch-dc` (X and OUT common modes over 10 mismatch samples). `make logic-bench` runs the logic's own testbench in Icarus.
+corners), `make mismatch-dc` (X and OUT common modes over 10 mismatch samples at typ, slow_cold
+and fast_cold), `make trim-range` (final trim codes of 10 calibration samples at slow_cold and
+fast_cold), `make mismatch-ac` (ac over 5 mismatch samples at typ, extracted array),
+`make linearity` (output amplitude at -40 dBc HD3 at typ and slow_cold) and `make crossed`
+(each block's shortest bench at five crossed corners, extracted array). `make logic-bench`
+runs the logic's own testbench in Icarus.
 
 ## 3. Repository
 

@@ -12,9 +12,10 @@ built from five of the same unit cells, so the gain is a ratio of unit counts. A
 current-steering DAC trims the output offset, and a StrongARM comparator senses the output
 while the calibration logic runs a SAR search on the trim.
 
-Every figure in this datasheet comes from the schematic with junction areas and estimated wire
-loads, from the run named beside it. Nothing has been extracted from a layout yet. The slow and
-fast corners have been run once, but the blocks are not tuned for them yet.
+The transconductor is drawn, and its extracted netlist (capacitance only) is simulated in every
+sign-off run. The other blocks are schematics with junction areas and estimated wire loads.
+Each figure below names the run that made it and whether the array was extracted or
+schematic. No figure comes from the channel model, which is not built yet.
 
 ## 2. Pins
 
@@ -37,9 +38,9 @@ sg13_lv devices, and all resistors and capacitors are the kit's rhigh, rppd and 
 
 | block | content |
 |---|---|
-| input_network | four 2 pF coupling capacitors, 16.5 kΩ gate bias resistors, input short of a 200 µm PMOS on the NMOS gate nets and a 72 µm NMOS on the PMOS gate nets |
+| input_network | four 4 pF coupling capacitors, gate bias resistors of about 8.5 kΩ, input short of a 200 µm PMOS on the NMOS gate nets and a 72 µm NMOS on the PMOS gate nets |
 | transconductor | 160 unit cells (84 always forward, 76 in 15 segments), unit inverters Wn 0.3 µm, Wp 0.6 µm, L 0.13 µm at 15 µA, one NMOS and one PMOS enable per pair, segment drivers |
-| load | gm2 (Wn 10 µm, Wp 20 µm) from X to OUT coupled with about 25 ns, gm3 of five tailed unit cells from OUT to X crossed and coupled with about 120 ns, diode loads at X, X and OUT common-mode loops, gm2 gate short during calibration |
+| load | gm2 (Wn 10 µm, Wp 20 µm) from X to OUT coupled with about 25 ns, gm3 of five tailed unit cells from OUT to X crossed and coupled with about 120 ns, split-gate X loads biased by current (Wn 1.2 µm, Wp 2.4 µm, 60 µA), a 1.8 kΩ silicided resistor between xp and xn, a common-mode-only load at X, X and OUT common-mode loops, gm2 gate short during calibration |
 | trim_dac | binary PMOS current sources of 1.4 µA a unit (86 µA of full scale at typ) steered to outp or outn, long NMOS sinks for the common-mode current |
 | bias | long-channel beta multiplier on rppd with start-up, mirrored into a unit-density NMOS diode (bias_n, 60 µA) |
 | comparator | StrongARM with an NMOS input pair (L 1 µm) and an SR latch of kit NOR gates |
@@ -60,39 +61,52 @@ The largest input tone tolerated during calibration has not been stated yet: the
 
 ## 5. Performance
 
-The figures at the typical corner (tt, 1.2 V, 27 °C) are listed in the following table. Each
-was printed by the bench named in the last column during one `signoff run signoff/pga.toml`
-on the schematic.
+The figures are listed in the following table with the typical corner (tt, 1.2 V, 27 °C), the
+worst of the four corners and its margin to the specification's limit. Each was printed by the
+bench named in the last column during one `signoff run signoff/pga.toml`, with the
+transconductor's extracted layout and the other blocks as schematics.
 
-| parameter | condition | value | bench |
-|---|---|---|---|
-| gain | code 15, 100 MHz | 26.71 dB | ac |
-| gain | code 0, 100 MHz | 0.69 dB | ac |
-| gain step | largest distance from 1.735 dB | 0.448 dB | ac |
-| -3 dB bandwidth | lowest over 16 codes | 1022 MHz | ac |
-| phase at 400 MHz | largest distance from the mean over 16 codes | 0.006° | ac |
-| input-referred noise | 200 MHz, code 15, source excluded | 1.58 nV/√Hz | noise |
-| offset after trim | 10 mismatch samples, largest | 0.55 mV | calibration |
-| offset before trim | 10 mismatch samples, largest | 5.26 mV | calibration |
-| calibration time | enable just after a rising clock edge | 424.3 ns | calibration |
-| slowest comparator decision | during calibration | 0.63 ns | calibration, in an earlier `signoff sim` at typ with the same comparator |
-| whole-channel gain | calibrated, 5 mV tone at 100 MHz, code 15 | 26.81 dB | channel |
-| supply power | tone at code 15 | 7.17 mW | channel |
-| phase margin | lowest of the differential, X and OUT loops | 68.2° | loop |
-| gm2-gm3 common-mode path | peak | -10.5 dB | loop |
-| start-up settling | supply at 90 % to every bias node settled | 250 ns | startup |
-| sampling switch on-resistance | bootstrapped, bench load | 89.6 Ω | every bench |
+| parameter | condition | limit | typ | worst corner | margin | bench |
+|---|---|---|---|---|---|---|
+| gain | code 15, 100 MHz | ≥ 26 dB | 26.96 dB | 26.65 dB, slow_hot | 0.65 dB | ac |
+| gain | code 0, 100 MHz | 0 to 2 dB | 0.94 dB | 1.48 dB, slow_cold | 0.52 dB | ac |
+| gain step | largest distance from 1.735 dB | ≤ 0.3 dB (stretch) | 0.448 dB | 0.448 dB | missed by design | ac |
+| -3 dB bandwidth | lowest over 16 codes | ≥ 600 MHz | 865 MHz | 700 MHz, slow_cold | 100 MHz | ac |
+| phase at 400 MHz | largest distance from the mean over 16 codes | ≤ 3° | 0.013° | 0.019°, fast_cold | 2.98° | ac |
+| input-referred noise | 200 MHz, code 15, source excluded | ≤ 4 nV/√Hz | 1.72 nV/√Hz | 1.97 nV/√Hz, slow_hot | 2.03 nV/√Hz | noise |
+| offset after trim | 10 mismatch samples, largest | ≤ 2 mV | 0.49 mV | typ only | 1.51 mV | calibration |
+| offset before trim | 10 mismatch samples, largest | ≤ 2 mV (stretch) | 6.97 mV, reads low | typ only | missed | calibration |
+| calibration time | enable just after a rising clock edge | ≤ 500 ns | 424.3 ns | 424.3 ns | 75.7 ns | calibration |
+| slowest comparator decision | during calibration, 10 samples | | 0.62 ns | typ only | | calibration |
+| whole-channel gain | calibrated, 5 mV tone at 100 MHz, code 15 | ≥ 26 dB | 27.05 dB | 26.71 dB, slow_hot | 0.71 dB | channel |
+| supply power | tone at code 15 | ≤ 14 mW | 7.91 mW | typ only | 6.09 mW | channel |
+| phase margin | lowest of the differential, X and OUT loops | ≥ 45° | 66.4° | 60.7°, fast_cold | 15.7° | loop |
+| gm2-gm3 common-mode path | peak | ≤ -6 dB | -12.1 dB | -11.3 dB, fast_cold | 5.3 dB | loop |
+| start-up settling | supply at 90 % to every bias node settled | ≤ 1000 ns | 280 ns | 726 ns, slow_cold | 274 ns | startup |
+| sampling switch on-resistance | bootstrapped, bench load | ≤ 250 Ω | 89.6 Ω | 125.2 Ω, slow_hot | 124.8 Ω | every bench |
 
-At the other corners the top-code gain ranges from 26.05 dB (fast_cold) to 28.47 dB
-(slow_cold), so the bottom-code gain reaches 2.45 dB at slow_cold, outside its 0 to 2 dB window.
-The loop gain rises at slow_cold and falls at fast_cold, and centring the gain ratio over the
-corners is the next step of the design.
+The offset before trim is read while the output still settles from the operating point, which
+sees the trim at code 0 instead of mid-scale, so that figure reads low and is listed as
+pending.
+
+Five mismatch samples of the ac bench at typ (`make mismatch-ac`, extracted array) give
+top-code gains of 26.58 to 27.06 dB, bottom-code gains of 0.74 to 1.21 dB, phase spreads of
+0.03° to 0.15° and lowest bandwidths of 845 to 911 MHz. The bottom code is the difference of 84
+forward and 76 inverted units, so the units' mismatch moves its gain most.
+
+The output amplitude at which a 100 MHz tone at the top code reaches -40 dBc of HD3 is 169 mV
+differential peak at typ and 130 mV at slow_cold (`make linearity`, schematic array).
+
+At the crossed corners (`make crossed`, extracted array) every row holds except the two gain
+rows at ff, 1.08 V and 85 °C, where the top-code gain is 25.90 dB and the bottom-code gain
+-0.12 dB. The design review table gives the whole crossed-corner table.
 
 ## 6. Plots
 
-The plots in `doc/plots/` were made by `doc/plots/make_plots.py` from the typical-corner runs
-of the ac and calibration benches. `gain_phase.png` shows gain and phase at the 16 codes, and
-`calibration.png` shows the output during the offset search. The ac data come from `signoff sim signoff/pga.toml ac --corner typ` and the calibration data from the quiet typ run of `make tone-calibration`.
+The plots in `doc/plots/` were made by `doc/plots/make_plots.py` from the typ runs of the ac and
+calibration benches of the `signoff run signoff/pga.toml` above, with the extracted array.
+`gain_phase.png` shows gain and phase at the 16 codes, and `calibration.png` shows the output
+during the offset search.
 
 ## 7. Layout of the transconductor
 
@@ -152,32 +166,15 @@ network, with the amplifier driven differentially, divided by 2π·400 MHz. The 
 has no wire estimate, gives 144 fF (gp_n, gn_n) and 238 fF (gp_p, gn_p), and changes of at most
 2.9 fF.
 
-The ac figures at typ are compared in the following table. The schematic figures are those of
-section 5, taken with estimated wire loads of 30 fF a gate net and 40 fF a node of X, and the
-extracted figures come from `signoff sim signoff/pga.toml ac --corner typ` with the extracted
-array.
-
-| figure | schematic | extracted array |
-|---|---|---|
-| gain, code 15 | 26.71 dB | 26.11 dB |
-| gain, code 0 | 0.69 dB | 0.09 dB |
-| lowest -3 dB bandwidth | 1022 MHz | 868 MHz |
-| phase spread at 400 MHz | 0.006° | 0.013° |
-
-The extracted array costs 0.6 dB of gain at both ends of the range, because its gate nets carry
-200 to 270 fF of wiring where the schematic estimated 30 fF. The top-code gain of the
-analog configuration's ac bench, on the extracted array, is given in the following table for
-the four corners.
+The gate nets of the extracted array carry 200 to 270 fF of wiring each, where the schematic
+had estimated 30 fF, and that cost 0.6 dB of gain with the first 2 pF coupling capacitors. The
+coupling capacitors are 4 pF, so the coupling ratio is about 0.9 again. The top-code gain of
+the analog configuration's ac bench on the extracted array is given in the following table for
+the four corners (`signoff run signoff/transconductor.toml`).
 
 | corner | typ | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|
-| gain, code 15 | 26.11 dB | 27.95 dB | 26.59 dB | 25.39 dB |
+| gain, code 15 | 26.96 dB | 27.50 dB | 26.65 dB | 27.01 dB |
 
-The fast_cold figure misses the specification's 26 dB, and is listed as pending. The 16-code
-`ac` runs of `signoff/pga.toml` on the extracted array give, at fast_cold and slow_cold, a
-bottom-code gain of -0.63 dB and 1.93 dB, a lowest bandwidth of 845 MHz and 778 MHz, and a phase
-spread of 0.021° and 0.013°. The bottom-code gain at fast_cold misses its 0 to 2 dB window. The
-whole channel, calibrated, gives a top-code gain of 26.19 dB at typ and 25.45 dB at fast_cold
-(`signoff sim signoff/pga.toml channel`), against 26.81 dB and 26.13 dB on the schematic.
 The picture of the layout is `doc/plots/layout.png`, written by `doc/plots/layout_plot.py` in
 `make layout`.
