@@ -12,6 +12,6 @@ the loop gain over temperature and supply, for example a larger share of g_X in 
 resistor.
 
 The input short's PMOS reaches 51.5 Ω at ff, 1.32 V, -20 °C with wcs passives and 56.3 Ω at fs,
-against the 40 Ω that case DR7 sets at slow_cold. There the NMOS gate nets sit lower, which
-leaves the PMOS switch less gate drive. The tone-calibration run has not been made at those
+against the 40 Ω that case DR7 sets at slow_cold. The cause was not
+traced; lower NMOS gate nets with fast NMOS bias would leave the PMOS switch less gate drive. The tone-calibration run has not been made at those
 crossings, so it is not known whether a 1 mV tone moves the trim there.
