@@ -12,7 +12,7 @@ mkdir -p "$build"
 
 # extracted array and its couplings
 (cd "$root" && signoff extract signoff/transconductor.toml transconductor)
-python3 -m model.coupling "$netlist" || status=$?
+python3 -m measure.coupling "$netlist" || status=$?
 
 # Amplifier with sense sources on the gate nets. The array's gate pins are
 # renamed so that each sense source sits between the input network and the
@@ -34,5 +34,5 @@ grep -q '^Xgm gp_n_array' "$build/setup_sensed.spice" && grep -q 'amplifier_sens
 
 # extracted array in place of its schematic
 TRANSCONDUCTOR_NETLIST=$netlist "$root/benches/run_corner.sh" "$root/benches/admittance.sp" "$corner" "$build"
-python3 -m model.admittance "$build"
+python3 -m measure.admittance "$build"
 exit ${status:-0}

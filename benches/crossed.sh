@@ -25,14 +25,14 @@ for corner in "${corners[@]}"; do
     folder=$root/build/crossed/$corner
     (
         cd "$root"
-        python3 -m model.ac_figures "$folder/ac" > "$folder/ac/post.log" || true
-        python3 -m model.loop_figures "$folder/loop" differential xcm outcm cmpath \
+        python3 -m measure.ac_figures "$folder/ac" > "$folder/ac/post.log" || true
+        python3 -m measure.loop_figures "$folder/loop" differential xcm outcm cmpath \
             --not-pm cmpath --cm cmpath > "$folder/loop/post.log" || true
-        python3 -m model.settle "$folder/startup" > "$folder/startup/post.log" || true
+        python3 -m measure.settle "$folder/startup" > "$folder/startup/post.log" || true
     )
 done
 
 # table against limits and budgets
 folders=()
 for corner in "${corners[@]}"; do folders+=("$root/build/crossed/$corner"); done
-cd "$root" && python3 -m model.crossed "${folders[@]}"
+cd "$root" && python3 -m measure.crossed "${folders[@]}"

@@ -24,7 +24,7 @@ done
 
 status=0
 for corner in "$@"; do
-    if ! result=$(cd "$root" && python3 -m model.linearity "$root/build/linearity/$corner" "${windows[@]}"); then
+    if ! result=$(cd "$root" && python3 -m measure.linearity "$root/build/linearity/$corner" "${windows[@]}"); then
         status=1
         continue
     fi

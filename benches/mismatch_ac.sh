@@ -19,7 +19,7 @@ printf '%-10s %-6s %12s %15s %17s %18s\n' corner sample gain_top_db gain_bottom_
 for corner in "$@"; do
     for seed in $(seq 1 "$samples"); do
         folder=$root/build/mismatch_ac/$corner/seed$seed
-        if ! result=$(cd "$root" && python3 -m model.ac_figures "$folder"); then
+        if ! result=$(cd "$root" && python3 -m measure.ac_figures "$folder"); then
             status=1
             continue
         fi

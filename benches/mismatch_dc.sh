@@ -35,7 +35,7 @@ for corner in "$@"; do
     build=$root/build/mismatch_dc/$corner
     folders=()
     for seed in $(seq 1 "$samples"); do folders+=("$build/seed$seed"); done
-    if ! result=$(cd "$root" && python3 -m model.common_mode "$build/nominal" "${folders[@]}"); then
+    if ! result=$(cd "$root" && python3 -m measure.common_mode "$build/nominal" "${folders[@]}"); then
         status=1
         continue
     fi

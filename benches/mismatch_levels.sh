@@ -20,7 +20,7 @@ done
 wait
 
 # X difference within 50 mV, every node 0.25 V from either rail
-report=$(cd "$root" && python3 -m model.levels "${folders[@]}")
+report=$(cd "$root" && python3 -m measure.levels "${folders[@]}")
 echo "$report" | sed "s/^/$corner /"
 figure() {
     echo "$report" | sed -n "s/^$1 = //p"

@@ -17,7 +17,7 @@ status=0
 for corner in "$@"; do
     folders=()
     for seed in $(seq 1 "$samples"); do folders+=("$root/build/trim_range/$corner/seed$seed"); done
-    if ! result=$(cd "$root" && python3 -m model.trim_range "${folders[@]}"); then
+    if ! result=$(cd "$root" && python3 -m measure.trim_range "${folders[@]}"); then
         status=1
         continue
     fi

@@ -12,7 +12,7 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from model.ac_figures import main
+from measure.ac_figures import main
 
 ROOT           = Path(__file__).resolve().parents[1]
 FREQUENCY      = np.logspace(7, 10, 121)
@@ -206,7 +206,7 @@ def test_one_code_with_swapped_sign(tmp_path, capsys, swapped):
 def test_missing_code_file(tmp_path, capsys):
     write_channel(tmp_path, channel())
     (tmp_path / "ac_code07.txt").unlink()
-    assert failure(tmp_path, capsys) == f"model.ac_figures: {tmp_path}/ac_code07.txt: file not found\n"
+    assert failure(tmp_path, capsys) == f"measure.ac_figures: {tmp_path}/ac_code07.txt: file not found\n"
 
 
 def replace_token(lines, row, column, text):
@@ -224,7 +224,7 @@ def test_garbled_code_file(tmp_path, capsys, garble, cause):
     write_channel(tmp_path, channel())
     path = tmp_path / "ac_code03.txt"
     path.write_text("\n".join(garble(path.read_text().splitlines())) + "\n")
-    assert failure(tmp_path, capsys) == f"model.ac_figures: {path}: {cause}\n"
+    assert failure(tmp_path, capsys) == f"measure.ac_figures: {path}: {cause}\n"
 
 
 def test_no_crossing_within_the_data(tmp_path, capsys):
@@ -253,7 +253,7 @@ def test_no_run_folder(tmp_path, capsys, monkeypatch):
 def test_runs_as_module_from_signoff_dir(tmp_path):
     write_channel(tmp_path, channel())
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
-    finished = subprocess.run([sys.executable, "-m", "model.ac_figures"], cwd=ROOT,
+    finished = subprocess.run([sys.executable, "-m", "measure.ac_figures"], cwd=ROOT,
                               env=environment, capture_output=True, text=True, timeout=60)
     assert finished.returncode == 0, finished.stderr
     assert finished.stdout.startswith("gain_top_db = ")

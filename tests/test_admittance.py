@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from model.admittance import main
+from measure.admittance import main
 from tests.cli import failure, figures
 
 FREQUENCY = np.array([350e6, 400e6, 450e6])

@@ -6,7 +6,7 @@ from functools import partial
 
 import pytest
 
-from model.common_mode import main
+from measure.common_mode import main
 
 from tests import cli
 

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from model.coupling import main
+from measure.coupling import main
 from tests.cli import failure, figures
 
 CASES = Path(__file__).resolve().parent / "cases"

@@ -4,7 +4,7 @@
 
 import pytest
 
-from model.crossed import ROWS, main
+from measure.crossed import ROWS, main
 
 GOOD = {
     "block_bias":        {"settle_ns": 310.0},

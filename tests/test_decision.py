@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model.decision import main
+from measure.decision import main
 
 from tests import cli
 
@@ -163,7 +163,7 @@ def test_no_decision_within_the_pulse(tmp_path, capsys, late):
     path = latch.write(tmp_path)
     message = failure([tmp_path, "--vdd", VDD], capsys)
     edge_ns = f"{latch.edges[late] * 1e9:.6g}"
-    assert message == (f"model.decision: {path}: clock pulse at {edge_ns} ns: |a - b| does not "
+    assert message == (f"measure.decision: {path}: clock pulse at {edge_ns} ns: |a - b| does not "
                        f"exceed 0.6 V before clk falls\n")
 
 
@@ -211,7 +211,7 @@ def test_supply_given_in_millivolts(tmp_path, capsys):
 
 def test_missing_file(tmp_path, capsys):
     message = failure([tmp_path, "--vdd", VDD], capsys)
-    assert message == f"model.decision: {tmp_path}/comparator.txt: file not found\n"
+    assert message == f"measure.decision: {tmp_path}/comparator.txt: file not found\n"
 
 
 @pytest.mark.parametrize("change, cause", [
@@ -225,7 +225,7 @@ def test_garbled_row(tmp_path, capsys, change, cause):
     lines[500] = " ".join(change(lines[500].split()))
     path.write_text("\n".join(lines) + "\n")
     message = failure([tmp_path, "--vdd", VDD], capsys)
-    assert message == f"model.decision: {path}: line 501: {cause}\n"
+    assert message == f"measure.decision: {path}: line 501: {cause}\n"
 
 
 # ---------------------------------------------------------------------------
@@ -235,7 +235,7 @@ def test_garbled_row(tmp_path, capsys, change, cause):
 def test_runs_as_module_from_signoff_dir(tmp_path):
     Latch().write(tmp_path)
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
-    finished = subprocess.run([sys.executable, "-m", "model.decision", "--vdd", "1.2"], cwd=ROOT,
+    finished = subprocess.run([sys.executable, "-m", "measure.decision", "--vdd", "1.2"], cwd=ROOT,
                               env=environment, capture_output=True, text=True, timeout=60)
     assert finished.returncode == 0, finished.stderr
     assert finished.stdout.splitlines()[0] == "decision_count = 4"

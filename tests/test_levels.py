@@ -6,7 +6,7 @@ from functools import partial
 
 import pytest
 
-from model.levels import main
+from measure.levels import main
 
 from tests import cli
 

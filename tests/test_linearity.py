@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from model.linearity import main
+from measure.linearity import main
 
 from tests import cli
 
@@ -99,7 +99,7 @@ def test_other_target(tmp_path, capsys):
 
 def test_missing_file(tmp_path, capsys):
     message = failure([tmp_path] + WINDOWS, capsys)
-    assert message == f"model.linearity: {tmp_path}/linearity.txt: file not found\n"
+    assert message == f"measure.linearity: {tmp_path}/linearity.txt: file not found\n"
 
 
 def test_no_crossing(tmp_path, capsys):

@@ -13,7 +13,7 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from model.loop_figures import main
+from measure.loop_figures import main
 
 from tests import cli
 
@@ -202,7 +202,7 @@ def test_command_line_mistakes(tmp_path, capsys, loops, arguments, says):
 
 def test_missing_loop_file(tmp_path, capsys, loops):
     message = failure([tmp_path, "differential", "outcm"], capsys)
-    assert message == f"model.loop_figures: {tmp_path}/loop_outcm.txt: file not found\n"
+    assert message == f"measure.loop_figures: {tmp_path}/loop_outcm.txt: file not found\n"
 
 
 def test_unity_crossing_beyond_the_data(tmp_path, capsys):
@@ -218,7 +218,7 @@ def test_garbled_loop_file(tmp_path, capsys, loops):
     lines[100] = " ".join([tokens[0], "7.2.1", tokens[2]])
     path.write_text("\n".join(lines) + "\n")
     message = failure([tmp_path, "differential", "xcm"], capsys)
-    assert message == f"model.loop_figures: {path}: line 101: '7.2.1' is not a number\n"
+    assert message == f"measure.loop_figures: {path}: line 101: '7.2.1' is not a number\n"
 
 
 # ---------------------------------------------------------------------------
@@ -228,7 +228,7 @@ def test_garbled_loop_file(tmp_path, capsys, loops):
 def test_runs_as_module_from_signoff_dir(tmp_path, loops):
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
     finished = subprocess.run(
-        [sys.executable, "-m", "model.loop_figures", "differential", "xcm", "cmpath",
+        [sys.executable, "-m", "measure.loop_figures", "differential", "xcm", "cmpath",
          "--cm", "cmpath"],
         cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60)
     assert finished.returncode == 0, finished.stderr

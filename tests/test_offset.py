@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model.offset import main
+from measure.offset import main
 
 from tests import cli
 
@@ -134,7 +134,7 @@ def test_drift_over_the_after_window(tmp_path, capsys, slope):
 
 def test_missing_file(tmp_path, capsys):
     message = failure([tmp_path] + WINDOWS, capsys)
-    assert message == f"model.offset: {tmp_path}/calibration.txt: file not found\n"
+    assert message == f"measure.offset: {tmp_path}/calibration.txt: file not found\n"
 
 
 @pytest.mark.parametrize("change, cause", [
@@ -149,7 +149,7 @@ def test_garbled_row(tmp_path, capsys, change, cause):
     lines[3000] = " ".join(change(lines[3000].split()))
     path.write_text("\n".join(lines) + "\n")
     message = failure([tmp_path] + WINDOWS, capsys)
-    assert message == f"model.offset: {path}: line 3001: {cause}\n"
+    assert message == f"measure.offset: {path}: line 3001: {cause}\n"
 
 
 @pytest.mark.parametrize("option, window, cause", [
@@ -195,7 +195,7 @@ def test_malformed_window_is_a_usage_error(tmp_path, capsys):
 def test_runs_as_module_from_signoff_dir(tmp_path):
     write_record(tmp_path)
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
-    finished = subprocess.run([sys.executable, "-m", "model.offset"] + WINDOWS, cwd=ROOT,
+    finished = subprocess.run([sys.executable, "-m", "measure.offset"] + WINDOWS, cwd=ROOT,
                               env=environment, capture_output=True, text=True, timeout=60)
     assert finished.returncode == 0, finished.stderr
     lines = finished.stdout.splitlines()

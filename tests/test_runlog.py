@@ -4,8 +4,8 @@
 
 import pytest
 
-from model.runlog import figure, figures
-from model.wrdata import DataError
+from measure.runlog import figure, figures
+from measure.wrdata import DataError
 
 
 def test_known_log(tmp_path):

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model.settle import main
+from measure.settle import main
 
 from tests import cli
 
@@ -128,7 +128,7 @@ def test_band_option(tmp_path, capsys):
 
 def test_missing_file(tmp_path, capsys):
     message = failure([tmp_path], capsys)
-    assert message == f"model.settle: {tmp_path}/startup.txt: file not found\n"
+    assert message == f"measure.settle: {tmp_path}/startup.txt: file not found\n"
 
 
 def test_garbled_file(tmp_path, capsys):
@@ -139,7 +139,7 @@ def test_garbled_file(tmp_path, capsys):
     lines[500] = " ".join(tokens)
     path.write_text("\n".join(lines) + "\n")
     message = failure([tmp_path], capsys)
-    assert message == f"model.settle: {path}: line 501: '4.5e-1e' is not a number\n"
+    assert message == f"measure.settle: {path}: line 501: '4.5e-1e' is not a number\n"
 
 
 def test_truncated_row(tmp_path, capsys):
@@ -184,7 +184,7 @@ def test_runs_as_module_from_signoff_dir(tmp_path):
     write_run(tmp_path, [("bias_n", ramp_to(0.45, 0.05, 1.3e-6))])
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
     finished = subprocess.run(
-        [sys.executable, "-m", "model.settle"],
+        [sys.executable, "-m", "measure.settle"],
         cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60)
     assert finished.returncode == 0, finished.stderr
     assert finished.stdout.endswith("settle_ns = 388\n")

@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model.tone import main
+from measure.tone import main
 
 from tests import cli
 
@@ -181,7 +181,7 @@ def test_coarse_time_steps(tmp_path, capsys):
 
 def test_missing_file(tmp_path, capsys):
     message = failure([tmp_path, "top", "--start", START, "--stop", STOP], capsys)
-    assert message == f"model.tone: {tmp_path}/tone_top.txt: file not found\n"
+    assert message == f"measure.tone: {tmp_path}/tone_top.txt: file not found\n"
 
 
 @pytest.mark.parametrize("change, cause", [
@@ -196,7 +196,7 @@ def test_garbled_row(tmp_path, capsys, change, cause):
     lines[2000] = " ".join(change(lines[2000].split()))
     path.write_text("\n".join(lines) + "\n")
     message = failure([tmp_path, "top", "--start", START, "--stop", STOP], capsys)
-    assert message == f"model.tone: {path}: line 2001: {cause}\n"
+    assert message == f"measure.tone: {path}: line 2001: {cause}\n"
 
 
 def test_label_without_window(tmp_path, capsys):
@@ -215,7 +215,7 @@ def test_runs_as_module_from_signoff_dir(tmp_path):
     write_tone(tmp_path, "top", amplified(26.0, -40.0))
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
     finished = subprocess.run(
-        [sys.executable, "-m", "model.tone", "top", "--start", "20e-9", "--stop", "100e-9"],
+        [sys.executable, "-m", "measure.tone", "top", "--start", "20e-9", "--stop", "100e-9"],
         cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60)
     assert finished.returncode == 0, finished.stderr
     lines = finished.stdout.splitlines()

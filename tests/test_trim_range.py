@@ -6,7 +6,7 @@ from functools import partial
 
 import pytest
 
-from model.trim_range import main
+from measure.trim_range import main
 
 from tests import cli
 

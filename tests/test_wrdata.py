@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from model.wrdata import DataError, Response, read, run, run_folder, split_folder
+from measure.wrdata import DataError, Response, read, run, run_folder, split_folder
 
 GOOD_COMPLEX = """\
  1.00000000e+07  9.96067682e-01 -6.25847783e-02 

@@ -1,4 +1,4 @@
-* coupling_balanced.spice    test netlist for model.coupling, written by hand
+* coupling_balanced.spice    test netlist for measure.coupling, written by hand
 .subckt transconductor gp_n gp_p gn_n gn_p xp xn vdd vss
 C0 gp_n xp 10f
 C1 gp_n xn 9f

@@ -1,4 +1,4 @@
-* coupling_unbalanced.spice    test netlist for model.coupling, written by hand
+* coupling_unbalanced.spice    test netlist for measure.coupling, written by hand
 .subckt transconductor gp_n gp_p gn_n gn_p xp xn vdd vss
 X0 xn gp_n source vss sg13_lv_nmos w=0.3u l=0.13u
 C0 gp_n xp 12f

@@ -7,7 +7,7 @@ import math
 
 import numpy as np
 
-from model.wrdata import DataError, read, run, run_folder
+from measure.wrdata import DataError, read, run, run_folder
 
 GATE_NETS = ("gp_n", "gp_p", "gn_n", "gn_p")
 CODES     = ("00", "15")
@@ -51,7 +51,7 @@ def figures(folder):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(
-        prog="python3 -m model.admittance",
+        prog="python3 -m measure.admittance",
         description="Print the admittance of each gate net of the transconductor at 400 MHz "
                     "at codes 0 and 15, from DIR/admittance_code00.txt and "
                     "DIR/admittance_code15.txt, as conductance and susceptance in uS and "
@@ -64,7 +64,7 @@ def main(arguments=None):
                         help="run folder (default: $SIGNOFF_DIR)")
     options = parser.parse_args(arguments)
 
-    run("model.admittance", lambda: figures(run_folder(options.folder)))
+    run("measure.admittance", lambda: figures(run_folder(options.folder)))
 
 
 if __name__ == "__main__":

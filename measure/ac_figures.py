@@ -7,7 +7,7 @@ import math
 
 import numpy as np
 
-from model.wrdata import DataError, Response, run, run_folder
+from measure.wrdata import DataError, Response, run, run_folder
 
 CODES            = 16
 GAIN_FREQUENCY   = 100e6
@@ -93,7 +93,7 @@ def figures(folder):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(
-        prog="python3 -m model.ac_figures",
+        prog="python3 -m measure.ac_figures",
         description="Print gain, bandwidth, phase spread and step error of the channel "
                     "from DIR/ac_code00.txt to DIR/ac_code15.txt, each the complex "
                     "transfer from source EMF to output written by wrdata.",
@@ -108,7 +108,7 @@ def main(arguments=None):
                         help="run folder (default: $SIGNOFF_DIR)")
     options = parser.parse_args(arguments)
 
-    run("model.ac_figures", lambda: figures(run_folder(options.folder)))
+    run("measure.ac_figures", lambda: figures(run_folder(options.folder)))
 
 
 if __name__ == "__main__":

@@ -7,7 +7,7 @@ import math
 
 import numpy as np
 
-from model.wrdata import DataError, read, run, split_folder, wrap_deg
+from measure.wrdata import DataError, read, run, split_folder, wrap_deg
 
 MINIMUM_PERIODS           = 4
 MINIMUM_POINTS_PER_PERIOD = 10
@@ -115,7 +115,7 @@ def parse_label(text, start, stop, parser):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(
-        prog="python3 -m model.tone",
+        prog="python3 -m measure.tone",
         usage="%(prog)s [DIR] LABEL[:START:STOP]... [--start S --stop S] [--freq HZ] "
               "[--drift] [--max-residual R]",
         description="Print gain_LABEL_db, phase_LABEL_deg (output relative to source) and "
@@ -129,7 +129,7 @@ def main(arguments=None):
                "outside the data, fewer than 4 periods, fewer than 10 points a period, or "
                "a residual above --max-residual on either signal exits with status 1. DIR "
                "is taken as the run folder when the first argument is a directory, and "
-               "$SIGNOFF_DIR otherwise. Example: python3 -m model.tone DIR "
+               "$SIGNOFF_DIR otherwise. Example: python3 -m measure.tone DIR "
                "top:1.2e-6:1.4e-6 bottom:2.2e-6:2.4e-6")
     parser.add_argument("items", nargs="+", metavar="LABEL",
                         help="run folder (optional), then LABEL or LABEL:START:STOP")
@@ -160,7 +160,7 @@ def main(arguments=None):
             result.append((f"fit_residual_{label}", residual))
         return result
 
-    run("model.tone", compute)
+    run("measure.tone", compute)
 
 
 if __name__ == "__main__":

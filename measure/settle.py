@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model.wrdata import DataError, read, read_text, run, run_folder
+from measure.wrdata import DataError, read, read_text, run, run_folder
 
 SUPPLY_FRACTION = 0.9
 
@@ -100,7 +100,7 @@ def figures(path, band_fraction, hold):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(
-        prog="python3 -m model.settle",
+        prog="python3 -m measure.settle",
         description="Print how long after the supply reaches 90 percent of its final value "
                     "every node takes to settle for good within a band of its final value "
                     "(its value at the end of the run), from a wrdata file written under "
@@ -130,7 +130,7 @@ def main(arguments=None):
         folder = run_folder(options.folder[0] if options.folder else None)
         return figures(folder / options.file, options.band, options.hold_ns * 1e-9)
 
-    run("model.settle", compute)
+    run("measure.settle", compute)
 
 
 if __name__ == "__main__":

@@ -5,8 +5,8 @@
 import argparse
 from pathlib import Path
 
-from model.runlog import figure, run_log
-from model.wrdata import DataError, run
+from measure.runlog import figure, run_log
+from measure.wrdata import DataError, run
 
 LOWEST  = 0
 HIGHEST = 63
@@ -34,7 +34,7 @@ def codes(samples):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(
-        prog="python3 -m model.trim_range",
+        prog="python3 -m measure.trim_range",
         usage="%(prog)s SAMPLE...",
         description="Print LABEL_trim_code for each SAMPLE folder (LABEL is the folder's "
                     "name), trim_code_min, trim_code_max and codes_on_rail, the number of "
@@ -45,7 +45,7 @@ def main(arguments=None):
     parser.add_argument("samples", nargs="+", metavar="SAMPLE", help="run folders of samples")
     options = parser.parse_args(arguments)
 
-    run("model.trim_range", lambda: codes(options.samples))
+    run("measure.trim_range", lambda: codes(options.samples))
 
 
 if __name__ == "__main__":

@@ -7,8 +7,8 @@ import math
 import sys
 from pathlib import Path
 
-from model.runlog import figures
-from model.wrdata import DataError
+from measure.runlog import figures
+from measure.wrdata import DataError
 
 # ---------------------------------------------------------------------------
 # Rows
@@ -112,7 +112,7 @@ def table(corner_folders):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(
-        prog="python3 -m model.crossed",
+        prog="python3 -m measure.crossed",
         usage="%(prog)s CORNER_DIR...",
         description="Print one line per corner and row: corner, bench, figure, value, "
                     "bound, basis (limit, budget, function or reported) and pass or miss.",
@@ -136,7 +136,7 @@ def main(arguments=None):
     print(f"{misses} of {judged} judged rows missed")
 
     for cause in dict.fromkeys(causes):
-        print(f"model.crossed: {cause}", file=sys.stderr)
+        print(f"measure.crossed: {cause}", file=sys.stderr)
     if causes:
         sys.exit(1)
 

@@ -5,8 +5,8 @@
 import argparse
 from pathlib import Path
 
-from model.runlog import figure, run_log
-from model.wrdata import run
+from measure.runlog import figure, run_log
+from measure.wrdata import run
 
 NODES = ("x_cm", "out_cm")
 
@@ -29,7 +29,7 @@ def errors(nominal, samples):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(
-        prog="python3 -m model.common_mode",
+        prog="python3 -m measure.common_mode",
         usage="%(prog)s NOMINAL SAMPLE...",
         description="Print x_cm_nominal_v and out_cm_nominal_v from NOMINAL/run.log, then "
                     "LABEL_x_cm_error_mv and LABEL_out_cm_error_mv for each SAMPLE folder "
@@ -42,7 +42,7 @@ def main(arguments=None):
     parser.add_argument("samples", nargs="+", metavar="SAMPLE", help="run folders of samples")
     options = parser.parse_args(arguments)
 
-    run("model.common_mode", lambda: errors(options.nominal, options.samples))
+    run("measure.common_mode", lambda: errors(options.nominal, options.samples))
 
 
 if __name__ == "__main__":

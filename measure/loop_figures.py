@@ -6,7 +6,7 @@ import argparse
 
 import numpy as np
 
-from model.wrdata import DataError, Response, run, split_folder, wrap_deg
+from measure.wrdata import DataError, Response, run, split_folder, wrap_deg
 
 
 # ---------------------------------------------------------------------------
@@ -72,7 +72,7 @@ def figures(folder, names, not_pm, common_mode):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(
-        prog="python3 -m model.loop_figures",
+        prog="python3 -m measure.loop_figures",
         usage="%(prog)s [DIR] NAME... [--not-pm NAME]... [--cm NAME]",
         description="Print gain and phase margin of each loop gain L(f) written by wrdata "
                     "to DIR/loop_NAME.txt, with the closed loop 1/(1 + L).",
@@ -86,7 +86,7 @@ def main(arguments=None):
                "the loops not named by --not-pm, and common_mode_gain_db is the peak gain "
                "of the loop named by --cm. DIR is taken as the run folder when the first "
                "argument is a directory, and $SIGNOFF_DIR otherwise. Example: "
-               "python3 -m model.loop_figures DIR differential xcm outcm cmpath "
+               "python3 -m measure.loop_figures DIR differential xcm outcm cmpath "
                "--not-pm cmpath --cm cmpath")
     parser.add_argument("items", nargs="+", metavar="NAME",
                         help="run folder (optional), then the loop names")
@@ -109,7 +109,7 @@ def main(arguments=None):
             parser.error("every loop is left out of phase_margin_deg")
         return figures(folder, names, set(options.not_pm), options.cm)
 
-    run("model.loop_figures", compute)
+    run("measure.loop_figures", compute)
 
 
 if __name__ == "__main__":

@@ -6,7 +6,7 @@ import math
 import re
 from pathlib import Path
 
-from model.wrdata import DataError, read_text
+from measure.wrdata import DataError, read_text
 
 FIGURE_LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
 

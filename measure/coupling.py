@@ -8,7 +8,7 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
-from model.wrdata import DataError, read_text, run
+from measure.wrdata import DataError, read_text, run
 
 GATE_NETS      = ("gp_n", "gp_p", "gn_n", "gn_p")
 X_NETS         = ("xp", "xn")
@@ -115,7 +115,7 @@ def figures(path):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(
-        prog="python3 -m model.coupling",
+        prog="python3 -m measure.coupling",
         description="Print, from an extracted netlist of the transconductor, the coupling of "
                     "each gate net to xp and to xn, their difference delta (to xp less to xn) "
                     "and the forward coupling (delta_gp_n + delta_gp_p - delta_gn_n - "
@@ -133,12 +133,12 @@ def main(arguments=None):
         printed.update(result)
         return result
 
-    run("model.coupling", compute)
+    run("measure.coupling", compute)
     if printed["delta_worst_ff"] > DELTA_LIMIT_FF or abs(printed["forward_ff"]) > FORWARD_LIMIT_FF:
-        print(f"model.coupling: missed, |delta| at most {DELTA_LIMIT_FF:g} fF and |forward| "
+        print(f"measure.coupling: missed, |delta| at most {DELTA_LIMIT_FF:g} fF and |forward| "
               f"at most {FORWARD_LIMIT_FF:g} fF", file=sys.stderr)
         raise SystemExit(2)
-    print(f"model.coupling: met, |delta| at most {DELTA_LIMIT_FF:g} fF and |forward| at most "
+    print(f"measure.coupling: met, |delta| at most {DELTA_LIMIT_FF:g} fF and |forward| at most "
           f"{FORWARD_LIMIT_FF:g} fF", file=sys.stderr)
 
 

@@ -6,7 +6,7 @@ import argparse
 import re
 from pathlib import Path
 
-from model.wrdata import DataError, read_text, run
+from measure.wrdata import DataError, read_text, run
 
 NAMES = ["xp_v", "xn_v", "outp_v", "outn_v", "supply_v"]
 
@@ -68,7 +68,7 @@ def figures(folders):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(
-        prog="python3 -m model.levels",
+        prog="python3 -m measure.levels",
         description="Print the X and OUT differences and the smallest distance of xp, xn, "
                     "outp and outn from either rail, for each run folder of "
                     "benches/levels_dc.sp and the worst over them.")
@@ -80,7 +80,7 @@ def main(arguments=None):
             parser.error("a run folder is named twice")
         return figures(options.folders)
 
-    run("model.levels", compute)
+    run("measure.levels", compute)
 
 
 if __name__ == "__main__":

@@ -7,8 +7,8 @@ import math
 
 import numpy as np
 
-from model.tone import tone_figures
-from model.wrdata import DataError, read, run, run_folder
+from measure.tone import tone_figures
+from measure.wrdata import DataError, read, run, run_folder
 
 TONE_FREQUENCY = 100e6
 MINIMUM_POINTS = 10
@@ -94,7 +94,7 @@ def window_argument(text):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(
-        prog="python3 -m model.offset",
+        prog="python3 -m measure.offset",
         usage="%(prog)s [DIR] --before START:STOP --after START:STOP --tone START:STOP "
               "[--drift] [--max-residual R]",
         description="Print gain_db, output_offset_before_mv, output_offset_mv, "
@@ -104,13 +104,13 @@ def main(arguments=None):
         epilog="The output offsets are time-weighted means of the output over the "
                "--before window (trim at mid-scale) and the --after window (calibration "
                "done, source quiet), signed, in mV at the output. gain_db is the 100 MHz "
-               "gain from a sine fit over the --tone window, as in model.tone, and the "
+               "gain from a sine fit over the --tone window, as in measure.tone, and the "
                "input-referred offsets are the output offsets' magnitudes over that gain. "
                "output_drift_mv is the mean over the second half of the --after window "
                "less the mean over its first half. A window outside the data, with its "
                "start not before its stop, or with fewer than 10 points, exits with status "
                "1. DIR is the run folder, $SIGNOFF_DIR when it is not given. Example: "
-               "python3 -m model.offset DIR --before 100e-9:240e-9 "
+               "python3 -m measure.offset DIR --before 100e-9:240e-9 "
                "--after 600e-9:780e-9 --tone 820e-9:980e-9")
     parser.add_argument("folder", nargs="?", metavar="DIR", help="run folder")
     parser.add_argument("--before", type=window_argument, required=True, metavar="START:STOP",
@@ -129,7 +129,7 @@ def main(arguments=None):
         return offset_figures(folder / "calibration.txt", options.before, options.after,
                               options.tone, options.drift, options.max_residual)
 
-    run("model.offset", compute)
+    run("measure.offset", compute)
 
 
 if __name__ == "__main__":

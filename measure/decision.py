@@ -6,7 +6,7 @@ import argparse
 
 import numpy as np
 
-from model.wrdata import DataError, read, run, run_folder
+from measure.wrdata import DataError, read, run, run_folder
 
 
 # ---------------------------------------------------------------------------
@@ -90,7 +90,7 @@ def figures(path, vdd):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(
-        prog="python3 -m model.decision",
+        prog="python3 -m measure.decision",
         usage="%(prog)s [DIR] --vdd V",
         description="Print decision_count, decision_ns_max and decision_ns_mean of the "
                     "comparator from DIR/comparator.txt, written by "
@@ -102,7 +102,7 @@ def main(arguments=None):
                "already apart at the edge, or do not come apart before clk falls, and a "
                "record without a rising edge exit with status 1. DIR is the run folder, "
                "$SIGNOFF_DIR when it is not given. Example: "
-               "python3 -m model.decision DIR --vdd 1.2")
+               "python3 -m measure.decision DIR --vdd 1.2")
     parser.add_argument("folder", nargs="?", metavar="DIR", help="run folder")
     parser.add_argument("--vdd", type=float, required=True, metavar="V", help="supply in volts")
     options = parser.parse_args(arguments)
@@ -113,7 +113,7 @@ def main(arguments=None):
         folder = run_folder(options.folder)
         return figures(folder / "comparator.txt", options.vdd)
 
-    run("model.decision", compute)
+    run("measure.decision", compute)
 
 
 if __name__ == "__main__":

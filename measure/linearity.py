@@ -7,8 +7,8 @@ import math
 
 import numpy as np
 
-from model.offset import window_argument
-from model.wrdata import DataError, read, run, run_folder
+from measure.offset import window_argument
+from measure.wrdata import DataError, read, run, run_folder
 
 HARMONICS                 = 3
 MINIMUM_PERIODS           = 4
@@ -23,7 +23,7 @@ def harmonics(time, signal, frequency):
     """Amplitudes of the first three harmonics and the rms residual.
 
     The fit holds a constant and a linear drift as well, and each point is
-    weighted by its time step, as in model.tone.
+    weighted by its time step, as in measure.tone.
     """
     weights = np.empty_like(time)
     weights[1:-1] = (time[2:] - time[:-2]) / 2
@@ -135,7 +135,7 @@ def figures(path, frequency, windows, target, limit):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(
-        prog="python3 -m model.linearity",
+        prog="python3 -m measure.linearity",
         usage="%(prog)s [DIR] --window START:STOP... [--freq HZ] [--hd3 DBC] "
               "[--max-residual R]",
         description="Print levelK_source_mv, levelK_output_mv (fundamental, peak) and "
@@ -150,7 +150,7 @@ def main(arguments=None):
                "4 periods or fewer than 10 points a period of the third harmonic, a "
                "residual above --max-residual, or no bracketing pair exits with status 1. "
                "DIR is the run folder, $SIGNOFF_DIR when it is not given. Example: "
-               "python3 -m model.linearity DIR --window 20e-9:60e-9 --window 80e-9:120e-9")
+               "python3 -m measure.linearity DIR --window 20e-9:60e-9 --window 80e-9:120e-9")
     parser.add_argument("folder", nargs="?", metavar="DIR", help="run folder")
     parser.add_argument("--window", type=window_argument, action="append", required=True,
                         metavar="START:STOP", help="window of one level, in seconds")
@@ -171,7 +171,7 @@ def main(arguments=None):
         return figures(folder / "linearity.txt", options.freq, options.window,
                        options.hd3, options.max_residual)
 
-    run("model.linearity", compute)
+    run("measure.linearity", compute)
 
 
 if __name__ == "__main__":

@@ -108,7 +108,7 @@ runs the logic's own testbench in Icarus.
 | `benches/` | ngspice testbenches and the corner runner for hand runs |
 | `layout/` | KLayout script of the transconductor array on the kit's PCells |
 | `rtl/`, `tb/` | calibration logic and its testbenches |
-| `model/` | measurement programs that turn bench output into figures |
+| `measure/` | measurement programs that turn bench output into figures |
 | `tests/` | pytest tests of the measurement programs, planted faults in `tests/faults/` |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `doc/` | datasheet, design review table and design notes |

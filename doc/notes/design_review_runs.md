@@ -4,7 +4,7 @@
 
 The runs of the review table that are not sign-off rows are make targets. Each runs its decks
 through `benches/run_corner.sh`, two ngspice processes at a time (`JOBS` sets another count),
-and turns the run logs into figures with a program in `model/`. A run that gives no figure makes
+and turns the run logs into figures with a program in `measure/`. A run that gives no figure makes
 the target fail, while a measured miss is printed and does not. The targets are listed in the
 following table with the CPU time of a whole run, estimated from one short run of each on the
 schematic.
@@ -43,7 +43,7 @@ the slow devices have the least gm.
 | slow_fast | sf | 1.20 V | 27 °C | typ |
 | fast_slow | fs | 1.20 V | 27 °C | typ |
 
-The rows and their bounds are a table in `model/crossed.py`. Gain, bandwidth and phase come
+The rows and their bounds are a table in `measure/crossed.py`. Gain, bandwidth and phase come
 from the ac bench, stability from the loop bench and start-up from the startup bench, each held
 to the specification's limit and to the worst-corner target of the architecture (section 5).
 The block benches add the bias start-up (the start-up limit), the input short (40 Ω), the
