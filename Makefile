@@ -92,5 +92,39 @@ crossed: build extracted
 admittance: layout
 	benches/admittance.sh typ
 
+# ---------------------------------------------------------------------------
+# channel model
+# ---------------------------------------------------------------------------
+# The replay takes the model's block figures at typ and the spreads of two
+# fixed-seed mismatch runs at mid-scale trim, amplifier output and comparator.
+.PHONY: model replay range-error
+
+model: layout
+	@for corner in $(CORNERS); do \
+	    signoff sim signoff/pga.toml model --corner $$corner --out build/model/$$corner || exit 1; \
+	done
+
+REPLAY_SAMPLES := $(shell seq 1 10)
+
+replay: layout
+	signoff sim signoff/pga.toml model --corner typ --out build/replay/model
+	benches/run_samples.sh benches/common_mode_dc.sp replay_outputs 10 typ
+	benches/run_samples.sh benches/block_comparator.sp replay_comparators 10 typ
+	$(PYTHON) -m model.replay build/replay/model/spec/model/typ/blocks.json \
+	    --outputs $(addprefix build/replay_outputs/typ/seed,$(REPLAY_SAMPLES)) \
+	    --comparators $(addprefix build/replay_comparators/typ/seed,$(REPLAY_SAMPLES))
+
+# Phase spreads of the last sign-off run at every corner and of the
+# mismatch-ac samples, both on the extracted array.
+range-error:
+	@test -f build/signoff/pga/spec/values.csv || { echo "range-error: run make signoff first" >&2; exit 1; }
+	@test -d build/mismatch_ac/typ || { echo "range-error: run make mismatch-ac first" >&2; exit 1; }
+	$(PYTHON) -m model.range_error \
+	    $$(awk -F, '$$1 == "phase" { printf "%s=%s ", $$2, $$3 }' build/signoff/pga/spec/values.csv) \
+	    $$(for folder in build/mismatch_ac/typ/seed*; do \
+	        printf 'mismatch_%s=%s ' $$(basename $$folder) \
+	            $$($(PYTHON) -m measure.ac_figures $$folder | sed -n 's/^phase_spread_deg = //p'); \
+	    done)
+
 clean:
 	rm -rf build

@@ -53,6 +53,11 @@ vt1     t1      0 0
 vt0     t0      0 0
 Xtdac   top ton t5 t4 t3 t2 t1 t0 tbias vdd 0 trim_dac
 
+* differential currents into the held nodes, for .noise
+blxnoise lxnoise 0 v = i(vlxp) - i(vlxn)
+blonoise lonoise 0 v = i(vlop) - i(vlon)
+bngnoise ngnoise 0 v = i(vngpn) + i(vngpp) - i(vngnn) - i(vngnp)
+
 .control
 set num_threads=1
 set numdgt=10
@@ -150,4 +155,19 @@ let load_x_x = -(i(vlxp) - i(vlxn))
 let load_out_x = -(i(vlop) - i(vlon))
 wrdata load_short_from_x.txt load_x_x load_out_x
 destroy
+
+* ---------------------------------------------------------------------------
+* noise currents at 200 MHz, shorts open
+* ---------------------------------------------------------------------------
+alter vlshort dc = 0
+alter vnshort dc = 0
+noise v(lxnoise) vlxp lin 1 200e6 200e6
+let density = onoise_spectrum
+echo "load_noise_x = $&density"
+noise v(lonoise) vlxp lin 1 200e6 200e6
+let density = onoise_spectrum
+echo "load_noise_out = $&density"
+noise v(ngnoise) vlxp lin 1 200e6 200e6
+let density = onoise_spectrum
+echo "network_noise_gate = $&density"
 .endc

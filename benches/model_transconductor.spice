@@ -34,6 +34,9 @@ vseg13 segment13 0 0
 vseg14 segment14 0 0
 vseg15 segment15 0 0
 
+* differential current into the held X nodes, for .noise
+bxnoise xnoise 0 v = i(vxp) - i(vxn)
+
 .control
 set num_threads=1
 set numdgt=10
@@ -73,4 +76,11 @@ foreach code 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
   wrdata transconductor_x_code{$code}.txt gate x
   destroy
 end
+
+* noise current into X at the top code, which the loop leaves set
+* KLU has no noise analysis in this ngspice, so the sparse solver takes it.
+option sparse
+noise v(xnoise) vgpn lin 1 200e6 200e6
+let density = onoise_spectrum
+echo "transconductor_noise_x = $&density"
 .endc

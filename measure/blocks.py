@@ -135,6 +135,21 @@ def trim(folder):
     }
 
 
+def noise(folder):
+    """Noise current densities into held nodes at 200 MHz, A/rtHz differential."""
+    values = printed(folder / "blocks.log", ["load_noise_x", "load_noise_out", "network_noise_gate"])
+    values.update(printed(folder / "transconductor.log", ["transconductor_noise_x"]))
+    for name, value in values.items():
+        if value <= 0:
+            raise DataError(folder, f"{name} = {value} is not a positive density")
+    return {
+        "frequency_hz": 200e6,
+        "gate": values["network_noise_gate"],
+        "x": math.hypot(values["transconductor_noise_x"], values["load_noise_x"]),
+        "out": values["load_noise_out"],
+    }
+
+
 def comparator(folder):
     values = printed(folder / "comparator.log", ["comparator_offset_mv", "comparator_noise_mv"])
     return {"offset_mv": values["comparator_offset_mv"], "noise_mv": values["comparator_noise_mv"]}
@@ -165,6 +180,7 @@ def figures(folder):
         "network_short": network(folder, "network_short_"),
         "trim": trim(folder),
         "comparator": comparator(folder),
+        "noise": noise(folder),
     }
 
 
@@ -175,7 +191,8 @@ def main(arguments=None):
         description="Print, as JSON, the block figures of a model bench run folder: "
                     "two-port admittances per side (differential current over differential "
                     "voltage) as [conductance S, capacitance F] at 200 MHz, the trim DAC's "
-                    "currents, the comparator's offset and noise, and the transistors' own "
+                    "currents, the comparator's offset and noise, the noise currents into the "
+                    "gate nets, X and OUT at 200 MHz, and the transistors' own "
                     "top-code gain, bandwidth and phase.")
     parser.add_argument("folder")
     options = parser.parse_args(arguments)

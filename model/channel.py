@@ -106,18 +106,36 @@ class Channel:
         numerator = -self.source * n.y21 * t.y21 * self.forward
         return numerator, denominator
 
-    def response(self, frequency):
-        """H at each frequency, with the coupling of gm2 and gm3."""
-        s = 2j * math.pi * np.atleast_1d(np.asarray(frequency, dtype=float))
+    def matrix(self, s):
+        """Node admittance matrix at each s, with the coupling of gm2 and gm3."""
         n, t, l = self.network, self.gm, self.load
         forward = self.forward(s) * (high_pass(self.forward_corner, s)
                                      / high_pass(self.forward_corner, self.fit_s))
         reverse = l.y12(s) * (high_pass(self.reverse_corner, s)
                               / high_pass(self.reverse_corner, self.fit_s))
-        y_x = (t.y22(s) + self.x_load(s)) * l.y22(s) - reverse * forward
-        y_g = (n.y22(s) + t.y11(s)) * y_x - t.y12(s) * t.y21(s) * l.y22(s)
-        denominator = (self.source + n.y11(s)) * y_g - n.y12(s) * n.y21(s) * y_x
-        return -self.source * n.y21(s) * t.y21(s) * forward / denominator
+        matrix = np.zeros((len(s), 4, 4), dtype=complex)
+        matrix[:, 0, 0] = self.source + n.y11(s)
+        matrix[:, 0, 1] = n.y12(s)
+        matrix[:, 1, 0] = n.y21(s)
+        matrix[:, 1, 1] = n.y22(s) + t.y11(s)
+        matrix[:, 1, 2] = t.y12(s)
+        matrix[:, 2, 1] = t.y21(s)
+        matrix[:, 2, 2] = t.y22(s) + self.x_load(s)
+        matrix[:, 2, 3] = reverse
+        matrix[:, 3, 2] = forward
+        matrix[:, 3, 3] = l.y22(s)
+        return matrix
+
+    def transfer(self, frequency, node):
+        """v_o for a unit current into a node (0 input, 1 gates, 2 X, 3 OUT)."""
+        s = 2j * math.pi * np.atleast_1d(np.asarray(frequency, dtype=float))
+        injected = np.zeros((len(s), 4, 1), dtype=complex)
+        injected[:, node, 0] = 1.0
+        return np.linalg.solve(self.matrix(s), injected)[:, 3, 0]
+
+    def response(self, frequency):
+        """H = v_o / e, the EMF driving the input node through G_s."""
+        return self.source * self.transfer(frequency, 0)
 
     def gain_db(self):
         return 20 * math.log10(abs(self.response(GAIN_FREQUENCY)[0]))
@@ -164,6 +182,21 @@ class Channel:
         if len(others) < 2:
             raise ModelError("fewer than four poles in the lumped network")
         return natural, damping, others
+
+    def input_noise(self, frequency, densities):
+        """Input-referred noise density of uncorrelated node noise currents.
+
+        densities maps a node number to its current density in A/rtHz.
+        """
+        output = sum(abs(self.transfer(frequency, node)[0]) ** 2 * density ** 2
+                     for node, density in densities.items())
+        return math.sqrt(output) / abs(self.response(frequency)[0])
+
+    def output_noise(self, node, density, lowest=1e6, highest=20e9):
+        """Integrated output noise of one node's current, taken as white."""
+        grid = np.geomspace(lowest, highest, 800)
+        level = np.abs(self.transfer(grid, node)) ** 2 * density ** 2
+        return math.sqrt(np.trapezoid(level, grid))
 
 
 # ---------------------------------------------------------------------------
@@ -214,6 +247,15 @@ class Model:
         self.comparator_offset_mv = number(comparator, "offset_mv", "comparator")
         self.comparator_noise_mv = number(comparator, "noise_mv", "comparator")
 
+        noise = blocks.get("noise")
+        if not isinstance(noise, dict):
+            raise ModelError("noise: missing")
+        self.noise_frequency = number(noise, "frequency_hz", "noise")
+        self.noise_densities = {node: number(noise, key, "noise")
+                                for node, key in ((1, "gate"), (2, "x"), (3, "out"))}
+        if min(self.noise_densities.values()) <= 0:
+            raise ModelError("noise: a density is not positive")
+
         self.transistors = blocks.get("channel", {})
         self.fit = fit
 
@@ -251,6 +293,21 @@ class Model:
 
     def top_gain(self):
         return abs(self.channel(CODES - 1).response(GAIN_FREQUENCY)[0])
+
+    def input_noise_nv(self):
+        """Input-referred noise at the top code, source resistance excluded."""
+        top = self.channel(CODES - 1)
+        return top.input_noise(self.noise_frequency, self.noise_densities) * 1e9
+
+    def decision_noise_mv(self):
+        """Noise that each trim decision sees, comparator and OUT together.
+
+        While calibrating, both shorts are closed, so only the OUT node's own
+        noise current reaches the output.
+        """
+        calibrating = self.channel(CODES - 1, calibrating=True)
+        amplifier = calibrating.output_noise(3, self.noise_densities[3]) * 1e3
+        return math.hypot(self.comparator_noise_mv, amplifier)
 
     def leakage(self):
         """Input-referred share of an input tone that reaches OUT while calibrating."""
@@ -313,6 +370,8 @@ def figures(blocks):
         ("model_trim_range_high_mv", model.trim_output_mv(2 ** TRIM_BITS - 1) / gain),
         ("model_comparator_offset_mv", model.comparator_offset_mv),
         ("model_comparator_noise_mv", model.comparator_noise_mv),
+        ("model_decision_noise_mv", model.decision_noise_mv()),
+        ("model_noise_nv", model.input_noise_nv()),
         ("model_calibration_leakage_db", 20 * math.log10(model.leakage())),
         ("model_tolerated_tone_mv", TONE_SHARE_V / model.leakage() * 1e3),
     ]

@@ -1,0 +1,121 @@
+# ---------------------------------------------------------------------------
+# replay.py    calibration replay over drawn offsets
+# ---------------------------------------------------------------------------
+
+import argparse
+import json
+import math
+import sys
+
+import numpy as np
+
+from model.channel import TRIM_BITS, TRIM_MID_CODE, Model, ModelError
+from measure.runlog import figure, run_log
+from measure.wrdata import DataError
+
+DRAWS          = 10000
+SEED           = 20261220
+LIMIT_MV       = 2.0
+PERCENTILES    = (50, 90, 99, 99.9)
+
+
+def spread(values, name):
+    values = np.asarray(values, dtype=float)
+    if values.size < 3:
+        raise ModelError(f"{name}: {values.size} samples, at least 3 needed")
+    return float(np.mean(values)), float(np.std(values, ddof=1))
+
+
+def search(model, output_mv, comparator_mv, noise_mv, generator):
+    """Final trim codes of the SAR, MSB first, as rtl/calibration.sv runs it.
+
+    Each decision compares the output offset plus the trim's share with the
+    comparator's offset and a fresh noise sample. A high decision clears the
+    bit on trial, because a higher code raises the output difference.
+    """
+    trim = np.full(output_mv.shape, TRIM_MID_CODE, dtype=int)
+    trial = TRIM_MID_CODE
+    table = np.array([model.trim_output_mv(code) for code in range(2 ** TRIM_BITS)])
+    for _ in range(TRIM_BITS):
+        sensed = output_mv + table[trim] - comparator_mv
+        sensed = sensed + generator.normal(0.0, noise_mv, output_mv.shape)
+        decision = sensed > 0
+        trim = np.where(decision, trim & ~trial, trim) | (trial >> 1)
+        trial >>= 1
+    return trim, table
+
+
+def replay(model, output_offsets_mv, comparator_offsets_mv, draws=DRAWS, seed=SEED):
+    """Input-referred residual offsets in mV after the trim search."""
+    output_mean, output_sigma = spread(output_offsets_mv, "output offsets")
+    comparator_mean, comparator_sigma = spread(comparator_offsets_mv, "comparator offsets")
+    generator = np.random.default_rng(seed)
+    output_mv = generator.normal(output_mean, output_sigma, draws)
+    comparator_mv = generator.normal(comparator_mean, comparator_sigma, draws)
+    codes, table = search(model, output_mv, comparator_mv, model.comparator_noise_mv, generator)
+    residual_mv = (output_mv + table[codes]) / model.top_gain()
+    return residual_mv, codes, (output_mean, output_sigma, comparator_mean, comparator_sigma)
+
+
+def figures(model, output_offsets_mv, comparator_offsets_mv, draws=DRAWS, seed=SEED):
+    residual, codes, (output_mean, output_sigma, comparator_mean,
+                      comparator_sigma) = replay(model, output_offsets_mv, comparator_offsets_mv,
+                                                 draws, seed)
+    magnitude = np.abs(residual)
+    result = [
+        ("draws", draws),
+        ("output_offset_mean_mv", output_mean),
+        ("output_offset_sigma_mv", output_sigma),
+        ("comparator_offset_mean_mv", comparator_mean),
+        ("comparator_offset_sigma_mv", comparator_sigma),
+        ("comparator_noise_mv", model.comparator_noise_mv),
+        ("trim_step_uv", (model.trim_output_mv(TRIM_MID_CODE + 1) / model.top_gain()) * 1e3),
+    ]
+    for share in PERCENTILES:
+        label = f"{share:g}".replace(".", "_")
+        result.append((f"residual_p{label}_mv", float(np.percentile(magnitude, share))))
+    result += [
+        ("residual_max_mv", float(np.max(magnitude))),
+        ("residual_over_limit", int(np.count_nonzero(magnitude > LIMIT_MV))),
+        ("codes_at_rail", int(np.count_nonzero((codes == 0) | (codes == 2 ** TRIM_BITS - 1)))),
+    ]
+    return result
+
+
+def sample_figures(folders, name):
+    return [figure(run_log(folder), name) for folder in folders]
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m model.replay",
+        usage="%(prog)s BLOCKS_JSON --outputs DIR... --comparators DIR...",
+        description="Replay the trim search over drawn offsets with the channel model of "
+                    "one corner. Output offsets at mid-scale (out_diff_mv of each --outputs "
+                    "run log) and comparator offsets (offset_mv of each --comparators run "
+                    "log) give the normal spreads that the offsets are drawn from, with a "
+                    "fixed seed. Prints the residual offset's percentiles, input-referred, "
+                    "and the count above the 2 mV limit.")
+    parser.add_argument("blocks")
+    parser.add_argument("--outputs", nargs="+", required=True)
+    parser.add_argument("--comparators", nargs="+", required=True)
+    parser.add_argument("--draws", type=int, default=DRAWS)
+    options = parser.parse_args(arguments)
+    try:
+        with open(options.blocks) as handle:
+            model = Model(json.load(handle))
+        result = figures(model, sample_figures(options.outputs, "out_diff_mv"),
+                         sample_figures(options.comparators, "offset_mv"), options.draws)
+    except (OSError, json.JSONDecodeError) as error:
+        print(f"model.replay: {options.blocks}: {error}", file=sys.stderr)
+        return 1
+    except (ModelError, DataError) as error:
+        print(f"model.replay: {error}", file=sys.stderr)
+        return 1
+    for name, value in result:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
