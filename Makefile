@@ -74,7 +74,7 @@ short-resistance:
 mismatch-dc:
 	benches/mismatch_dc.sh 10 typ slow_cold fast_cold
 
-.PHONY: trim-range mismatch-ac linearity crossed
+.PHONY: trim-range mismatch-ac linearity crossed flow
 
 trim-range: build
 	benches/trim_range.sh 10 slow_cold fast_cold
@@ -91,6 +91,12 @@ crossed: build extracted
 
 admittance: layout
 	benches/admittance.sh typ
+
+# ---------------------------------------------------------------------------
+# calibration logic through the stock OpenROAD flow
+# ---------------------------------------------------------------------------
+flow:
+	flow/run.sh
 
 clean:
 	rm -rf build

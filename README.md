@@ -98,7 +98,8 @@ and fast_cold), `make trim-range` (final trim codes of 10 calibration samples at
 fast_cold), `make mismatch-ac` (ac over 5 mismatch samples at typ, extracted array),
 `make linearity` (output amplitude at -40 dBc HD3 at typ and slow_cold) and `make crossed`
 (each block's shortest bench at five crossed corners, extracted array). `make logic-bench`
-runs the logic's own testbench in Icarus.
+runs the logic's own testbench in Icarus, and `make flow` takes the logic through the stock
+OpenROAD flow and prints its slack and routing figures.
 
 ## 3. Repository
 
@@ -108,6 +109,7 @@ runs the logic's own testbench in Icarus.
 | `benches/` | ngspice testbenches and the corner runner for hand runs |
 | `layout/` | KLayout script of the transconductor array on the kit's PCells |
 | `rtl/`, `tb/` | calibration logic and its testbenches |
+| `flow/` | OpenROAD flow configuration, constraints and script of the logic |
 | `measure/` | measurement programs that turn bench output into figures |
 | `tests/` | pytest tests of the measurement programs, planted faults in `tests/faults/` |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
