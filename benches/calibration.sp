@@ -58,6 +58,7 @@ let trim_code = 32*(trim5 gt half) + 16*(trim4 gt half) + 8*(trim3 gt half) + 4*
 echo "time_ns = $&time_ns"
 echo "trim_code = $&trim_code"
 wrdata calibration.txt v(outp, outn) v(emfp, emfn)
+wrdata trim.txt v(vdd) v(done) v(xdut.trim5) v(xdut.trim4) v(xdut.trim3) v(xdut.trim2) v(xdut.trim1) v(xdut.trim0)
 wrdata comparator.txt v(xdut.comparator_clock) v(xdut.xamplifier.xcomparator.outm) v(xdut.xamplifier.xcomparator.outp)
 .endc
 .end
