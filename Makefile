@@ -41,6 +41,32 @@ extracted: layout
 	signoff extract signoff/transconductor.toml transconductor
 
 # ---------------------------------------------------------------------------
+# datasheet plots
+# ---------------------------------------------------------------------------
+# Every run is redone, two at a time. Each run folder gets the commit it ran
+# at, marked +changes when the design or measurement files differ from it.
+PLOT_RUNS    := build/plots
+PLOT_AC      := $(addprefix plot-ac-,$(CORNERS))
+PLOT_SOURCES := circuits benches layout rtl signoff measure
+PLOT_COMMIT   = echo "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- $(PLOT_SOURCES) || echo +changes)"
+
+.PHONY: plots plot-runs plot-calibration $(PLOT_AC)
+
+plots: build layout
+	$(MAKE) -j2 plot-runs
+	$(PYTHON) -m doc.plots.make_plots $(PLOT_RUNS)
+
+plot-runs: $(PLOT_AC) plot-calibration
+
+$(PLOT_AC): plot-ac-%:
+	signoff sim signoff/pga.toml ac --corner $* -j 1 --out $(PLOT_RUNS)/ac_$*
+	$(PLOT_COMMIT) > $(PLOT_RUNS)/ac_$*/commit
+
+plot-calibration: build
+	signoff sim signoff/pga.toml calibration --corner typ --samples 0 -j 1 --out $(PLOT_RUNS)/calibration_typ
+	$(PLOT_COMMIT) > $(PLOT_RUNS)/calibration_typ/commit
+
+# ---------------------------------------------------------------------------
 # tests and sign-off
 # ---------------------------------------------------------------------------
 check: test signoff

@@ -97,8 +97,10 @@ corners), `make mismatch-dc` (X and OUT common modes over 10 mismatch samples at
 and fast_cold), `make trim-range` (final trim codes of 10 calibration samples at slow_cold and
 fast_cold), `make mismatch-ac` (ac over 5 mismatch samples at typ, extracted array),
 `make linearity` (output amplitude at -40 dBc HD3 at typ and slow_cold) and `make crossed`
-(each block's shortest bench at five crossed corners, extracted array). `make logic-bench`
-runs the logic's own testbench in Icarus.
+(each block's shortest bench at five crossed corners, extracted array). `make plots` reruns
+the ac bench at the four corners and the calibration bench at typ, two runs at a time, and
+draws the datasheet's plots in `doc/plots/` from those runs. `make logic-bench` runs the
+logic's own testbench in Icarus.
 
 ## 3. Repository
 

@@ -103,10 +103,27 @@ rows at ff, 1.08 V and 85 °C, where the top-code gain is 25.90 dB and the botto
 
 ## 6. Plots
 
-The plots in `doc/plots/` were made by `doc/plots/make_plots.py` from the typ runs of the ac and
-calibration benches of the `signoff run signoff/pga.toml` above, with the extracted array.
-`gain_phase.png` shows gain and phase at the 16 codes, and `calibration.png` shows the output
-during the offset search.
+The plots in `doc/plots/` are drawn by `doc/plots/make_plots.py` from the runs that `make plots`
+makes. These are the ac bench at each of the four corners and the calibration bench at typ with
+the nominal sample only, each a `signoff sim signoff/pga.toml` run with the transconductor's
+extracted layout (capacitance only) and the other blocks as schematics. The footnote of each
+plot names its runs and the commit they ran at. The plots are listed in the following table.
+
+| plot | content | runs |
+|---|---|---|
+| `gain_phase.png` | gain and phase against frequency at the 16 codes, with the 100 MHz gain and 400 MHz phase frequencies marked | ac at typ and slow_cold |
+| `phase_codes.png` | phase at 400 MHz against the code, less the corner's mean over the 16 codes, with the ±3° limit and the ±1° stretch | ac at the four corners |
+| `calibration.png` | output difference, trim code and done from power-up to after the held code | calibration at typ |
+| `layout.png` | drawn layers of the transconductor array | `make layout` |
+
+The runs behind the present plots give the figures in the following table, which agree with
+the sign-off figures of section 5. The phase at 400 MHz falls by 0.02° to 0.03° from code 0 to
+code 15 at every corner.
+
+| corner | typ | slow_cold | slow_hot | fast_cold |
+|---|---|---|---|---|
+| phase spread at 400 MHz | 0.013° | 0.016° | 0.010° | 0.019° |
+| lowest bandwidth | 865 MHz, code 15 | 700 MHz, code 15 | 749 MHz, code 15 | 936 MHz, code 0 |
 
 ## 7. Layout of the transconductor
 
