@@ -2,20 +2,25 @@
 
 ## 1. Description
 
-The channel is a differential IF amplifier for the receiver of a pulsed-coherent lidar, with a
-4-bit gain code, 26 dB of gain range and a phase at 400 MHz that does not move with the code.
-Gain is set by current steering in a transconductor of 160 identical split-gate unit cells. At
-every code each unit has exactly one of its two inverter pairs conducting, forward or inverted,
-so the devices and the capacitance at the summing node X are the same at every code. An
-inverter load turns the current into the output voltage through a feedback transconductance
-built from five of the same unit cells, so the gain is a ratio of unit counts. A 6-bit
-current-steering DAC trims the output offset, and a StrongARM comparator senses the output
-while the calibration logic runs a SAR search on the trim.
+The channel is a self-calibrating, phase-invariant programmable-gain IF amplifier for the
+receiver of a pulsed-coherent lidar, on IHP SG13G2 with 1.2 V sg13_lv devices. It is
+differential, with a 4-bit gain code over 26.02 dB in nominal steps of 1.735 dB, and its
+phase at 400 MHz does not move with the code. Range is taken from the carrier phase, so a
+phase step between codes would appear as a distance error.
 
-The transconductor is drawn, and its extracted netlist (capacitance only) is simulated in every
-sign-off run. The other blocks are schematics with junction areas and estimated wire loads.
-Each figure below names the run that made it and whether the array was extracted or
-schematic. No figure comes from the channel model, which is not built yet.
+Gain is set by current steering in a transconductor of 160 identical split-gate unit cells.
+At every code each unit has exactly one of its two inverter pairs conducting, forward or
+inverted, so the devices and the capacitance at the summing node X are the same at every
+code. An inverter load turns the current at X into the output voltage through a feedback
+transconductance gm3 built from five of the same cells, so the gain is a ratio of unit
+counts. A 6-bit current-steering DAC trims the output offset, and a StrongARM comparator
+senses the output while the calibration logic runs a SAR search on the trim.
+
+The transconductor is drawn, and its extracted netlist (capacitance only) is simulated in
+every sign-off run. The other blocks are schematics with junction areas and estimated wire
+loads. Every figure below names the run that made it and whether it comes from the extracted
+array, the schematic, the model, a logic simulation or the flow. The channel model and the
+logic flow are not finished, and their figures are marked `FILL`.
 
 ## 2. Pins
 
@@ -24,112 +29,245 @@ The channel's pins are listed in the following table.
 | pin | direction | description |
 |---|---|---|
 | vdd, vss | supply | 1.08 V to 1.32 V |
-| inp, inn | input | IF input, AC-coupled inside, from a 100 Ω differential source |
-| outp, outn | output | IF output, each loaded by a sampling switch and 200 fF |
+| inp, inn | input | IF input, AC-coupled inside, driven from a 100 Ω differential source |
+| outp, outn | output | IF output, each side loaded by a sampling switch and 200 fF |
 | gain3 to gain0 | input | gain code, 0 is the bottom code and 15 the top |
-| enable | input | a rising edge starts calibration; low holds the logic in reset |
+| enable | input | a rising edge starts calibration, and low holds the logic in reset |
 | clk | input | 20 MHz calibration clock |
 | done | output | high once the trim code is held |
 
 ## 3. Blocks
 
-The blocks are listed in the following table with their main sizes. All devices are 1.2 V
-sg13_lv devices, and all resistors and capacitors are the kit's rhigh, rppd and cap_cmim.
+Each block is one subcircuit in `circuits/`, and `channel.spice` joins them. The blocks are
+listed in the following table with their main devices (W/L in µm, all L = 0.13 µm unless
+given) and the design currents written in the netlists at typ. Resistors are the kit's rhigh,
+rppd and rsil, and capacitors are cap_cmim.
 
-| block | content |
-|---|---|
-| input_network | four 4 pF coupling capacitors, gate bias resistors of about 8.5 kΩ, input short of a 200 µm PMOS on the NMOS gate nets and a 72 µm NMOS on the PMOS gate nets |
-| transconductor | 160 unit cells (84 always forward, 76 in 15 segments), unit inverters Wn 0.3 µm, Wp 0.6 µm, L 0.13 µm at 15 µA, one NMOS and one PMOS enable per pair, segment drivers |
-| load | gm2 (Wn 10 µm, Wp 20 µm) from X to OUT coupled with about 25 ns, gm3 of five tailed unit cells from OUT to X crossed and coupled with about 120 ns, split-gate X loads biased by current (Wn 1.2 µm, Wp 2.4 µm, 60 µA), a 1.8 kΩ silicided resistor between xp and xn, a common-mode-only load at X, X and OUT common-mode loops, gm2 gate short during calibration |
-| trim_dac | binary PMOS current sources of 1.4 µA a unit (86 µA of full scale at typ) steered to outp or outn, long NMOS sinks for the common-mode current |
-| bias | long-channel beta multiplier on rppd with start-up, mirrored into a unit-density NMOS diode (bias_n, 60 µA) |
-| comparator | StrongARM with an NMOS input pair (L 1 µm) and an SR latch of kit NOR gates |
-| calibration logic | SystemVerilog, two-flop enable synchroniser, 6-bit SAR, thermometer gain decoder |
+| block | element | devices | current |
+|---|---|---|---|
+| input_network | coupling | four capacitors of 51.6 µm square, 4 pF each, one per gate net | |
+| | gate bias | rhigh 0.5/2.5, about 8.5 kΩ, to bias_n and bias_p | |
+| | input short | PMOS 200 (40 fingers) on the NMOS gate nets, NMOS 72 (16 fingers) on the PMOS gate nets, 40 Ω at slow_cold | |
+| transconductor | unit cell | four split-gate inverters, NMOS 0.3, PMOS 0.6, enables NMOS 1.0 and PMOS 2.0 per pair | 30 µA per unit (15 µA per inverter) |
+| | array | 160 units, 84 always forward and 76 in 15 segments, 1980 devices | 4.8 mA |
+| | segment drivers | two inverters per segment, NMOS 1.0, PMOS 2.0 | |
+| load | gm2, X to OUT | NMOS 10 (4 fingers), PMOS 20 (8 fingers), coupled with about 25 ns | |
+| | gm3, OUT to X | five tailed unit cells, tails NMOS 1.2 and PMOS 2.4, crossed, coupled with about 120 ns | 30 µA per cell |
+| | X loads | split-gate inverters NMOS 1.2, PMOS 2.4 (4 fingers), biased by current | 60 µA per side |
+| | X resistor | rsil 0.5/128 between xp and xn, 1.8 kΩ | |
+| | common-mode load at X | inverter pair NMOS 7.2, PMOS 14.4 (24 fingers), gates from the X sense node | 360 µA per side |
+| | common-mode loops | PMOS-input amplifiers (pair 4/0.5) for X (two in parallel) and OUT | 4 µA tail each |
+| | gm2 gate short | PMOS 10, NMOS 4, closed during calibration | |
+| trim_dac | sources | 63 PMOS units of 2/4 in binary cells of 32 to 1, steered to outp or outn | 1.4 µA per unit, 86 µA full scale |
+| | common-mode sinks | NMOS 2/4, nine elements per side | 31.5 units per side |
+| bias | core | beta multiplier, NMOS 10/2 with K = 8 under self-cascodes 40/0.5, rppd 1/27.5 of about 7.2 kΩ, start-up | 15 µA per branch |
+| | output | PMOS 4 × 16/2 into an NMOS diode of four 0.3 fingers (bias_n), 2 pF decoupling | 60 µA |
+| comparator | StrongARM | input pair NMOS 4/1, latch 2/0.3, tail NMOS 2, SR latch of sg13g2_nor2_1 | clocked only |
+| calibration logic | SystemVerilog | `rtl/calibration.sv`, two-flop synchroniser, 6-bit SAR, thermometer decoder, kit buffers at the outputs | |
+
+The segment sizes give the code table below, in net units (forward less inverted).
+
+| code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| segment size | | 1 | 1 | 1 | 2 | 2 | 2 | 3 | 3 | 4 | 4 | 5 | 7 | 10 | 14 | 17 |
+| net units | 8 | 10 | 12 | 14 | 18 | 22 | 26 | 32 | 38 | 46 | 54 | 64 | 78 | 98 | 126 | 160 |
 
 ## 4. Operation
 
-While enable is low the logic is in reset, the trim is at mid-scale and the gain pins set the
-code. A rising edge on enable closes the input short, selects the top code and shorts gm2's
-gate nets at once, so X and the feedback loop cannot disturb the output while the trim is
-searched. The enable passes a two-flop synchroniser, after which the comparator is clocked
-while clk is high and each trim bit is decided at the falling edge, MSB first. done rises with
-the LSB, at most 425 ns after enable. The short is then released, the code is held and the
-gain pins take over.
+In normal operation enable is high, done is high, the input short and gm2's gate short are
+open, and the gain pins select the code through the thermometer decoder. The trim code found
+by the last calibration is held until enable falls. While enable is low the logic is in
+reset, the trim is at mid-scale (code 32) and the gain pins still set the code.
 
-The largest input tone tolerated during calibration has not been stated yet: the run with a
-1 mV, 100 MHz tone is listed in the design review table.
+A rising edge on enable starts calibration. It closes the input short, shorts gm2's gate
+nets and selects the top code at once, so the channel settles at the top code while enable
+passes the two-flop synchroniser, and neither X nor the feedback loop reaches the output
+during the search. The comparator is then clocked while clk is high, and each trim bit is
+taken at the falling edge of clk, MSB first. done rises with the LSB, the short and the gm2
+gate short are released with it, and the gain pins take over.
+
+The timing is listed in the following table for enable 1 ns after a rising clk edge at
+20 MHz, close to the worst phase. Times are from `signoff sim signoff/pga.toml calibration --corner
+typ --samples 0` (commit 5ad08b8, extracted array), read at mid-supply on the comparator
+clock and on done.
+
+| event | clk edge | time after enable |
+|---|---|---|
+| short, gm2 gate short and top code on, trim at 32 | enable | 0 ns |
+| synchroniser, first and second flop | rising | 49 ns, 99 ns |
+| comparator clocked, six pulses | high | first from 149.3 ns to 174.3 ns, then every 50 ns |
+| trim bits 5 to 0 decided | falling | 174.3, 224.3, 274.3, 324.3, 374.3, 424.3 ns |
+| done, short and gm2 gate short released | falling | 424.3 ns |
+
+The logic testbench (`make logic-bench`, 3,201 calibrations with the enable phase swept over
+one period in 1 ns steps at every threshold code) gives done at most 424.5 ns after enable.
 
 ## 5. Performance
 
-The figures are listed in the following table with the typical corner (tt, 1.2 V, 27 °C), the
-worst of the four corners and its margin to the specification's limit. Each was printed by the
-bench named in the last column during one `signoff run signoff/pga.toml`, with the
-transconductor's extracted layout and the other blocks as schematics.
+The figures are listed in the following table against every row of the specification's
+limits. They come from one `signoff run` of each configuration, `signoff/pga.toml` and
+`signoff/transconductor.toml`, on the circuits of commit 00226e7 (unchanged since), with the
+transconductor's extracted layout and the other blocks as schematics. The corners are typ
+(tt, 1.2 V, 27 °C), slow_cold and slow_hot (ss, 1.08 V, -20 °C and 85 °C, wcs passives) and
+fast_cold (ff, 1.32 V, -20 °C, bcs passives). The margin is the worst corner's distance from
+the limit, and a negative margin is a miss.
 
-| parameter | condition | limit | typ | worst corner | margin | bench |
+| row | parameter | limit | typ | worst corner | margin | source |
 |---|---|---|---|---|---|---|
-| gain | code 15, 100 MHz | ≥ 26 dB | 26.96 dB | 26.65 dB, slow_hot | 0.65 dB | ac |
-| gain | code 0, 100 MHz | 0 to 2 dB | 0.94 dB | 1.48 dB, slow_cold | 0.52 dB | ac |
-| gain step | largest distance from 1.735 dB | ≤ 0.3 dB (stretch) | 0.448 dB | 0.448 dB | missed by design | ac |
-| -3 dB bandwidth | lowest over 16 codes | ≥ 600 MHz | 865 MHz | 700 MHz, slow_cold | 100 MHz | ac |
-| phase at 400 MHz | largest distance from the mean over 16 codes | ≤ 3° | 0.013° | 0.019°, fast_cold | 2.98° | ac |
-| input-referred noise | 200 MHz, code 15, source excluded | ≤ 4 nV/√Hz | 1.72 nV/√Hz | 1.97 nV/√Hz, slow_hot | 2.03 nV/√Hz | noise |
-| offset after trim | 10 mismatch samples, largest | ≤ 2 mV | 0.49 mV | typ only | 1.51 mV | calibration |
-| offset before trim | 10 mismatch samples, largest | ≤ 2 mV (stretch) | 6.97 mV, reads low | typ only | missed | calibration |
-| calibration time | enable just after a rising clock edge | ≤ 500 ns | 424.3 ns | 424.3 ns | 75.7 ns | calibration |
-| slowest comparator decision | during calibration, 10 samples | | 0.62 ns | typ only | | calibration |
-| whole-channel gain | calibrated, 5 mV tone at 100 MHz, code 15 | ≥ 26 dB | 27.05 dB | 26.71 dB, slow_hot | 0.71 dB | channel |
-| supply power | tone at code 15 | ≤ 14 mW | 7.91 mW | typ only | 6.09 mW | channel |
-| phase margin | lowest of the differential, X and OUT loops | ≥ 45° | 66.4° | 60.7°, fast_cold | 15.7° | loop |
-| gm2-gm3 common-mode path | peak | ≤ -6 dB | -12.1 dB | -11.3 dB, fast_cold | 5.3 dB | loop |
-| start-up settling | supply at 90 % to every bias node settled | ≤ 1000 ns | 280 ns | 726 ns, slow_cold | 274 ns | startup |
-| sampling switch on-resistance | bootstrapped, bench load | ≤ 250 Ω | 89.6 Ω | 125.2 Ω, slow_hot | 124.8 Ω | every bench |
+| gain_top | gain, code 15, 100 MHz | ≥ 26 dB | 26.96 dB | 26.65 dB, slow_hot | 0.65 dB | extracted array |
+| gain_top (transconductor) | as above, ac at code 15 alone | ≥ 26 dB | 26.96 dB | 26.65 dB, slow_hot | 0.65 dB | extracted array |
+| gain_bottom | gain, code 0, 100 MHz | 0 to 2 dB | 0.94 dB | 1.48 dB, slow_cold | 0.52 dB | extracted array |
+| bandwidth | lowest -3 dB bandwidth over 16 codes | ≥ 600 MHz | 865 MHz | 700 MHz, slow_cold | 100 MHz | extracted array |
+| phase | 400 MHz phase, largest distance from its mean over 16 codes | ≤ 3° | 0.013° | 0.019°, fast_cold | 2.98° | extracted array |
+| offset | input-referred after trim, code 15, 10 samples, largest | ≤ 2 mV | 0.49 mV | typ only | 1.51 mV | extracted array |
+| calibration_time | enable to done | ≤ 500 ns | 424.3 ns | 424.3 ns, every corner | 75.7 ns | extracted array |
+| noise | input-referred, 200 MHz, code 15, source excluded, from .noise | ≤ 4 nV/√Hz | 1.72 nV/√Hz | 1.97 nV/√Hz, slow_hot | 2.03 nV/√Hz | extracted array |
+| power | supply, tone at code 15 | ≤ 14 mW | 7.91 mW | typ only | 6.09 mW | extracted array |
+| phase_stretch | as phase (stretch) | ≤ 1° | 0.013° | 0.019°, fast_cold | 0.98° | extracted array |
+| gain_step_stretch | largest distance of a step from 1.735 dB (stretch) | ≤ 0.3 dB | 0.448 dB | 0.448 dB, every corner | -0.148 dB, missed by design | extracted array |
+| offset_before_trim | input-referred, trim at mid-scale, 10 samples, largest (stretch) | ≤ 2 mV | 6.97 mV, reads low | typ only | -4.97 mV, missed | extracted array |
+| function_typ | whole channel calibrated, 100 MHz tone at code 15 | ≥ 26 dB | 27.05 dB | typ only | 1.05 dB | extracted array |
+| function | as function_typ | ≥ 26 dB | 27.05 dB | 26.71 dB, slow_hot | 0.71 dB | extracted array |
+| feedback_stability | lowest phase margin of the differential, X and OUT loops | ≥ 45° | 66.4° | 60.7°, fast_cold | 15.7° | extracted array |
+| common_mode_stability | peak of the gm2-gm3 common-mode path | ≤ -6 dB | -12.1 dB | -11.3 dB, fast_cold | 5.3 dB | extracted array |
+| startup | supply at 90 % until every self-biased node settles | ≤ 1000 ns | 280 ns | 726 ns, slow_cold | 274 ns | extracted array |
+| model_agreement | model against transistors, top-code gain | ≤ 0.5 dB | FILL | FILL | FILL | model |
+| logic_bench | failures of the self-checking testbench | 0 | 0 | no corner | 0 | logic simulation |
+| logic_reset | unknown outputs in the reset test | 0 | 0 | no corner | 0 | logic simulation |
+| flow_setup | setup slack, slow and fast corners, 5 % derate | ≥ 0 ns | FILL | FILL | FILL | flow |
+| flow_hold | hold slack, slow and fast corners, 5 % derate | ≥ 0 ns | FILL | FILL | FILL | flow |
+| flow_routing | routing violations | 0 | FILL | FILL | FILL | flow |
 
-The offset before trim is read while the output still settles from the operating point, which
-sees the trim at code 0 instead of mid-scale, so that figure reads low and is listed as
-pending.
+The bottom-code gain is lowest at slow_hot (0.63 dB, 0.63 dB above its lower limit). The
+bench's bootstrapped sampling switch measures 89.6 Ω at typ and at most 125.2 Ω (slow_hot)
+against its 250 Ω bound, and the slowest comparator decision during calibration is 0.62 ns.
 
-Five mismatch samples of the ac bench at typ (`make mismatch-ac`, extracted array) give
-top-code gains of 26.58 to 27.06 dB, bottom-code gains of 0.74 to 1.21 dB, phase spreads of
-0.03° to 0.15° and lowest bandwidths of 845 to 911 MHz. The bottom code is the difference of 84
-forward and 76 inverted units, so the units' mismatch moves its gain most.
+The rows and targets that are not met are listed below, each with its entry in
+`signoff/pending` where it has one.
 
-The output amplitude at which a 100 MHz tone at the top code reaches -40 dBc of HD3 is 169 mV
-differential peak at typ and 130 mV at slow_cold (`make linearity`, schematic array).
+- gain_step_stretch is missed by design. Segments of two units cannot give the nominal step
+  near 12 to 14 and 98 to 126 net units, and finer steps would need 320 units or fractional
+  cells.
+- offset_before_trim reads low. The bench reads it while the output still settles from an
+  operating point solved with the trim at code 0, so the figures (0.17 to 6.97 mV) do not
+  give the settled offset (`offset_before_window`).
+- startup meets its limit, but 726 ns at slow_cold is 26 ns over the 700 ns worst-corner
+  target of the architecture (section 5), where the output's differential settling now
+  finishes last (`startup_budget`).
+- At ff, 1.08 V and 85 °C (`make crossed`, extracted array) the top-code gain is 25.90 dB and
+  the bottom-code gain -0.12 dB, so both gain rows miss at that crossing
+  (`crossed_fast_low_hot`). The input short's PMOS reaches 51.5 Ω (ff, 1.32 V, -20 °C, wcs)
+  and 56.3 Ω (fs) against its 40 Ω target (`crossed_input_short`). The other 90 judged rows
+  at the five crossings are met.
+- The loop bench's formula damping reads 0.49 to 0.52 on the extracted array against the
+  0.6 target, while the 16-code responses peak at most 0.03 dB (`zeta_extracted`).
+- The transconductor configuration's gain_top is met but stays open, because the other five
+  blocks have no layout, which is by design until every row stands.
+- model_agreement, flow_setup, flow_hold and flow_routing wait for the channel model and the
+  logic flow.
 
-At the crossed corners (`make crossed`, extracted array) every row holds except the two gain
-rows at ff, 1.08 V and 85 °C, where the top-code gain is 25.90 dB and the bottom-code gain
--0.12 dB. The design review table gives the whole crossed-corner table.
+## 6. Mismatch statistics
 
-## 6. Plots
+All samples take the kit's mismatch libraries with fixed seeds 1 to N. The results are
+listed in the following table.
 
-The plots in `doc/plots/` were made by `doc/plots/make_plots.py` from the typ runs of the ac and
-calibration benches of the `signoff run signoff/pga.toml` above, with the extracted array.
-`gain_phase.png` shows gain and phase at the 16 codes, and `calibration.png` shows the output
-during the offset search.
+| run | netlist | samples | result |
+|---|---|---|---|
+| calibration bench of `signoff run signoff/pga.toml` | extracted array | 10 at typ | offset after trim 0.07 to 0.49 mV, before trim 0.17 to 6.97 mV (reads low), slowest decision 0.62 ns |
+| `make mismatch-ac` | extracted array | 5 at typ | top-code gain 26.58 to 27.06 dB, bottom-code gain 0.74 to 1.21 dB, phase spread 0.03° to 0.15°, lowest bandwidth 845 to 911 MHz |
+| `make mismatch-dc` | schematic, 2 pF coupling | 10 at typ, slow_cold and fast_cold | X common-mode error -30.4 to +31.8 mV and OUT -29.6 to +48.9 mV against the nominal sample, bound ±50 mV |
+| `make trim-range` | schematic, 2 pF coupling | 10 at slow_cold and fast_cold | final trim codes 1 to 43 (slow_cold) and 5 to 37 (fast_cold), never 0 or 63 |
+| comparator block bench `block_comparator.sp` | schematic | 10 at typ | offset sigma 3.7 mV |
 
-## 7. Layout of the transconductor
+The bottom code is the difference of 84 forward and 76 inverted units, so unit mismatch moves
+its gain most. The OUT error of 48.9 mV at fast_cold is close to its bound, and sample 9 ends
+at trim code 1 at slow_cold, one code from the end of the range. The mismatch-dc and
+trim-range runs were made before the coupling capacitors were raised from 2 pF to 4 pF and
+have not been repeated.
 
-The transconductor is the drawn block. `layout/transconductor.py` places the kit's PCells in a
-grid of 16 columns by 10 rows of unit cells at a pitch of 5.4 µm by 9.0 µm, with the segment
-drivers in a column at the left edge and the supply and gate-net trunks at the edges. The unit
-cell is drawn once as its forward half, and the inverted half is that drawing mirrored about the
-cell's vertical axis. Each half holds its NMOS and PMOS signal pairs, each pair on one diffusion
-with a shared source, and its two enable switches upright beside the pairs. The gp gate lines
-run between the NMOS and PMOS pairs and the gn lines outside them, so that no gate line runs
-next to one of the other polarity. xp and xn run as a pair of Metal3 stripes over every column,
-and two Metal2 bars in each unit join the drain straps to them. The bars' heights alternate from
-column to column, so that neither X net is nearer a gate line over the row. Each row carries on
-Metal4 only the enable lines of the segments placed in it, and every line crosses every stripe
-of the row. Poly lines tied to the rails stand beside the outer columns in place of the missing
-neighbours' switch gates and form no device.
+## 7. Calibration replay (model)
 
-The placement map is given in the following table, with row 9 at the top as drawn. F is an
-always-forward unit and a number is the segment of the code table. Every segment of even
-size, and the always-forward group, is point-symmetric about the array's centre. The odd
-segments have one unit off the symmetric pairs, and their centroids lie within 0.71 unit pitch
-of the centre (segments 1 to 3, a single unit each next to the centre) and within 0.53 pitch
-for the others.
+The channel model (numpy and scipy) takes gain, phase and pole positions per code, offset
+and noise from block simulations at the same corner, and replays the calibration over many
+input offsets. Its results at each corner are listed in the following table.
+
+| corner | offsets replayed | offset before trim, sigma | offset after trim, largest | final code range | codes at 0 or 63 |
+|---|---|---|---|---|---|
+| typ | FILL | FILL | FILL | FILL | FILL |
+| slow_cold | FILL | FILL | FILL | FILL | FILL |
+| slow_hot | FILL | FILL | FILL | FILL | FILL |
+| fast_cold | FILL | FILL | FILL | FILL | FILL |
+
+The model's top-code gain agrees with the transistors within FILL dB (model_agreement in
+section 5).
+
+## 8. Range error (model)
+
+A phase difference between codes appears as a range error of Δr = λ·Δφ/(4π) with the carrier
+at λ = 1550 nm, so the ±3° limit corresponds to ±6.5 nm. The model's phase spread at 400 MHz
+and the range error that it gives are listed in the following table.
+
+| corner | phase spread (model) | range error |
+|---|---|---|
+| typ | FILL | FILL |
+| slow_cold | FILL | FILL |
+| slow_hot | FILL | FILL |
+| fast_cold | FILL | FILL |
+
+## 9. Linearity
+
+`make linearity` drives the amplifier alone at the top code with a 100 MHz tone stepped
+through five levels from 3 mV to 15.2 mV differential peak at the source, with the trim at
+mid-scale, the short open and the comparator idle. Its results are listed in the following
+table (schematic array, commit 5ad08b8).
+
+| corner | output at -40 dBc HD3, differential peak | HD3 at the 3 mV level |
+|---|---|---|
+| typ | 169 mV | -55.6 dBc at 70 mV |
+| slow_cold | 130 mV | -49.9 dBc at 75 mV |
+
+The gain expands at larger amplitudes. At the 15.2 mV level the output is 1.6 dB (typ) and
+2.9 dB (slow_cold) above a linear extension of the 3 mV level. No row of the specification
+bounds the linearity.
+
+## 10. Largest input tolerated during calibration
+
+During calibration the input short holds the gate nets together, and an input tone that
+leaks past it moves the trim. The largest tone at 100 MHz for which the final trim code stays
+within one LSB of the quiet run is listed in the following table with the short's
+resistance.
+
+| corner | PMOS short, NMOS short | largest tone, differential peak | final code, quiet and with the tone |
+|---|---|---|---|
+| typ | 35.9 Ω, 30.8 Ω | FILL | FILL |
+| slow_cold | 39.7 Ω, 39.5 Ω | FILL | FILL |
+| slow_hot | 32.8 Ω, 35.6 Ω | FILL | FILL |
+| fast_cold | 40.3 Ω, 26.5 Ω | FILL | FILL |
+| fast_cold_wcs (crossed) | 51.5 Ω (PMOS) | FILL | FILL |
+| fast_slow (crossed) | 56.3 Ω (PMOS) | FILL | FILL |
+
+The short's resistances at the four corners are from `make short-resistance` (schematic,
+commit 5ad08b8) and those at the crossings from `make crossed`. The PMOS short is sized for
+40 Ω at slow_cold and reaches 40.3 Ω at fast_cold. An earlier `make tone-calibration` with a
+1 mV tone left the code unchanged at typ and slow_cold, but it ran with the 2 pF coupling
+capacitors and does not apply to the present input network.
+
+## 11. Area
+
+The transconductor is the only drawn block. It measures 110.4 µm by 96.3 µm (10,632 µm²)
+with its segment drivers and trunks, and 86.4 µm by 90.0 µm for the units alone
+(`make layout`). The bias, input network, load, trim DAC, comparator and calibration logic
+are not drawn, so no area is given for them or for the channel.
+
+`layout/transconductor.py` places the kit's PCells in 16 columns by 10 rows at a pitch of
+5.4 µm by 9.0 µm. The unit is drawn once as its forward half, and the inverted half is that
+drawing mirrored about the cell's vertical axis. xp and xn run as a pair of Metal3 stripes
+over every column, and each row carries on Metal4 only the enable lines of its own segments.
+Poly lines tied to the rails stand beside the outer columns as dummies and form no device.
+The placement map is given in the following table, with row 9 at the top. F is an
+always-forward unit and a number is a segment of the code table. Each segment of even size
+and the always-forward group are point-symmetric about the centre, and the centroids of the
+odd segments lie within 0.71 unit pitch of it.
 
 | row | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -144,37 +282,28 @@ for the others.
 | 1 | F | F | F | F | 15 | 15 | 15 | 15 | 15 | 15 | 15 | 15 | F | F | F | F |
 | 0 | F | F | F | F | F | F | F | F | F | F | F | F | F | F | F | F |
 
-The checks and the figures of the drawn array are listed in the following table. They come
-from `signoff run signoff/transconductor.toml` and `make admittance` at typ, on the extracted
-array, with the other blocks as schematics.
+The checks of the drawn array are listed in the following table. They come from `signoff run
+signoff/transconductor.toml` and from `make admittance` at typ on the extracted array.
 
 | item | value |
 |---|---|
-| size, drivers and trunks included | 110.4 µm by 96.3 µm, 10,632 µm² |
-| unit array alone | 86.4 µm by 90.0 µm |
 | DRC, kit deck | no violation |
 | LVS | 1980 devices and 23 ports match |
-| extracted wiring capacitance | 3545 fF |
-| coupling of gp_n, gp_p, gn_n, gn_p to xp less that to xn | 0.87, 0.07, -0.23, 0.26 fF (at most 8 fF) |
-| forward coupling C_ff | 0.45 fF (at most 4 fF) |
+| extracted wiring capacitance | 3545 fF, 200 to 270 fF per gate net |
+| gate-net coupling to xp less that to xn (gp_n, gp_p, gn_n, gn_p) | 0.87, 0.07, -0.23, 0.26 fF, bound 8 fF |
+| forward coupling C_ff into X | 0.45 fF, bound 4 fF |
 | gate-net capacitance at 400 MHz, code 0 (same order) | 374, 458, 363, 393 fF |
 | its change from code 0 to code 15 | -2.1, -4.2, +3.5, +3.2 fF |
 
-The gate-net capacitance is the susceptance of each gate net at 400 MHz seen from the input
-network, with the amplifier driven differentially, divided by 2π·400 MHz. The same deck
-(`benches/admittance.sp` through `benches/run_corner.sh` at typ) on the schematic array, which
-has no wire estimate, gives 144 fF (gp_n, gn_n) and 238 fF (gp_p, gn_p), and changes of at most
-2.9 fF.
+## 12. Plots
 
-The gate nets of the extracted array carry 200 to 270 fF of wiring each, where the schematic
-had estimated 30 fF, and that cost 0.6 dB of gain with the first 2 pF coupling capacitors. The
-coupling capacitors are 4 pF, so the coupling ratio is about 0.9 again. The top-code gain of
-the analog configuration's ac bench on the extracted array is given in the following table for
-the four corners (`signoff run signoff/transconductor.toml`).
+The plots in `doc/plots/` are listed in the following table with the runs that made them. The
+ac and calibration runs simulate the extracted array with the other blocks as schematics.
 
-| corner | typ | slow_cold | slow_hot | fast_cold |
-|---|---|---|---|---|
-| gain, code 15 | 26.96 dB | 27.50 dB | 26.65 dB | 27.01 dB |
-
-The picture of the layout is `doc/plots/layout.png`, written by `doc/plots/layout_plot.py` in
-`make layout`.
+| file | content | run |
+|---|---|---|
+| `gain_phase.png` | gain and phase against frequency at the 16 codes at typ, 100 MHz and 400 MHz marked | `signoff sim signoff/pga.toml ac --corner typ` |
+| `gain_phase_slow_cold.png` | the same at slow_cold, the corner of the lowest bandwidth | `signoff sim signoff/pga.toml ac --corner slow_cold` |
+| `phase_400mhz.png` | phase at 400 MHz less its mean against code, one line per corner, with the ±3° limit and ±1° stretch | `signoff sim signoff/pga.toml ac` at the four corners |
+| `calibration.png` | output difference, trim code and done during the offset search at typ | `signoff sim signoff/pga.toml calibration --corner typ --samples 0` |
+| `layout.png` | the drawn transconductor array | `make layout`, from the script's GDS |
