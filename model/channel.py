@@ -162,25 +162,19 @@ class Channel:
     def feedback_pair(self):
         """Natural frequency and damping of the X and OUT pole pair.
 
-        The pair is the complex one, or else the two real poles nearest the
-        geometric mean of the X and OUT time constants. The other poles are
-        returned by magnitude.
+        The pair is the complex one, or else the two real poles next to the
+        highest, whose product then sets the natural frequency. The input pole
+        (the highest other) and the coupling pole (the lowest) come with it.
         """
         poles = self.poles_hz()
-        complex_pair = [p for p in poles if abs(p.imag) > 1e-9 * abs(p)]
-        if len(complex_pair) == 2:
-            pair = complex_pair
-        else:
-            l, t = self.load, self.gm
-            c_x = (t.y22 + self.x_load).coef[1]
-            c_o = l.y22.coef[1]
-            target = math.sqrt(abs(self.forward.coef[0] * l.y12.coef[0]) / (c_x * c_o)) / (2 * math.pi)
-            pair = sorted(poles, key=lambda p: abs(math.log(abs(p) / target)))[:2]
+        if len(poles) < 4:
+            raise ModelError(f"{len(poles)} poles in the lumped network, four expected")
+        complex_pair = [k for k, p in enumerate(poles) if abs(p.imag) > 1e-9 * abs(p)]
+        chosen = complex_pair if len(complex_pair) == 2 else [1, 2]
+        pair = [poles[k] for k in chosen]
+        others = [abs(p) for k, p in enumerate(poles) if k not in chosen]
         natural = math.sqrt(abs(pair[0] * pair[1]))
         damping = -(pair[0].real + pair[1].real) / (2 * natural)
-        others = [abs(p) for p in poles if not any(p is q for q in pair)]
-        if len(others) < 2:
-            raise ModelError("fewer than four poles in the lumped network")
         return natural, damping, others
 
     def input_noise(self, frequency, densities):
