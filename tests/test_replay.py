@@ -1,0 +1,94 @@
+# ---------------------------------------------------------------------------
+# test_replay.py    trim search replay on a 1 mV-a-code channel
+# ---------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from model import replay
+from model.channel import Model
+from tests.test_channel_model import blocks
+
+GAIN = 16 / np.sqrt(1 + 0.1 ** 2)
+
+
+def model():
+    return Model(blocks())
+
+
+def test_search_lands_on_the_hand_solved_code():
+    # 10.4 mV at the output, 1 mV a code: decisions 32 16 24 20 22 21 end at
+    # code 21, which leaves -0.6 mV
+    codes, table = replay.search(model(), np.array([10.4]), np.array([0.0]), 0.0,
+                                 np.random.default_rng(1))
+    assert codes[0] == 21
+    assert 10.4 + table[codes[0]] == pytest.approx(-0.6)
+
+
+def test_search_follows_negative_offsets():
+    codes, table = replay.search(model(), np.array([-7.3]), np.array([0.0]), 0.0,
+                                 np.random.default_rng(1))
+    assert codes[0] == 39
+    assert -7.3 + table[codes[0]] == pytest.approx(-0.3)
+
+
+def test_comparator_offset_shifts_the_result():
+    codes, table = replay.search(model(), np.array([10.4]), np.array([2.0]), 0.0,
+                                 np.random.default_rng(1))
+    # the search nulls output minus comparator offset, so it stops near +2 mV
+    assert 10.4 + table[codes[0]] == pytest.approx(1.4)
+
+
+def test_residual_is_input_referred():
+    outputs = [10.4] * 5
+    residual, codes, _ = replay.replay(model(), outputs, [0.0] * 5, draws=50)
+    assert np.all(codes == 21)
+    assert np.allclose(residual, -0.6 / GAIN, rtol=1e-4)
+
+
+def test_offsets_beyond_the_range_rail_and_count_over_the_limit():
+    # 100 mV at the output is beyond the 32 mV range: code 0, 68 mV left
+    figures = dict(replay.figures(model(), [100.0] * 4, [0.0] * 4, draws=20))
+    assert figures["codes_at_rail"] == 20
+    assert figures["residual_over_limit"] == 20
+    assert figures["residual_max_mv"] == pytest.approx(68 / GAIN, rel=1e-4)
+
+
+def test_percentiles_are_ordered_and_seeded():
+    first = dict(replay.figures(model(), [0, 20, -20, 5], [0, 1, -1], draws=2000))
+    second = dict(replay.figures(model(), [0, 20, -20, 5], [0, 1, -1], draws=2000))
+    assert first == second
+    assert first["residual_p50_mv"] <= first["residual_p90_mv"] <= first["residual_p99_mv"]
+    assert first["residual_p99_mv"] <= first["residual_p99_9_mv"] <= first["residual_max_mv"]
+
+
+def test_too_few_samples_fail():
+    with pytest.raises(replay.ModelError, match="at least 3"):
+        replay.replay(model(), [1.0, 2.0], [0.0, 0.0, 0.0])
+
+
+def test_command_fails_on_a_missing_run(tmp_path, capsys):
+    path = tmp_path / "blocks.json"
+    path.write_text(__import__("json").dumps(blocks()))
+    status = replay.main([str(path), "--outputs", str(tmp_path / "absent"),
+                          "--comparators", str(tmp_path / "absent")])
+    assert status == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_command_reads_run_logs(tmp_path, capsys):
+    path = tmp_path / "blocks.json"
+    path.write_text(__import__("json").dumps(blocks()))
+    outputs, comparators = [], []
+    for k, (output, comparator) in enumerate([(10.4, 0), (10.4, 0), (10.4, 0)]):
+        for name, value, folders in (("out_diff_mv", output, outputs),
+                                     ("offset_mv", comparator, comparators)):
+            folder = tmp_path / f"{name}{k}"
+            folder.mkdir()
+            (folder / "run.log").write_text(f"{name} = {value}\n")
+            folders.append(str(folder))
+    assert replay.main([str(path), "--outputs", *outputs, "--comparators", *comparators,
+                        "--draws", "10"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["residual_max_mv"]) == pytest.approx(0.6 / GAIN, rel=1e-4)
+    assert float(printed["residual_over_limit"]) == 0
