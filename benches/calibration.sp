@@ -36,6 +36,18 @@ Rgain0 gain_source gain0 100
 
 Xdut inp inn outp outn gain3 gain2 gain1 gain0 enable clock done vdd 0 channel
 
+* logic outputs in reset for the operating point
+* The co-simulated logic has not run when the operating point is solved, so
+* its bridges sit at mid-rail. Without these levels the output starts 160 mV
+* away and settles with about 70 ns into the window before enable.
+.ic v(xdut.trim5)={vdd} v(xdut.trim4)=0 v(xdut.trim3)=0 v(xdut.trim2)=0 v(xdut.trim1)=0
++ v(xdut.trim0)=0 v(xdut.short)=0 v(xdut.comparator_clock)=0 v(done)=0
++ v(xdut.segment15)={vdd} v(xdut.segment14)={vdd} v(xdut.segment13)={vdd}
++ v(xdut.segment12)={vdd} v(xdut.segment11)={vdd} v(xdut.segment10)={vdd}
++ v(xdut.segment9)={vdd} v(xdut.segment8)={vdd} v(xdut.segment7)={vdd}
++ v(xdut.segment6)={vdd} v(xdut.segment5)={vdd} v(xdut.segment4)={vdd}
++ v(xdut.segment3)={vdd} v(xdut.segment2)={vdd} v(xdut.segment1)={vdd}
+
 .control
 set num_threads=1
 save vdd outp outn emfp emfn done ron xdut.comparator_clock xdut.xamplifier.xcomparator.outm xdut.xamplifier.xcomparator.outp xdut.trim5 xdut.trim4 xdut.trim3 xdut.trim2 xdut.trim1 xdut.trim0

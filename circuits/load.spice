@@ -126,10 +126,11 @@ XMlnn xn gln_n vss vss sg13_lv_nmos w=1.2u l=0.13u ng=4 as=0.24p ad=0.24p ps=3.2
 XMlnp xn gln_p vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=4 as=0.48p ad=0.48p ps=5.6u pd=5.6u
 
 * differential resistor
-* Silicided poly between xp and xn, 1.8 kOhm or 1.1 mS a side. Its conductance
-* rises at cold and falls at hot, which offsets the gain's own temperature
-* drift, and it sets the differential DC level of X.
-Xrx   xp  xn  vss rsil w=0.5e-6 l=128e-6 b=0
+* Silicided poly between xp and xn, 3.1 kOhm or 0.65 mS a side, long enough
+* to centre the gain window over the crossed corners. Its conductance rises
+* at cold and falls at hot, which offsets the gain's own temperature drift,
+* and it sets the differential DC level of X.
+Xrx   xp  xn  vss rsil w=0.5e-6 l=218e-6 b=0
 
 * common-mode-only load
 * A pair of inverters with shared gates driven from the X sense node adds
