@@ -10,7 +10,12 @@ offset is about 1.4 mV (typ, schematic, `signoff sim signoff/pga.toml calibratio
 --samples 0`, run `build/sim/cal_typ_before`). The stretch row's figures over the ten samples
 read low for the same reason.
 
-The bench was left as it is, so that the figures before and after the CPU-time changes can be
-compared. A window that gives the settled offset must start about 7 time constants (470 ns)
-after the start, or the operating point must see the logic's reset state. Either is a change to
-the bench that moves the stretch row's figures, and the row's results must then be re-run.
+A window that gives the settled offset would have to start about 7 time constants (470 ns)
+after the start, which lengthens every calibration run by a third. The bench instead gives the
+operating point the logic's reset state with `.ic` on the logic's outputs (trim at mid-scale,
+short open, every segment on, comparator clock and done low). ngspice holds those nodes only
+while it solves the operating point, and the logic drives them from the first time step. The
+output then starts at its settled 2.54 mV and holds it over the window, so the offset before
+trim reads 0.109 mV at the input at typ where it read 0.015 mV (`signoff sim signoff/pga.toml
+calibration --corner typ --samples 0`, extracted array). The calibration time (424.27 ns) and
+the trim code (31) are unchanged.

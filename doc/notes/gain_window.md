@@ -59,8 +59,15 @@ admittance of the AC-coupled loads, so its ζ reads 0.03 to 0.07 lower. Attempt 
 common-mode pair onto the X sense node, because its own midpoint slowed the transient benches
 (see the note on the midpoint at X). The wider pair's output conductance lowered the gain by
 about 0.08 dB, which was left, since every corner stays inside the window with margin.
+After extraction the crossed corners spread the top-code gain over 1.60 dB, and ff at 1.08 V
+and 85 °C fell out of the window (25.90 dB). Attempt 11 lengthened the X resistor from 1.8 kΩ to
+3.1 kΩ, which raised the gain by 0.28 to 0.39 dB and put every corner and crossing between
+26.18 and 27.89 dB (see the note on the crossed-corner misses).
 
 ## 3. Result
+
+The table below is the result of attempt 10 on the schematic. The extracted array and attempt
+11 moved these figures; the present ones are in the datasheet.
 
 The final design's figures are listed in the following table (ac, loop, noise and startup
 benches, schematic, the runs of attempt 10 at each corner). Phase margins are the lowest over
