@@ -11,16 +11,16 @@
 * two in series. Together they carry about 13 uA at typ, a little under a
 * single unit device, and they average four mismatch draws, which holds the
 * full-scale spread to about 9 % sigma against 20 % for one device. A unit
-* PMOS, four times a diode element, carries about 4/33 of the reference,
-* 1.4 uA at typ with its drain at the output, which puts 63 units at 86 uA of
-* full scale. Units are 2 um wide and 4 um long, so the cell nodes that an on
+* PMOS, four times a diode element, carries about 4/26 of the reference,
+* 1.7 uA at typ with its drain at the output, which puts 63 units at 109 uA
+* of full scale and covers about 3.6 sigma of the output offset. Units are 2 um wide and 4 um long, so the cell nodes that an on
 * switch hands to the output stay small.
 
 xmrefa1  gate_p bias_n refa   vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ unit geometry, so the copy tracks bias_n
 xmrefa2  refa   bias_n vss    vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmrefb1  gate_p bias_n refb   vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmrefb2  refb   bias_n vss    vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmpdiode gate_p gate_p vdd vdd  sg13_lv_pmos w=0.5u l=4u m=33 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 33 quarter units in parallel
+xmpdiode gate_p gate_p vdd vdd  sg13_lv_pmos w=0.5u l=4u m=26 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 26 quarter units in parallel
 
 * ---------------------------------------------------------------------------
 * binary sources and steering switches
@@ -32,17 +32,17 @@ xmpdiode gate_p gate_p vdd vdd  sg13_lv_pmos w=0.5u l=4u m=33 as=0.17p ad=0.17p 
 
 xmsrc5   cell5  gate_p vdd  vdd  sg13_lv_pmos w=2u   l=4u m=32 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 32 units
 xinv5    trim5_n trim5 vdd vss  sg13g2_inv_1
-xmswp5   outp   trim5_n cell5 vdd sg13_lv_pmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u $ 51 uA
+xmswp5   outp   trim5_n cell5 vdd sg13_lv_pmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u $ 65 uA
 xmswn5   outn   trim5   cell5 vdd sg13_lv_pmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u
 
 xmsrc4   cell4  gate_p vdd  vdd  sg13_lv_pmos w=2u   l=4u m=16 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 16 units
 xinv4    trim4_n trim4 vdd vss  sg13g2_inv_1
-xmswp4   outp   trim4_n cell4 vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u $ 25 uA
+xmswp4   outp   trim4_n cell4 vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u $ 32 uA
 xmswn4   outn   trim4   cell4 vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 
 xmsrc3   cell3  gate_p vdd  vdd  sg13_lv_pmos w=2u   l=4u m=8  as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 8 units
 xinv3    trim3_n trim3 vdd vss  sg13g2_inv_1
-xmswp3   outp   trim3_n cell3 vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ 13 uA
+xmswp3   outp   trim3_n cell3 vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ 17 uA
 xmswn3   outn   trim3   cell3 vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 xmsrc2   cell2  gate_p vdd  vdd  sg13_lv_pmos w=2u   l=4u m=4  as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 4 units
