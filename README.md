@@ -103,6 +103,12 @@ draws the datasheet's plots in `doc/plots/` from those runs. `make logic-bench` 
 logic's own testbench in Icarus, and `make flow` takes the logic through the stock
 OpenROAD flow and prints its slack and routing figures.
 
+The channel model has three targets. `make model` runs the model bench at the four corners.
+`make replay` runs it at typ, draws the spreads of the amplifier's output offset and the
+comparator's offset from two 10-sample mismatch runs, and replays the trim search over 10,000
+offsets with a fixed seed. `make range-error` converts the phase spreads of the last sign-off
+run and of the `make mismatch-ac` samples into range error.
+
 ## 3. Repository
 
 | folder | content |
@@ -112,8 +118,9 @@ OpenROAD flow and prints its slack and routing figures.
 | `layout/` | KLayout script of the transconductor array on the kit's PCells |
 | `rtl/`, `tb/` | calibration logic and its testbenches |
 | `flow/` | OpenROAD flow configuration, constraints and script of the logic |
+| `model/` | channel model, calibration replay and range error, in numpy and scipy |
 | `measure/` | measurement programs that turn bench output into figures |
-| `tests/` | pytest tests of the measurement programs, planted faults in `tests/faults/` |
+| `tests/` | pytest tests of the model and the measurement programs, planted faults in `tests/faults/` |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `doc/` | datasheet, design review table and design notes |
 
