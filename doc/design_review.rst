@@ -6,9 +6,10 @@ The plan was reviewed before design work by reviewers who had no part in it and 
 only the requirements and the plan. Each finding below is a case that was shown to fail, with
 its severity, the fix taken into the design or the reason for none, and the test or run that
 covers it. A second reading of the plan and the requirements, with no simulation, added
-DR14 to DR16. A reading of the first cut's runs added DR17 to DR19, and a review of the revised
-plan DR20 to DR24. Unless a row says otherwise, results come from one ``signoff run`` of each
-configuration with the transconductor's extracted layout and the other blocks as schematics.
+DR14 to DR16. A reading of the first cut's runs added DR17 to DR19, a review of the revised
+plan DR20 to DR24, and the calibration replay of the channel model DR25. Unless a row says
+otherwise, results come from the ``signoff run`` of each configuration that ``.ci/run`` made on
+commit 831dec7, with the transconductor's extracted layout and the other blocks as schematics.
 Runs that have not been made are marked as not run.
 
 1. Findings
@@ -32,34 +33,34 @@ The findings and their present state are listed in the following table.
      - Split-gate inverters, AC-coupled, NMOS biased from a mirrored reference, PMOS from the
        common-mode loop of the node each stage drives.
      - ``make sweep``: unit gm at 50 µA/µm stays within -12 % and +11 % of typ over the four
-       corners (0.606 to 0.761 mS/µm, schematic). ``ac`` lowest bandwidth: 700 MHz at slow_cold,
-       749 MHz at slow_hot, 865 MHz at typ and 936 MHz at fast_cold, met.
+       corners (0.606 to 0.761 mS/µm, schematic). ``ac`` lowest bandwidth: 721 MHz at slow_cold,
+       762 MHz at slow_hot, 887 MHz at typ and 982 MHz at fast_cold, met.
    * - DR2
      - The array's capacitance per mS was taken as 5 fF, while X carries 13 to 20 fF per mS.
      - blocks bandwidth
      - gm2 into C_OUT is the bandwidth lever and the budgets were redone.
      - ``loop`` prints C_X, C_OUT, ζ and ω_n from sqrt(gm2·gm3/(C_X·C_OUT)) and
        g_X/(2·ω_n·C_X), not a fit. On the schematic C_X was 364 to 376 fF. With the extracted
-       array the bench's C_X reads 1041 to 1079 fF and C_OUT 326 to 344 fF, and ω_n 3.5 to
-       4.5 Grad/s, yet the lowest bandwidth is 700 MHz (see DR17 for ζ).
+       array the bench's C_X reads 1045 to 1083 fF and C_OUT 323 to 355 fF. The channel model
+       puts the X and OUT pole pair at 676 MHz (slow_cold) to 879 MHz (fast_cold), and the
+       lowest bandwidth is 721 MHz (see DR17 for ζ).
    * - DR3
      - X's damping needed less conductance than the units' own gds, so ζ was near 1 and
        bandwidth fell to 0.6 GHz.
      - blocks bandwidth
      - Loads at X make up g_X, with no negative conductance at X. They are biased by
        current since DR17.
-     - ``loop`` prints g_X, ζ and the phase margins: g_X 4.38 mS at typ and 3.77 to 4.80 mS
-       over the corners, differential phase margin 92° to 106°.
+     - ``loop`` prints g_X, ζ and the phase margins: g_X 3.91 mS at typ and 3.29 to 4.16 mS
+       over the corners, differential phase margin 85° to 101°.
    * - DR4
      - A loop gain of 17 rested on a 5 % residue of cross-coupled cancellation, and ±25 % in
        gds/gm swung it from 8 to -60.
      - risks both gain rows
      - No cancellation at the output, gm3 tails cut the positive common-mode path, and the
        gain ratio is centred on the measured loop gain.
-     - ``loop`` prints the loop gain and the output conductance: peak ``|T|`` of 2.12 and
-       output conductance 0.60 mS at typ, 1.77 to 2.27 over the corners. ``ac``: top-code
-       gain 26.96 dB at typ and 26.65 to 27.50 dB over the corners, bottom-code gain 0.63 to
-       1.48 dB, met.
+     - ``loop`` prints the loop gain: peak ``|T|`` of 2.36 at typ and 1.92 to 2.59 over the
+       corners. ``ac``: top-code gain 27.26 dB at typ and 26.89 to 27.88 dB over the corners,
+       bottom-code gain 0.87 to 1.86 dB, met.
    * - DR5
      - The Miller argument used the DC gate-to-X gain, and 13 fF of gate-net coupling
        imbalance gives ±1°.
@@ -68,7 +69,7 @@ The findings and their present state are listed in the following table.
      - ``make admittance`` on the extracted array at typ: gate-net coupling to xp less that to
        xn of 0.87, 0.07, -0.23 and 0.26 fF (gp_n, gp_p, gn_n, gn_p), forward coupling 0.45 fF,
        and a change of gate-net capacitance at 400 MHz from code 0 to code 15 of -4.2 to
-       +3.5 fF (-10.6 to +8.8 µS). ``ac`` with the extracted array at typ: phase spread 0.013°.
+       +3.5 fF (-10.6 to +8.8 µS). ``ac`` with the extracted array at typ: phase spread 0.012°.
    * - DR6
      - With a registered set-up state, enable just after a clock edge gives done at 500 ns
        plus delays.
@@ -84,11 +85,14 @@ The findings and their present state are listed in the following table.
      - risks offset
      - The short is a PMOS on the NMOS gate nets and an NMOS on the PMOS gate nets, sized for
        40 Ω at slow_cold.
-     - ``make tone-calibration`` at typ and slow_cold, run on the first cut's 2 pF coupling
-       capacitors and not rerun since: final code 31 with and without the tone at both
-       corners, met. ``make short-resistance`` gives 39.7 Ω and 39.5 Ω at slow_cold for the two
-       shorted pairs. At the crossed corners the PMOS short reaches 51.5 Ω and 56.3 Ω (section
-       2), listed as pending.
+     - ``make tone-calibration`` at typ and slow_cold (schematic array, 4 pF coupling, X
+       resistor of 3.1 kΩ, before the trim DAC change): final code 31 with and without the
+       tone at both corners, met. ``make short-resistance`` gives 39.7 Ω and 39.5 Ω at
+       slow_cold for the two shorted pairs. The channel model (``model`` bench) puts the leak
+       from the input to the output with both shorts closed at -33.6 dB (fast_cold) to -38.3 dB (slow_hot) of the top-code gain at the four
+       corners, and at the
+       crossings where the PMOS short reaches 51.5 Ω and 56.3 Ω (section 2) at -27.2 dB and
+       -35.1 dB, so a 1 mV tone moves the trimmed offset by 0.044 mV at most.
    * - DR8
      - Gate bias from an open-loop replica made X's common mode follow the replica's mismatch
        about 12 times, ±190 mV over 10 samples.
@@ -99,14 +103,16 @@ The findings and their present state are listed in the following table.
        current-biased X loads): X common-mode error within -30.4 to +31.8 mV and OUT within
        -29.6 to +48.9 mV of the nominal sample, met. The OUT error reaches 48.9 mV at
        fast_cold, close to the 50 mV bound.
+       The run predates the 4 pF coupling capacitors, the 3.1 kΩ X resistor and the wider
+       trim DAC and was not repeated.
    * - DR9
      - A separately referenced trim DAC covered only ±3 mV at fast_cold.
      - minor
      - The DAC sits at the output and mirrors its unit current from the common reference.
      - ``make trim-range`` (10 calibration samples at slow_cold and fast_cold, schematic with
-       the current-biased X loads and 2 pF coupling capacitors): final codes 1 to 43 at
-       slow_cold and 5 to 37 at fast_cold, never 0 or 63, met. Sample 9 ends at code 1 at
-       slow_cold, one code from the end of the range.
+       the current-biased X loads and 2 pF coupling capacitors, first DAC): final codes 1 to 43
+       at slow_cold and 5 to 37 at fast_cold, never 0 or 63, met. Sample 9 ended at code 1 at
+       slow_cold, one code from the end of the range, which DR25 took up.
    * - DR10
      - A rail-driven sampling switch is off at slow_cold and hides the 200 fF, which can pass
        the bandwidth row falsely.
@@ -120,8 +126,9 @@ The findings and their present state are listed in the following table.
      - risks function at slow corners
      - The input pair is chosen for the output's common mode, and the calibration bench
        prints the trimmed offset and the slowest decision.
-     - ``calibration`` prints ``offset_mv`` and ``decision_ns_max``: offset after trim 0.07
-       to 0.49 mV over ten samples at typ, slowest decision 0.62 ns. The comparator block
+     - ``calibration`` prints ``offset_mv`` and ``decision_ns_max``: offset after trim 0.02
+       to 0.51 mV over ten samples at typ, slowest decision 0.80 ns there and 0.89 ns at
+       slow_hot. The comparator block
        bench gives 0.57 to 1.48 ns for a 1 mV input over the four corners and 3.7 mV of offset
        sigma (schematic).
    * - DR12
@@ -130,11 +137,11 @@ The findings and their present state are listed in the following table.
      - risks the CI limit
      - Mismatch samples run on the calibration bench, every transient sets its largest step,
        and each run's CPU time is recorded.
-     - CPU times are in the design notes. In the final ``signoff run signoff/pga.toml``
-       (five runs at once) the analysis times were ac 134 to 386 s, noise 22 to 41 s, loop
-       30 to 67 s, startup 133 to 145 s, calibration 238 to 317 s and channel 286 to 296 s. The
-       whole run took 25 min of wall time and 108 CPU-minutes, and the analog configuration
-       4.4 CPU-minutes.
+     - CPU times are in the design notes. In the final ``signoff run signoff/pga.toml``,
+       made by ``.ci/run``, the analysis times were ac 94 to 452 s, noise 20 to 60 s, loop
+       42 to 82 s, startup 149 to 167 s, calibration 252 to 366 s and channel 353 to 383 s,
+       and the model bench takes 86 to 98 CPU-seconds a corner. ``.ci/run`` took 22.7 min of
+       wall time and 120.6 CPU-minutes.
    * - DR13
      - Steps of two units cannot meet the 0.3 dB stretch row near nets 12 to 14 and 98 to 126.
      - minor (stretch)
@@ -148,10 +155,9 @@ The findings and their present state are listed in the following table.
      - gm2's gate nets are shorted differentially while the short is on, so neither X nor the
        feedback loop reaches the output during the search.
      - ``calibration`` holds gain code 0 before enable and code 15 after it: with the code
-       change carried by enable, the offset after trim is 0.07 to 0.49 mV over ten samples at
-       typ. The offset before trim is read while the output still settles from the operating
-       point's trim of zero, so its figures (0.17 to 6.97 mV) read low, which is listed as
-       pending.
+       change carried by enable, the offset after trim is 0.02 to 0.51 mV over ten samples at
+       typ. The bench's operating point sees the logic's reset state, so the offset before trim
+       is read settled: 0.34 to 6.08 mV.
    * - DR15
      - Read as a peak loop gain, the common-mode row forbids the regulators' DC gain, and read
        as the gm2-gm3 path it leaves the regulators' stability unjudged.
@@ -159,8 +165,8 @@ The findings and their present state are listed in the following table.
      - ``common_mode_gain_db`` is the peak of the positive gm2-gm3 common-mode path, and
        ``phase_margin_deg`` is the lowest margin of the differential loop and of both
        common-mode regulators.
-     - ``loop``: at typ the lowest margin is the X loop's 66.4° (differential 95.1°, OUT loop
-       67.5°), and over the corners the OUT loop's 60.7° at fast_cold. The gm2-gm3 common-mode
+     - ``loop``: at typ the lowest margin is the X loop's 66.4° (differential 88.7°, OUT loop
+       67.5°), and over the corners the OUT loop's 60.8° at fast_cold. The gm2-gm3 common-mode
        path peaks at -12.1 dB at typ and -11.3 dB at fast_cold. The first cut had 41.2° in the
        OUT loop, fixed by a lower-resistance sense divider.
    * - DR16
@@ -171,9 +177,9 @@ The findings and their present state are listed in the following table.
      - A configuration of kind analog for the transconductor, with the ac bench run on the
        extracted array at all four corners.
      - ``signoff run signoff/transconductor.toml``: no DRC violation, LVS match of 1980
-       devices, and a top-code gain of 26.65 dB (slow_hot) to 27.50 dB (slow_cold) on the
-       extracted array, 26.96 dB at typ. The 16-code ``ac`` of ``signoff/pga.toml`` on the
-       extracted array gives at most 0.019° of phase spread (fast_cold) and at least 700 MHz of
+       devices, and a top-code gain of 26.89 dB (slow_hot) to 27.88 dB (slow_cold) on the
+       extracted array, 27.26 dB at typ. The 16-code ``ac`` of ``signoff/pga.toml`` on the
+       extracted array gives at most 0.018° of phase spread (fast_cold) and at least 721 MHz of
        bandwidth (slow_cold).
    * - DR17
      - The X loads were trip-point diode inverters, the bias that DR1 ruled out. g_X moved
@@ -184,13 +190,14 @@ The findings and their present state are listed in the following table.
      - The X loads are split-gate inverters biased by current, with a silicided resistor
        between xp and xn whose temperature drift offsets the gain's, and a common-mode-only
        load. The coupling capacitors were raised to 4 pF for the extracted gate nets.
-     - ``ac`` on the extracted array: top-code gain 26.65 dB (slow_hot) to 27.50 dB (slow_cold), 26.96 dB at typ, a spread of 0.85 dB, and
-       bottom-code gain 0.63 to 1.48 dB, met with at least 0.52 dB of margin. ``loop``: g_X
-       3.77 to 4.80 mS (-14 % and +9 % of typ), loop gain 1.77 to 2.27. ζ from the
-       schematic's C_X is 0.76 to 0.82. With the extracted array the bench's C_X reads about
-       1.05 pF, which gives a formula ζ of 0.49 to 0.52, while the 16-code responses peak at
-       most 0.03 dB above their 100 MHz level and the differential loop keeps 92° to 106° of
-       margin. That difference is not resolved and is listed as pending.
+     - ``ac`` on the extracted array: top-code gain 26.89 dB (slow_hot) to 27.88 dB
+       (slow_cold), 27.26 dB at typ, a spread of 0.99 dB after the X resistor was lengthened
+       to 3.1 kΩ for the crossed corners (section 2), and bottom-code gain 0.87 to 1.86 dB, met
+       with at least 0.14 dB of margin. ``loop``: g_X 3.29 to 4.16 mS (-16 % and +6 % of typ),
+       loop gain 1.92 to 2.59. The channel model's X and OUT pole pair has ζ of 0.63 to 0.67
+       over the corners (``model`` bench). The loop bench's formula reads 0.42 to 0.48 with the
+       extracted C_X, because it keeps only g_X·C_OUT of the damping term (design note on the
+       damping of the extracted array).
    * - DR18
      - At slow_cold a 100 MHz tone of 137 mV differential at the output had -38 dBc HD3, and
        no row bounds it.
@@ -212,7 +219,7 @@ The findings and their present state are listed in the following table.
      - ``signoff/transconductor.toml`` lists the six leaf blocks, the five not drawn with
        ``layout = ""``, and runs ``benches/ac_top.sp`` at the top code alone.
      - ``signoff run signoff/transconductor.toml``: no DRC violation, LVS match of 1980
-       devices and 23 ports, top-code gain 26.65 dB (slow_hot) to 27.50 dB (slow_cold), 26.96 dB
+       devices and 23 ports, top-code gain 26.89 dB (slow_hot) to 27.88 dB (slow_cold), 27.26 dB
        at typ. The row stays open because the other five blocks have no layout, which is by
        design until every row stands.
    * - DR21
@@ -222,8 +229,12 @@ The findings and their present state are listed in the following table.
      - The circuit fault is in the load, which stays schematic: the xp-xn resistor drawn ten
        times too short. The layout fault is a patch to the layout script.
      - Faults check of ``signoff/transconductor.toml``: the load fault drops the top-code gain
-       to 22.00 to 22.46 dB at the four corners, and the layout fault (the NMOS switch gates on
-       the other enable track) is caught by LVS.
+       to 23.85 to 24.14 dB at the four corners, and the layout fault (the NMOS switch gates on
+       the other enable track) is caught by LVS. Faults check of ``signoff/pga.toml``: coupling
+       capacitors drawn at 5.16 µm a side (input network) raise the input noise to 32.9 to
+       46.2 nV/√Hz, caught by the noise row, and move the model's top-code gain from 27.24 to
+       5.78 dB and its noise from 1.61 to 32.7 nV/√Hz at typ; a SAR that keeps the bit on a high decision (calibration logic) gives
+       6402 failures in the logic testbench.
    * - DR22
      - A ring of dummy units would add 672 transistors, which LVS does not drop and which
        cost 29 % more per Newton iteration.
@@ -238,8 +249,9 @@ The findings and their present state are listed in the following table.
      - The analog configuration runs one code. The ac, calibration and channel benches run on
        KLU with fewer operating-point iterations, a longer largest step and shorter records,
        and the 16-code fault run in the models configuration was dropped.
-     - The final ``signoff run`` of both configurations took 112 CPU-minutes, and the tests
-       take seconds. The CPU time of ``.ci/run`` is recorded with each landing.
+     - ``.ci/run`` on a clean clone, with the model bench, the flow and four planted faults,
+       took 120.6 CPU-minutes and 22.7 min of wall time. The CPU time of ``.ci/run`` is
+       recorded with each landing.
    * - DR24
      - A bound of 8 fF per gate net on the coupling to xp and xn does not bound the forward
        coupling C_ff into X.
@@ -247,14 +259,28 @@ The findings and their present state are listed in the following table.
      - The magnitude of C_ff at most 4 fF, and of each δg at most 8 fF.
      - ``make admittance`` on the extracted array: δg of 0.87, 0.07, -0.23 and 0.26 fF
        (gp_n, gp_p, gn_n, gn_p) and C_ff of 0.45 fF. ``ac`` phase spread on the extracted
-       array at most 0.019°, and up to 0.15° over five mismatch samples at typ (``make mismatch-ac``).
+       array at most 0.018°, and up to 0.13° over five mismatch samples at typ (``make mismatch-ac``).
+
+   * - DR25
+     - Replayed over 10,000 drawn offsets, the trim left 3 residuals above 2 mV, each at a rail
+       code: the DAC covered ±163 mV at the output, 2.9 sigma of the 57 mV output offset.
+     - risks offset (yield)
+     - The DAC's unit current was raised from 4/33 to 4/26 of its reference, 109 µA of full
+       scale, 3.6 sigma.
+     - ``make replay`` (model at typ, offsets drawn from 10-sample mismatch runs of the
+       amplifier and the comparator): residual 0.185, 0.451, 0.690 and 0.911 mV at the 50th,
+       90th, 99th and 99.9th percentile, largest 1.04 mV, none above 2 mV. ``calibration``:
+       offset after trim 0.02 to 0.51 mV over ten samples at typ.
 
 2. Crossed corners
 ==================
 
 Each block's shortest bench was run once outside CI at the crossings of the specification's
-supply, temperature and process ranges (``make crossed``, extracted array, final design). The
-locked corners are unchanged. The crossings are listed in the following table with their
+supply, temperature and process ranges (``make crossed``, extracted array, with the X resistor
+at 1.8 kΩ). After the resistor was lengthened to 3.1 kΩ the top-code gain was run again at
+every crossing (``benches/ac_top.sp``) and both gain rows at the two extremes
+(``benches/ac.sp``), through ``benches/run_corner.sh`` with the extracted array. The locked
+corners are unchanged. The crossings are listed in the following table with their
 misses. Every other row of the 95 judged passed: gain, bandwidth and phase (ac), phase margin
 and common-mode path (loop), start-up, bias start-up, input short, comparator decisions and
 the trim DAC's figures, each against the specification's limit and the architecture's
@@ -270,27 +296,34 @@ worst-corner target.
      - action
    * - fast_low_hot
      - ff, 1.08 V, 85 °C, bcs
-     - top-code gain 25.90 dB and bottom-code gain -0.12 dB, both rows missed. Bandwidth
-       926 MHz, phase spread 0.016°, margin 66.8°, start-up 218 ns.
-     - Not mended. The loop gain falls when hot and at low supply, as at slow_hot, and the
-       gain's spread over the whole range (25.90 to 27.50 dB) is 1.6 dB, so the centre of the
-       window would have to move by about 0.2 dB. Listed as pending.
+     - with the 1.8 kΩ X resistor, top-code gain 25.90 dB and bottom-code gain -0.12 dB,
+       both rows missed. Bandwidth 926 MHz, phase spread 0.016°, margin 66.8°, start-up 218 ns.
+     - Mended. The X resistor was lengthened to 3.1 kΩ, which raises the loop gain by about
+       10 %: 26.18 dB and 0.16 dB here, 27.89 dB and 1.87 dB at slow_cold, and 26.18 to
+       27.89 dB at the top code over every corner and crossing, so both rows hold with 0.13 dB
+       of margin or more.
    * - slow_cold_bcs
      - ss, 1.08 V, -20 °C, bcs
-     - every row met: gain 26.86 and 0.84 dB, 833 MHz, 64.9°, start-up 383 ns
+     - every row met: gain 26.86 and 0.84 dB, 833 MHz, 64.9°, start-up 383 ns (27.32 dB at
+       the top code with the 3.1 kΩ resistor)
      - none
    * - fast_cold_wcs
      - ff, 1.32 V, -20 °C, wcs
-     - rows met (gain 27.41 and 1.39 dB, 791 MHz, 60.0°, start-up 519 ns). The input short's
+     - rows met (gain 27.41 and 1.39 dB, 791 MHz, 60.0°, start-up 519 ns, and 27.71 dB at the
+       top code with the 3.1 kΩ resistor). The input short's
        PMOS reaches 51.5 Ω against the 40 Ω target of DR7.
-     - Not mended. The tone-calibration run of DR7 has not been made at this crossing. Listed
-       as pending.
+     - Not widened, because the switch's capacitance would load the gate nets at every code.
+       The channel model at this crossing puts the leak through both closed shorts at
+       -27.2 dB, so a 23 mV tone moves the trimmed offset by 1 mV (DR7).
    * - slow_fast
      - sf, 1.20 V, 27 °C, typ
-     - every row met: gain 26.85 and 0.83 dB, 883 MHz, 66.1°, start-up 384 ns
+     - every row met: gain 26.85 and 0.83 dB, 883 MHz, 66.1°, start-up 384 ns (27.14 dB at
+       the top code with the 3.1 kΩ resistor)
      - none
    * - fast_slow
      - fs, 1.20 V, 27 °C, typ
-     - rows met (gain 27.09 and 1.07 dB, 852 MHz, 66.7°, start-up 243 ns). The input short's
+     - rows met (gain 27.09 and 1.07 dB, 852 MHz, 66.7°, start-up 243 ns, and 27.40 dB at the
+       top code with the 3.1 kΩ resistor). The input short's
        PMOS reaches 56.3 Ω against the 40 Ω target of DR7.
-     - As for fast_cold_wcs, listed as pending.
+     - As for fast_cold_wcs. The model puts the leak at -35.1 dB, so a 57 mV tone moves the
+       trimmed offset by 1 mV.

@@ -27,56 +27,63 @@ the output from a StrongARM comparator's decisions, and the code is then held.
 
 ## 1. Results
 
-The figures below were printed by the benches named beside them in one `signoff run
-signoff/pga.toml`, with the transconductor's extracted layout (capacitance only) and the other
-blocks as schematics. None comes from the model, which is not built yet. The corners are typ
-(tt, 1.2 V, 27 °C), slow_cold and slow_hot (ss, 1.08 V, -20 °C and 85 °C, wcs passives) and
-fast_cold (ff, 1.32 V, -20 °C, bcs passives). The margin is the worst corner's distance from
-the limit.
+The figures below were printed by the benches named beside them in the `signoff run
+signoff/pga.toml` that `.ci/run` made on a clean clone of commit 831dec7, with the
+transconductor's extracted layout (capacitance only) and the other blocks as schematics. The
+model row compares the channel model with the transistors. The corners are typ (tt, 1.2 V,
+27 °C), slow_cold and slow_hot (ss, 1.08 V, -20 °C and 85 °C, wcs passives) and fast_cold (ff,
+1.32 V, -20 °C, bcs passives). The margin is the worst corner's distance from the limit. The
+run ended SIGNOFF PASS.
 
 | row | limit | typ | worst corner | margin | bench |
 |---|---|---|---|---|---|
-| gain, top code | ≥ 26 dB | 26.96 dB | 26.65 dB, slow_hot | 0.65 dB | ac |
-| gain, bottom code | 0 to 2 dB | 0.94 dB | 1.48 dB, slow_cold | 0.52 dB | ac |
-| bandwidth, lowest over 16 codes | ≥ 600 MHz | 865 MHz | 700 MHz, slow_cold | 100 MHz | ac |
-| phase spread at 400 MHz | ≤ ±3° | 0.013° | 0.019°, fast_cold | 2.98° | ac |
-| offset after trim, 10 samples | ≤ 2 mV | 0.07 to 0.49 mV | typ only | 1.51 mV | calibration |
+| gain, top code | ≥ 26 dB | 27.26 dB | 26.89 dB, slow_hot | 0.89 dB | ac |
+| gain, bottom code | 0 to 2 dB | 1.24 dB | 1.86 dB, slow_cold | 0.14 dB | ac |
+| bandwidth, lowest over 16 codes | ≥ 600 MHz | 887 MHz | 721 MHz, slow_cold | 121 MHz | ac |
+| phase spread at 400 MHz | ≤ ±3° | 0.012° | 0.018°, fast_cold | 2.98° | ac |
+| offset after trim, 10 samples | ≤ 2 mV | 0.02 to 0.51 mV | typ only | 1.49 mV | calibration |
 | calibration time | ≤ 500 ns | 424.3 ns | 424.3 ns, slow_hot | 75.7 ns | calibration |
-| input noise at 200 MHz, top code | ≤ 4 nV/√Hz | 1.72 | 1.97, slow_hot | 2.03 | noise |
-| power | ≤ 14 mW | 7.91 mW | typ only | 6.09 mW | channel |
-| whole channel, calibrated, top-code tone | ≥ 26 dB | 27.05 dB | 26.71 dB, slow_hot | 0.71 dB | channel |
-| feedback and common-mode loop phase margin | ≥ 45° | 66.4° | 60.7°, fast_cold | 15.7° | loop |
+| input noise at 200 MHz, top code | ≤ 4 nV/√Hz | 1.69 | 1.94, slow_hot | 2.06 | noise |
+| power | ≤ 14 mW | 7.94 mW | typ only | 6.06 mW | channel |
+| whole channel, calibrated, top-code tone | ≥ 26 dB | 27.36 dB | 26.96 dB, slow_hot | 0.96 dB | channel |
+| feedback and common-mode loop phase margin | ≥ 45° | 66.4° | 60.8°, fast_cold | 15.8° | loop |
 | gm2-gm3 common-mode path | ≤ -6 dB | -12.1 dB | -11.3 dB, fast_cold | 5.3 dB | loop |
-| start-up settling | ≤ 1000 ns | 280 ns | 726 ns, slow_cold | 274 ns | startup |
+| start-up settling | ≤ 1000 ns | 280 ns | 762 ns, slow_cold | 238 ns | startup |
+| model against transistors, top-code gain | ≤ 0.5 dB | 0.021 dB | 0.073 dB, slow_hot | 0.43 dB | model |
 | logic testbench and reset test | 0 failures | 0 | once | | logic |
-| phase spread (stretch) | ≤ ±1° | 0.013° | 0.019°, fast_cold | 0.98° | ac |
+| flow setup and hold slack, 5 % derate | ≥ 0 ns | 9.19 ns, 0.11 ns | slow, fast | 0.11 ns | flow |
+| flow routing violations | 0 | 0 | once | | flow |
+| phase spread (stretch) | ≤ ±1° | 0.012° | 0.018°, fast_cold | 0.98° | ac |
 | gain step error (stretch) | ≤ 0.3 dB | 0.448 dB | 0.448 dB | missed by design | ac |
-| offset before trim (stretch), 10 samples | ≤ 2 mV | 0.17 to 6.97 mV | typ only | missed, reads low | calibration |
-| model agreement | ≤ 0.5 dB | not built | | | model |
-| flow slack and routing | ≥ 0 ns, 0 | not built | | | flow |
+| offset before trim (stretch), 10 samples | ≤ 2 mV | 0.34 to 6.08 mV | typ only | missed | calibration |
 
-The offset before trim is read while the output still settles from the operating point, which
-sees the trim at code 0 instead of mid-scale, so that figure reads low. It is listed in
-`signoff/pending`.
+The start-up meets its limit but not the 700 ns worst-corner target of the architecture,
+which three attempts did not reach, and stands in `signoff/pending` with its best figure.
+
+The channel model (`model/channel.py`) builds the channel from two-port admittances of each
+block, simulated alone at the channel's operating point, and gives each code's gain, phase,
+poles and noise. Its calibration replay over 10,000 offsets drawn from the mismatch runs
+(`make replay`) leaves a residual of 0.91 mV at the 99.9th percentile and 1.04 mV at most,
+none above 2 mV. Its range error, Δr = λ·Δφ/(4π) at 1550 nm, is at most 0.038 nm over the
+corners and 0.28 nm over five mismatch samples (`make range-error`). The datasheet
+(`doc/datasheet.md`) gives these with the linearity, the input tolerated during calibration,
+the mismatch statistics and the plots.
 
 The transconductor array is drawn (`layout/transconductor.py`, 110.4 µm by 96.3 µm or
 10,632 µm² with its drivers and trunks, 86.4 µm by 90.0 µm for the units alone). It has no DRC
 violation in the kit's deck and matches its schematic in LVS (1980 devices and 23 ports). The
-analog configuration's top-code gain on the extracted array is 26.96 dB at typ and 26.65 dB
-(slow_hot) to 27.50 dB (slow_cold) over the four corners (`signoff run
-signoff/transconductor.toml`). The extracted gate nets carry 200 to 270 fF of wiring each,
-which the 4 pF coupling capacitors absorb. The gate-net coupling to xp less that to xn is at
-most 0.87 fF against 8 fF, and the forward coupling is 0.45 fF against 4 fF (`make
-admittance`, extracted array).
+analog configuration's top-code gain on the extracted array is 27.26 dB at typ and 26.89 dB
+(slow_hot) to 27.88 dB (slow_cold) over the four corners (`signoff run
+signoff/transconductor.toml`). That configuration ends SIGNOFF OPEN because the five blocks that
+are not drawn have no layout, which is by design until every row stands. The gate-net coupling
+to xp less that to xn is at most 0.87 fF against 8 fF, and the forward coupling is 0.45 fF
+against 4 fF (`make admittance`, extracted array).
 
 The design-review runs outside CI are recorded in the review table. Five mismatch samples at
-typ on the extracted array (`make mismatch-ac`) give top-code gains of 26.58 to 27.06 dB,
-bottom-code gains of 0.74 to 1.21 dB and phase spreads up to 0.15°. At the crossed corners
-(`make crossed`, extracted array) the top-code gain misses 26 dB at ff, 1.08 V and 85 °C
-(25.90 dB), and that case is pending.
-
-Rows that are not met yet, and every part of the specification that is not built, are listed
-with their reasons in `signoff/pending`.
+typ on the extracted array (`make mismatch-ac`) give top-code gains of 26.87 to 27.34 dB,
+bottom-code gains of 1.04 to 1.50 dB and phase spreads up to 0.13°. Over the five crossed
+corners the top-code gain stays within 26.18 dB (ff, 1.08 V, 85 °C) and 27.71 dB (ff, 1.32 V,
+-20 °C, wcs passives).
 
 ## 2. Use
 

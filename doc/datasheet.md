@@ -19,8 +19,7 @@ senses the output while the calibration logic runs a SAR search on the trim.
 The transconductor is drawn, and its extracted netlist (capacitance only) is simulated in
 every sign-off run. The other blocks are schematics with junction areas and estimated wire
 loads. Every figure below names the run that made it and whether it comes from the extracted
-array, the schematic, the model, a logic simulation or the flow. The channel model and the
-logic flow are not finished, and their figures are marked `FILL`.
+array, the schematic, the model, a logic simulation or the flow.
 
 ## 2. Pins
 
@@ -54,11 +53,11 @@ rppd and rsil, and capacitors are cap_cmim.
 | load | gm2, X to OUT | NMOS 10 (4 fingers), PMOS 20 (8 fingers), coupled with about 25 ns | |
 | | gm3, OUT to X | five tailed unit cells, tails NMOS 1.2 and PMOS 2.4, crossed, coupled with about 120 ns | 30 µA per cell |
 | | X loads | split-gate inverters NMOS 1.2, PMOS 2.4 (4 fingers), biased by current | 60 µA per side |
-| | X resistor | rsil 0.5/128 between xp and xn, 1.8 kΩ | |
+| | X resistor | rsil 0.5/218 between xp and xn, 3.1 kΩ | |
 | | common-mode load at X | inverter pair NMOS 7.2, PMOS 14.4 (24 fingers), gates from the X sense node | 360 µA per side |
 | | common-mode loops | PMOS-input amplifiers (pair 4/0.5) for X (two in parallel) and OUT | 4 µA tail each |
 | | gm2 gate short | PMOS 10, NMOS 4, closed during calibration | |
-| trim_dac | sources | 63 PMOS units of 2/4 in binary cells of 32 to 1, steered to outp or outn | 1.4 µA per unit, 86 µA full scale |
+| trim_dac | sources | 63 PMOS units of 2/4 in binary cells of 32 to 1, steered to outp or outn | 1.7 µA per unit, 109 µA full scale |
 | | common-mode sinks | NMOS 2/4, nine elements per side | 31.5 units per side |
 | bias | core | beta multiplier, NMOS 10/2 with K = 8 under self-cascodes 40/0.5, rppd 1/27.5 of about 7.2 kΩ, start-up | 15 µA per branch |
 | | output | PMOS 4 × 16/2 into an NMOS diode of four 0.3 fingers (bias_n), 2 pF decoupling | 60 µA |
@@ -88,7 +87,7 @@ gate short are released with it, and the gain pins take over.
 
 The timing is listed in the following table for enable 1 ns after a rising clk edge at
 20 MHz, close to the worst phase. Times are from `signoff sim signoff/pga.toml calibration --corner
-typ --samples 0` (commit 5ad08b8, extracted array), read at mid-supply on the comparator
+typ --samples 0` (commit 5ad08b8, extracted array, unchanged by the later design changes, whose final sign-off run gives done at 424.25 to 424.28 ns at the four corners), read at mid-supply on the comparator
 clock and on done.
 
 | event | clk edge | time after enable |
@@ -105,42 +104,67 @@ one period in 1 ns steps at every threshold code) gives done at most 424.5 ns af
 ## 5. Performance
 
 The figures are listed in the following table against every row of the specification's
-limits. They come from one `signoff run` of each configuration, `signoff/pga.toml` and
-`signoff/transconductor.toml`, on the circuits of commit 00226e7 (unchanged since), with the
-transconductor's extracted layout and the other blocks as schematics. The corners are typ
-(tt, 1.2 V, 27 °C), slow_cold and slow_hot (ss, 1.08 V, -20 °C and 85 °C, wcs passives) and
-fast_cold (ff, 1.32 V, -20 °C, bcs passives). The margin is the worst corner's distance from
-the limit, and a negative margin is a miss.
+limits. They come from the `signoff run` of each configuration, `signoff/pga.toml` and
+`signoff/transconductor.toml`, made by `.ci/run` on a clean clone of commit 831dec7, whose
+circuits and benches are those of this datasheet. The transconductor is simulated as
+extracted and the other blocks as schematics. The corners are typ (tt, 1.2 V, 27 °C),
+slow_cold and slow_hot (ss, 1.08 V, -20 °C and 85 °C, wcs passives) and fast_cold (ff, 1.32 V,
+-20 °C, bcs passives). The margin is the worst corner's distance from the limit, and a negative
+margin is a miss.
 
 | row | parameter | limit | typ | worst corner | margin | source |
 |---|---|---|---|---|---|---|
-| gain_top | gain, code 15, 100 MHz | ≥ 26 dB | 26.96 dB | 26.65 dB, slow_hot | 0.65 dB | extracted array |
-| gain_top (transconductor) | as above, ac at code 15 alone | ≥ 26 dB | 26.96 dB | 26.65 dB, slow_hot | 0.65 dB | extracted array |
-| gain_bottom | gain, code 0, 100 MHz | 0 to 2 dB | 0.94 dB | 1.48 dB, slow_cold | 0.52 dB | extracted array |
-| bandwidth | lowest -3 dB bandwidth over 16 codes | ≥ 600 MHz | 865 MHz | 700 MHz, slow_cold | 100 MHz | extracted array |
-| phase | 400 MHz phase, largest distance from its mean over 16 codes | ≤ 3° | 0.013° | 0.019°, fast_cold | 2.98° | extracted array |
-| offset | input-referred after trim, code 15, 10 samples, largest | ≤ 2 mV | 0.49 mV | typ only | 1.51 mV | extracted array |
+| gain_top | gain, code 15, 100 MHz | ≥ 26 dB | 27.26 dB | 26.89 dB, slow_hot | 0.89 dB | extracted array |
+| gain_top (transconductor) | as above, ac at code 15 alone | ≥ 26 dB | 27.26 dB | 26.89 dB, slow_hot | 0.89 dB | extracted array |
+| gain_bottom | gain, code 0, 100 MHz | 0 to 2 dB | 1.24 dB | 1.86 dB, slow_cold | 0.14 dB | extracted array |
+| bandwidth | lowest -3 dB bandwidth over 16 codes | ≥ 600 MHz | 887 MHz | 721 MHz, slow_cold | 121 MHz | extracted array |
+| phase | 400 MHz phase, largest distance from its mean over 16 codes | ≤ 3° | 0.012° | 0.018°, fast_cold | 2.98° | extracted array |
+| offset | input-referred after trim, code 15, 10 samples, largest | ≤ 2 mV | 0.51 mV | typ only | 1.49 mV | extracted array |
 | calibration_time | enable to done | ≤ 500 ns | 424.3 ns | 424.3 ns, every corner | 75.7 ns | extracted array |
-| noise | input-referred, 200 MHz, code 15, source excluded, from .noise | ≤ 4 nV/√Hz | 1.72 nV/√Hz | 1.97 nV/√Hz, slow_hot | 2.03 nV/√Hz | extracted array |
-| power | supply, tone at code 15 | ≤ 14 mW | 7.91 mW | typ only | 6.09 mW | extracted array |
-| phase_stretch | as phase (stretch) | ≤ 1° | 0.013° | 0.019°, fast_cold | 0.98° | extracted array |
+| noise | input-referred, 200 MHz, code 15, source excluded, from .noise | ≤ 4 nV/√Hz | 1.69 nV/√Hz | 1.94 nV/√Hz, slow_hot | 2.06 nV/√Hz | extracted array |
+| power | supply, tone at code 15 | ≤ 14 mW | 7.94 mW | typ only | 6.06 mW | extracted array |
+| phase_stretch | as phase (stretch) | ≤ 1° | 0.012° | 0.018°, fast_cold | 0.98° | extracted array |
 | gain_step_stretch | largest distance of a step from 1.735 dB (stretch) | ≤ 0.3 dB | 0.448 dB | 0.448 dB, every corner | -0.148 dB, missed by design | extracted array |
-| offset_before_trim | input-referred, trim at mid-scale, 10 samples, largest (stretch) | ≤ 2 mV | 6.97 mV, reads low | typ only | -4.97 mV, missed | extracted array |
-| function_typ | whole channel calibrated, 100 MHz tone at code 15 | ≥ 26 dB | 27.05 dB | typ only | 1.05 dB | extracted array |
-| function | as function_typ | ≥ 26 dB | 27.05 dB | 26.71 dB, slow_hot | 0.71 dB | extracted array |
-| feedback_stability | lowest phase margin of the differential, X and OUT loops | ≥ 45° | 66.4° | 60.7°, fast_cold | 15.7° | extracted array |
+| offset_before_trim | input-referred, trim at mid-scale, 10 samples, largest (stretch) | ≤ 2 mV | 6.08 mV | typ only | -4.08 mV, missed | extracted array |
+| function_typ | whole channel calibrated, 100 MHz tone at code 15 | ≥ 26 dB | 27.36 dB | typ only | 1.36 dB | extracted array |
+| function | as function_typ | ≥ 26 dB | 27.36 dB | 26.96 dB, slow_hot | 0.96 dB | extracted array |
+| feedback_stability | lowest phase margin of the differential, X and OUT loops | ≥ 45° | 66.4° | 60.8°, fast_cold | 15.8° | extracted array |
 | common_mode_stability | peak of the gm2-gm3 common-mode path | ≤ -6 dB | -12.1 dB | -11.3 dB, fast_cold | 5.3 dB | extracted array |
-| startup | supply at 90 % until every self-biased node settles | ≤ 1000 ns | 280 ns | 726 ns, slow_cold | 274 ns | extracted array |
-| model_agreement | model against transistors, top-code gain | ≤ 0.5 dB | FILL | FILL | FILL | model |
+| startup | supply at 90 % until every self-biased node settles | ≤ 1000 ns | 280 ns | 762 ns, slow_cold | 238 ns | extracted array |
+| model_agreement | model against transistors, top-code gain | ≤ 0.5 dB | 0.021 dB | 0.073 dB, slow_hot | 0.43 dB | model, extracted array |
 | logic_bench | failures of the self-checking testbench | 0 | 0 | no corner | 0 | logic simulation |
 | logic_reset | unknown outputs in the reset test | 0 | 0 | no corner | 0 | logic simulation |
-| flow_setup | setup slack, slow and fast corners, 5 % derate | ≥ 0 ns | FILL | FILL | FILL | flow |
-| flow_hold | hold slack, slow and fast corners, 5 % derate | ≥ 0 ns | FILL | FILL | FILL | flow |
-| flow_routing | routing violations | 0 | FILL | FILL | FILL | flow |
+| flow_setup | setup slack, slow and fast corners, 5 % derate | ≥ 0 ns | 9.19 ns | slow corner | 9.19 ns | flow |
+| flow_hold | hold slack, slow and fast corners, 5 % derate | ≥ 0 ns | 0.11 ns | fast corner | 0.11 ns | flow |
+| flow_routing | detailed routing violations | 0 | 0 | once | 0 | flow |
 
-The bottom-code gain is lowest at slow_hot (0.63 dB, 0.63 dB above its lower limit). The
-bench's bootstrapped sampling switch measures 89.6 Ω at typ and at most 125.2 Ω (slow_hot)
-against its 250 Ω bound, and the slowest comparator decision during calibration is 0.62 ns.
+The bottom-code gain is lowest at slow_hot (0.87 dB, 0.87 dB above its lower limit), and the
+whole channel's calibrated top-code gain is highest at slow_cold (28.14 dB). The bench's
+bootstrapped sampling switch measures 89.6 Ω at typ and at most 125.2 Ω (slow_hot) against its
+250 Ω bound, and the slowest comparator decision during calibration is 0.89 ns (slow_hot).
+Every calibration run ends at trim code 31 at the four corners. The run gave SIGNOFF PASS for
+`signoff/pga.toml`, and SIGNOFF OPEN for `signoff/transconductor.toml` only because the five
+blocks that are not drawn have no layout.
+
+The logic's flow (`make flow`, the `flow` bench) places and routes the calibration logic with
+the kit's stock OpenROAD flow for ihp-sg13g2 at 20 MHz with a 5 % derate, early and late, and
+times each of the slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C) Liberty corners alone on the
+routed layout with the flow's extracted parasitics. The comparator clock is clk gated by an AND
+gate, whose enable is checked to change only while clk is low. The worst setup slack comes from
+the 10 ns bound on the release of the asynchronous enable, and the worst hold slack is on the
+direct path from the gain pins to the segment outputs at the fast corner. The flow's figures are
+listed in the following table (`signoff sim signoff/pga.toml flow` and a `make flow` run on a
+clean clone, routed and extracted).
+
+| figure | value |
+|---|---|
+| worst setup slack | 9.19 ns (slow), 9.67 ns (fast) |
+| worst hold slack | 0.11 ns (fast), 0.34 ns (slow) |
+| detailed routing violations | 0 |
+| standard cells, fill excluded | 139 (16 registers) |
+| cell area | 1,831 µm² |
+| core area, utilisation | 3,861 µm², 47 % |
+| die | 99.4 µm × 99.4 µm |
 
 The rows and targets that are not met are listed below, each with its entry in
 `signoff/pending` where it has one.
@@ -148,23 +172,13 @@ The rows and targets that are not met are listed below, each with its entry in
 - gain_step_stretch is missed by design. Segments of two units cannot give the nominal step
   near 12 to 14 and 98 to 126 net units, and finer steps would need 320 units or fractional
   cells.
-- offset_before_trim reads low. The bench reads it while the output still settles from an
-  operating point solved with the trim at code 0, so the figures (0.17 to 6.97 mV) do not
-  give the settled offset (`offset_before_window`).
-- startup meets its limit, but 726 ns at slow_cold is 26 ns over the 700 ns worst-corner
-  target of the architecture (section 5), where the output's differential settling now
-  finishes last (`startup_budget`).
-- At ff, 1.08 V and 85 °C (`make crossed`, extracted array) the top-code gain is 25.90 dB and
-  the bottom-code gain -0.12 dB, so both gain rows miss at that crossing
-  (`crossed_fast_low_hot`). The input short's PMOS reaches 51.5 Ω (ff, 1.32 V, -20 °C, wcs)
-  and 56.3 Ω (fs) against its 40 Ω target (`crossed_input_short`). The other 90 judged rows
-  at the five crossings are met.
-- The loop bench's formula damping reads 0.49 to 0.52 on the extracted array against the
-  0.6 target, while the 16-code responses peak at most 0.03 dB (`zeta_extracted`).
-- The transconductor configuration's gain_top is met but stays open, because the other five
-  blocks have no layout, which is by design until every row stands.
-- model_agreement, flow_setup, flow_hold and flow_routing wait for the channel model and the
-  logic flow.
+- offset_before_trim is missed, 0.34 to 6.08 mV over the ten samples, four above 2 mV. The
+  output offset at mid-scale trim has a sigma of about 2.5 mV at the input (section 7).
+- startup meets its limit, but 762 ns at slow_cold is 62 ns over the 700 ns worst-corner
+  target of the architecture (section 5). Each loop waits for the one that biases it, and
+  three attempts did not reach the target (`startup_budget`).
+- The transconductor configuration's gain_top is met on the extracted array but stays open,
+  because the other five blocks have no layout, which is by design until every row stands.
 
 ## 6. Mismatch statistics
 
@@ -173,46 +187,109 @@ listed in the following table.
 
 | run | netlist | samples | result |
 |---|---|---|---|
-| calibration bench of `signoff run signoff/pga.toml` | extracted array | 10 at typ | offset after trim 0.07 to 0.49 mV, before trim 0.17 to 6.97 mV (reads low), slowest decision 0.62 ns |
-| `make mismatch-ac` | extracted array | 5 at typ | top-code gain 26.58 to 27.06 dB, bottom-code gain 0.74 to 1.21 dB, phase spread 0.03° to 0.15°, lowest bandwidth 845 to 911 MHz |
-| `make mismatch-dc` | schematic, 2 pF coupling | 10 at typ, slow_cold and fast_cold | X common-mode error -30.4 to +31.8 mV and OUT -29.6 to +48.9 mV against the nominal sample, bound ±50 mV |
-| `make trim-range` | schematic, 2 pF coupling | 10 at slow_cold and fast_cold | final trim codes 1 to 43 (slow_cold) and 5 to 37 (fast_cold), never 0 or 63 |
-| comparator block bench `block_comparator.sp` | schematic | 10 at typ | offset sigma 3.7 mV |
+| calibration bench of the final `signoff run signoff/pga.toml` | extracted array | 10 at typ | offset after trim 0.022 to 0.505 mV, before trim 0.34 to 6.08 mV, slowest decision 0.80 ns, every run done at 424.3 ns |
+| `make mismatch-ac` | extracted array | 5 at typ | top-code gain 26.87 to 27.34 dB, bottom-code gain 1.04 to 1.50 dB, phase spread 0.027° to 0.131°, lowest bandwidth 866 to 935 MHz |
+| `make replay`, output offset at mid-scale trim (`benches/common_mode_dc.sp`) | schematic | 10 at typ | -100.7 to +86.4 mV at the output, sigma 56.7 mV, 2.5 mV at the input |
+| `make replay`, comparator (`benches/block_comparator.sp`) | schematic | 10 at typ | offset -6.68 to +4.72 mV, sigma 3.69 mV |
+| `make mismatch-dc` | schematic, 1.8 kΩ X resistor, 2 pF coupling | 10 at typ, slow_cold and fast_cold | X common-mode error -30.4 to +31.8 mV and OUT -29.6 to +48.9 mV against the nominal sample, bound ±50 mV |
+| `make trim-range` | schematic, 1.8 kΩ X resistor, 2 pF coupling, first DAC | 10 at slow_cold and fast_cold | final trim codes 1 to 43 (slow_cold) and 5 to 37 (fast_cold), never 0 or 63 |
 
 The bottom code is the difference of 84 forward and 76 inverted units, so unit mismatch moves
-its gain most. The OUT error of 48.9 mV at fast_cold is close to its bound, and sample 9 ends
-at trim code 1 at slow_cold, one code from the end of the range. The mismatch-dc and
-trim-range runs were made before the coupling capacitors were raised from 2 pF to 4 pF and
-have not been repeated.
+its gain most. The output offset is large against the first DAC's range, which the calibration
+replay of section 7 showed and which led to the wider DAC. The mismatch-dc and trim-range runs
+were made on an earlier design (smaller coupling capacitors, shorter X resistor and the first
+DAC) and have not been repeated. The OUT error of 48.9 mV at fast_cold was close to its bound
+there.
 
-## 7. Calibration replay (model)
+## 7. Channel model and calibration replay (model)
 
-The channel model (numpy and scipy) takes gain, phase and pole positions per code, offset
-and noise from block simulations at the same corner, and replays the calibration over many
-input offsets. Its results at each corner are listed in the following table.
+The channel model (`model/channel.py`, numpy and scipy) is a node-admittance model of the
+channel's differential half. Its nodes are the input, the gate nets, X and OUT, and each block
+enters as a two-port of conductance and capacitance read at 200 MHz from block runs at the
+same corner and at the channel's own operating point: the input network with the input short
+open and closed, the transconductor at each of the 16 codes, and the load with the trim DAC,
+comparator and sampling switches on OUT, with gm2's gate short open and closed. gm2 and gm3
+keep the high-pass corners of their coupling. From these the model builds gain, phase and
+pole positions per code, the input-referred noise from the blocks' noise currents at 200 MHz,
+the trim DAC's step and range from its bit currents and the output's DC conductance, and the
+comparator's offset and noise (an estimate from .noise at its balanced point, integrated to
+1 GHz, because ngspice's devices are silent in transient). The model bench (`benches/model.sh`,
+the `model` bench of `signoff/pga.toml`) runs the blocks, then the whole channel's ac at the
+top code, and prints the model's figures beside the transistors'.
 
-| corner | offsets replayed | offset before trim, sigma | offset after trim, largest | final code range | codes at 0 or 63 |
-|---|---|---|---|---|---|
-| typ | FILL | FILL | FILL | FILL | FILL |
-| slow_cold | FILL | FILL | FILL | FILL | FILL |
-| slow_hot | FILL | FILL | FILL | FILL | FILL |
-| fast_cold | FILL | FILL | FILL | FILL | FILL |
+The model's figures at each corner are listed in the following table, from the model bench of
+the final `signoff run signoff/pga.toml` (extracted array, other blocks schematic). The
+transistors' lowest bandwidth and phase spread over the 16 codes are the ac bench's in the same
+run.
 
-The model's top-code gain agrees with the transistors within FILL dB (model_agreement in
-section 5).
+| figure | typ | slow_cold | slow_hot | fast_cold |
+|---|---|---|---|---|
+| top-code gain, model / transistors (dB) | 27.24 / 27.26 | 27.85 / 27.88 | 26.81 / 26.89 | 27.34 / 27.35 |
+| gain_error_db, model_agreement row (≤ 0.5 dB) | 0.021 | 0.032 | 0.073 | 0.015 |
+| bottom-code gain, model / ac bench (dB) | 1.22 / 1.24 | 1.83 / 1.86 | 0.79 / 0.87 | 1.32 / 1.33 |
+| top-code bandwidth, model / transistors (MHz) | 891 / 898 | 744 / 729 | 776 / 766 | 951 / 984 |
+| lowest bandwidth over the codes, model / ac bench (MHz) | 891 / 887 | 744 / 721 | 776 / 762 | 950 / 982 |
+| phase spread at 400 MHz, model / ac bench (°) | 0.027 / 0.012 | 0.032 / 0.016 | 0.031 / 0.006 | 0.024 / 0.018 |
+| top-code phase at 400 MHz, model / transistors (°) | 138.01 / 138.03 | 127.09 / 127.23 | 130.99 / 131.83 | 141.89 / 141.91 |
+| X and OUT pole pair, natural frequency (MHz) and ζ | 821, 0.65 | 676, 0.63 | 739, 0.67 | 879, 0.66 |
+| input pole and coupling pole (MHz) | 3820, 4.2 | 3765, 2.8 | 3776, 3.6 | 3871, 5.5 |
+| input noise at 200 MHz, model / noise bench (nV/√Hz) | 1.61 / 1.69 | 1.57 / 1.65 | 1.86 / 1.94 | 1.43 / 1.52 |
+| trim step at the input (mV) | 0.283 | 0.206 | 0.279 | 0.293 |
+| trim range at the input (mV) | -9.01 to +8.73 | -6.56 to +6.35 | -8.70 to +8.44 | -9.34 to +9.05 |
+| comparator offset, noise estimate (mV) | 0.001, 4.43 | 0.001, 4.29 | 0.001, 4.52 | 0.001, 4.16 |
+
+The model's phase spread is two to five times the transistors', because a lumped
+conductance and capacitance per code leave out part of the array's small per-code difference,
+but it stays below 0.04° at every corner. The top-code figures agree closely, and the model
+bears out the gain window, the bandwidth and the noise.
+
+The model's pole pair at X and OUT is the damping figure that the design quotes. The loop
+bench's formula reads 0.49 to 0.52 on the extracted array because it keeps only g_X·C_OUT of the
+damping term.
+
+The calibration replay (`make replay`) takes the model at typ, draws 10,000 output offsets at
+mid-scale trim and 10,000 comparator offsets with a fixed seed from the spreads of two
+10-sample mismatch runs at typ, and runs the SAR of the calibration logic decision by decision,
+with a fresh sample of the decision noise at every comparison. The amplifier's output offset
+comes from `benches/common_mode_dc.sp` (top code, trim at mid-scale) and the comparator's from
+`benches/block_comparator.sp`, both on the schematic, whose DC levels the C-only extraction does
+not change. The inputs and results are listed in the following table.
+
+| figure | value |
+|---|---|
+| output offset at mid-scale trim, mean and sigma | 12.5 mV, 56.7 mV (0.54 mV and 2.47 mV at the input) |
+| comparator offset, mean and sigma | 0.66 mV, 3.69 mV |
+| decision noise, comparator estimate and OUT together | 4.48 mV rms |
+| trim step at the input | 0.283 mV |
+| trim range at the input | -9.01 mV to +8.73 mV |
+| residual offset at the input, 50th, 90th, 99th, 99.9th percentile | 0.185, 0.451, 0.690, 0.911 mV |
+| largest residual | 1.04 mV |
+| residuals above the 2 mV limit | 0 of 10,000 |
+| final codes at 0 or 63 | 6 of 10,000 |
+
+With the first DAC, 86 µA of full scale or 2.9 sigma of the output offset, the same replay
+left 3 of 10,000 above 2 mV, all at a rail code, and the full scale was raised to 109 µA
+(3.6 sigma).
 
 ## 8. Range error (model)
 
 A phase difference between codes appears as a range error of Δr = λ·Δφ/(4π) with the carrier
-at λ = 1550 nm, so the ±3° limit corresponds to ±6.5 nm. The model's phase spread at 400 MHz
-and the range error that it gives are listed in the following table.
+at λ = 1550 nm, so the ±3° limit corresponds to ±6.46 nm. The range errors of the phase spreads
+at 400 MHz are listed in the following table (`make range-error`, which applies the model's
+formula to the ac bench's spreads at the four corners and to the `make mismatch-ac` samples).
 
-| corner | phase spread (model) | range error |
+| phase spread from | spread at 400 MHz | range error |
 |---|---|---|
-| typ | FILL | FILL |
-| slow_cold | FILL | FILL |
-| slow_hot | FILL | FILL |
-| fast_cold | FILL | FILL |
+| ac bench, typ | 0.0118° | 0.025 nm |
+| ac bench, slow_cold | 0.0158° | 0.034 nm |
+| ac bench, slow_hot | 0.0062° | 0.013 nm |
+| ac bench, fast_cold | 0.0179° | 0.038 nm |
+| `make mismatch-ac`, 5 samples at typ | 0.027° to 0.131° | 0.058 to 0.283 nm |
+| the phase row's limit | 3° | 6.46 nm |
+
+The corners' spreads are those of the final sign-off run (extracted array) and the samples'
+those of `make mismatch-ac` on the same design (extracted array). Mismatch sets the range error,
+at most 0.28 nm over the five samples against 0.04 nm without it.
 
 ## 9. Linearity
 
@@ -232,25 +309,35 @@ bounds the linearity.
 
 ## 10. Largest input tolerated during calibration
 
-During calibration the input short holds the gate nets together, and an input tone that
-leaks past it moves the trim. The largest tone at 100 MHz for which the final trim code stays
-within one LSB of the quiet run is listed in the following table with the short's
-resistance.
+During calibration the input short holds the gate nets together and gm2's gate short holds
+gm2's gates together, so an input tone reaches the output only through both shorts. A 100 MHz
+tone is sampled by the 20 MHz comparator clock at the same phase at every decision, so its leak
+adds a fixed error to the searched offset, and the trim is left wrong by that error referred to
+the input. The model gives the leak as the input-to-output gain with both shorts closed against
+the top-code gain, and the largest tone as the differential peak at the source whose leak, at
+its crest, moves the trimmed offset by 1 mV, half the offset limit. The figures are listed in
+the following table with the short's resistance.
 
-| corner | PMOS short, NMOS short | largest tone, differential peak | final code, quiet and with the tone |
+| corner | PMOS short, NMOS short | leak with both shorts closed | largest tone, differential peak |
 |---|---|---|---|
-| typ | 35.9 Ω, 30.8 Ω | FILL | FILL |
-| slow_cold | 39.7 Ω, 39.5 Ω | FILL | FILL |
-| slow_hot | 32.8 Ω, 35.6 Ω | FILL | FILL |
-| fast_cold | 40.3 Ω, 26.5 Ω | FILL | FILL |
-| fast_cold_wcs (crossed) | 51.5 Ω (PMOS) | FILL | FILL |
-| fast_slow (crossed) | 56.3 Ω (PMOS) | FILL | FILL |
+| typ | 35.9 Ω, 30.8 Ω | -35.9 dB | 62 mV |
+| slow_cold | 39.7 Ω, 39.5 Ω | -34.6 dB | 54 mV |
+| slow_hot | 32.8 Ω, 35.6 Ω | -38.3 dB | 82 mV |
+| fast_cold | 40.3 Ω, 26.5 Ω | -33.6 dB | 48 mV |
+| ff, 1.32 V, -20 °C, wcs (crossed) | 51.5 Ω (PMOS) | -27.2 dB | 23 mV |
+| fs, 1.2 V, 27 °C (crossed) | 56.3 Ω (PMOS) | -35.1 dB | 57 mV |
 
-The short's resistances at the four corners are from `make short-resistance` (schematic,
-commit 5ad08b8) and those at the crossings from `make crossed`. The PMOS short is sized for
-40 Ω at slow_cold and reaches 40.3 Ω at fast_cold. An earlier `make tone-calibration` with a
-1 mV tone left the code unchanged at typ and slow_cold, but it ran with the 2 pF coupling
-capacitors and does not apply to the present input network.
+The figures at the four corners come from the model bench of the final sign-off run (extracted
+array).
+
+The short's resistances at the four corners are from `make short-resistance` (schematic) and
+those at the crossings from `make crossed`. The PMOS short is sized for 40 Ω at slow_cold and
+reaches 40.3 Ω at fast_cold and 51.5 Ω and 56.3 Ω at the two crossings, where the tolerated
+tone is lowest. The crossings are hand runs of the model bench with the kit's corner libraries
+in its header (commit bc28588, before the trim DAC's full scale was raised, which does not
+change the leak). The transistor-level check, `make tone-calibration` (a 1 mV tone through
+calibration, schematic array, 4 pF coupling, same commit), gave final code 31 with and without
+the tone at typ and at slow_cold.
 
 ## 11. Area
 
@@ -310,11 +397,11 @@ plot names its runs and the commit they ran at. The plots are listed in the foll
 | `calibration.png` | output difference, trim code and done from power-up to after the held code | calibration at typ |
 | `layout.png` | drawn layers of the transconductor array | `make layout` |
 
-The runs behind the present plots give the figures in the following table, which agree with
-the sign-off figures of section 5. The phase at 400 MHz falls by 0.02° to 0.03° from code 0 to
-code 15 at every corner.
+The runs behind the present plots (commit 831dec7) give the figures in the following table,
+which agree with the sign-off figures of section 5. The phase at 400 MHz falls from code 0 to
+code 15 by 0.006° at slow_hot and by 0.020° to 0.028° at the other corners.
 
 | corner | typ | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|
-| phase spread at 400 MHz | 0.013° | 0.016° | 0.010° | 0.019° |
-| lowest bandwidth | 865 MHz, code 15 | 700 MHz, code 15 | 749 MHz, code 15 | 936 MHz, code 0 |
+| phase spread at 400 MHz | 0.012° | 0.016° | 0.006° | 0.018° |
+| lowest bandwidth | 887 MHz, code 15 | 721 MHz, code 15 | 762 MHz, code 0 | 982 MHz, code 0 |

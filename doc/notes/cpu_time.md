@@ -102,3 +102,20 @@ up to four runs at once beside other work on 8 cores).
 | startup, 3 µs | 94 s | 104 s | 94 s | 106 s |
 | calibration, no mismatch samples | 248 s | not run | not run | not run |
 | channel | 323 s | not run | not run | not run |
+
+With the channel model, the flow and four planted faults in the configurations, `.ci/run` on a
+clean clone of commit 831dec7 took 22.7 min of wall time and 120.6 CPU-minutes (user 119.3,
+sys 1.3), within the 180 CPU-minutes of the architecture (section 6). Its analysis times are
+listed below.
+
+| bench | typ | slow_cold | slow_hot | fast_cold |
+|---|---|---|---|---|
+| ac, 16 codes | 94 s | 452 s | 131 s | 271 s |
+| noise | 24 s | 60 s | 20 s | 33 s |
+| loop | 75 s | 82 s | 52 s | 42 s |
+| startup, 3 µs | 151 s | 149 s | 155 s | 167 s |
+| calibration, 4 corners and 10 samples | 252 to 366 s | | | |
+| channel | 365 s | 383 s | 353 s | 366 s |
+
+The model bench takes 86 to 98 CPU-seconds a corner (`signoff sim`, one run at a time), the
+flow about 1.8 CPU-minutes, and the faults check of `signoff/pga.toml` 78 s of wall time.
