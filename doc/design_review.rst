@@ -99,12 +99,10 @@ The findings and their present state are listed in the following table.
      - risks offset and function
      - Closed loops hold the X and OUT common modes through the PMOS gate bias, with the
        references made on chip.
-     - ``make mismatch-dc`` (10 samples at typ, slow_cold and fast_cold, schematic with the
-       current-biased X loads): X common-mode error within -30.4 to +31.8 mV and OUT within
-       -29.6 to +48.9 mV of the nominal sample, met. The OUT error reaches 48.9 mV at
-       fast_cold, close to the 50 mV bound.
-       The run predates the 4 pF coupling capacitors, the 3.1 kΩ X resistor and the wider
-       trim DAC and was not repeated.
+     - ``make mismatch-dc`` (10 samples at typ, slow_cold and fast_cold, schematic array, final
+       design): X common-mode error within -26.7 to +26.2 mV and OUT within -29.6 to
+       +48.9 mV of the nominal sample, met. The OUT error reaches 46.8 to 48.9 mV at the three
+       corners, close to the 50 mV bound.
    * - DR9
      - A separately referenced trim DAC covered only ±3 mV at fast_cold.
      - minor
@@ -203,7 +201,9 @@ The findings and their present state are listed in the following table.
        no row bounds it.
      - no row
      - ``make linearity`` states the output amplitude at -40 dBc HD3.
-     - ``make linearity`` (schematic, final load, 2 pF coupling capacitors): -40 dBc HD3 at 169 mV differential peak at typ and 130 mV at slow_cold. The first cut gave -38 dBc at 137 mV at slow_cold. The gain expands at larger amplitudes.
+     - ``make linearity`` (schematic array, final design): -40 dBc HD3 at 165 mV
+       differential peak at typ and 126 mV at slow_cold. The first cut gave -38 dBc at 137 mV
+       at slow_cold. The gain expands at larger amplitudes.
    * - DR19
      - The loop bench's operating point converged at slow_cold only through ngspice's
        transient fallback, which leaves a node unsettled.

@@ -191,15 +191,15 @@ listed in the following table.
 | `make mismatch-ac` | extracted array | 5 at typ | top-code gain 26.87 to 27.34 dB, bottom-code gain 1.04 to 1.50 dB, phase spread 0.027° to 0.131°, lowest bandwidth 866 to 935 MHz |
 | `make replay`, output offset at mid-scale trim (`benches/common_mode_dc.sp`) | schematic | 10 at typ | -100.7 to +86.4 mV at the output, sigma 56.7 mV, 2.5 mV at the input |
 | `make replay`, comparator (`benches/block_comparator.sp`) | schematic | 10 at typ | offset -6.68 to +4.72 mV, sigma 3.69 mV |
-| `make mismatch-dc` | schematic, 1.8 kΩ X resistor, 2 pF coupling | 10 at typ, slow_cold and fast_cold | X common-mode error -30.4 to +31.8 mV and OUT -29.6 to +48.9 mV against the nominal sample, bound ±50 mV |
+| `make mismatch-dc` | schematic | 10 at typ, slow_cold and fast_cold | X common-mode error -26.7 to +26.2 mV and OUT -29.6 to +48.9 mV against the nominal sample, bound ±50 mV |
 | `make trim-range` | schematic, 1.8 kΩ X resistor, 2 pF coupling, first DAC | 10 at slow_cold and fast_cold | final trim codes 1 to 43 (slow_cold) and 5 to 37 (fast_cold), never 0 or 63 |
 
 The bottom code is the difference of 84 forward and 76 inverted units, so unit mismatch moves
 its gain most. The output offset is large against the first DAC's range, which the calibration
-replay of section 7 showed and which led to the wider DAC. The mismatch-dc and trim-range runs
-were made on an earlier design (smaller coupling capacitors, shorter X resistor and the first
-DAC) and have not been repeated. The OUT error of 48.9 mV at fast_cold was close to its bound
-there.
+replay of section 7 showed and which led to the wider DAC. The trim-range run was made on an
+earlier design (smaller coupling capacitors, shorter X resistor and the first DAC) and has not
+been repeated. The OUT common-mode error reaches 46.8 to 48.9 mV at the three corners, close
+to its bound.
 
 ## 7. Channel model and calibration replay (model)
 
@@ -238,13 +238,13 @@ run.
 | trim range at the input (mV) | -9.01 to +8.73 | -6.56 to +6.35 | -8.70 to +8.44 | -9.34 to +9.05 |
 | comparator offset, noise estimate (mV) | 0.001, 4.43 | 0.001, 4.29 | 0.001, 4.52 | 0.001, 4.16 |
 
-The model's phase spread is two to five times the transistors', because a lumped
+The model's phase spread is 1.3 to 5 times the transistors', because a lumped
 conductance and capacitance per code leave out part of the array's small per-code difference,
 but it stays below 0.04° at every corner. The top-code figures agree closely, and the model
 bears out the gain window, the bandwidth and the noise.
 
 The model's pole pair at X and OUT is the damping figure that the design quotes. The loop
-bench's formula reads 0.49 to 0.52 on the extracted array because it keeps only g_X·C_OUT of the
+bench's formula reads 0.42 to 0.48 on the extracted array because it keeps only g_X·C_OUT of the
 damping term.
 
 The calibration replay (`make replay`) takes the model at typ, draws 10,000 output offsets at
@@ -296,15 +296,15 @@ at most 0.28 nm over the five samples against 0.04 nm without it.
 `make linearity` drives the amplifier alone at the top code with a 100 MHz tone stepped
 through five levels from 3 mV to 15.2 mV differential peak at the source, with the trim at
 mid-scale, the short open and the comparator idle. Its results are listed in the following
-table (schematic array, commit 5ad08b8).
+table (schematic array, circuits of commit 831dec7, the final design).
 
 | corner | output at -40 dBc HD3, differential peak | HD3 at the 3 mV level |
 |---|---|---|
-| typ | 169 mV | -55.6 dBc at 70 mV |
-| slow_cold | 130 mV | -49.9 dBc at 75 mV |
+| typ | 165 mV | -54.6 dBc at 73 mV |
+| slow_cold | 126 mV | -48.6 dBc at 78 mV |
 
-The gain expands at larger amplitudes. At the 15.2 mV level the output is 1.6 dB (typ) and
-2.9 dB (slow_cold) above a linear extension of the 3 mV level. No row of the specification
+The gain expands at larger amplitudes. At the 15.2 mV level the output is 1.8 dB (typ) and
+3.3 dB (slow_cold) above a linear extension of the 3 mV level. No row of the specification
 bounds the linearity.
 
 ## 10. Largest input tolerated during calibration
