@@ -268,7 +268,7 @@ The findings and their present state are listed in the following table.
      - The DAC's unit current was raised from 4/33 to 4/26 of its reference, 109 µA of full
        scale, 3.6 sigma.
      - ``make replay`` (model at typ, offsets drawn from 10-sample mismatch runs of the
-       amplifier and the comparator): residual 0.185, 0.451, 0.690 and 0.911 mV at the 50th,
+       amplifier and the comparator): residual 0.186, 0.452, 0.695 and 0.911 mV at the 50th,
        90th, 99th and 99.9th percentile, largest 1.04 mV, none above 2 mV. ``calibration``:
        offset after trim 0.02 to 0.51 mV over ten samples at typ.
 

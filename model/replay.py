@@ -30,8 +30,9 @@ def search(model, output_mv, comparator_mv, noise_mv, generator):
     """Final trim codes of the SAR, MSB first, as rtl/calibration.sv runs it.
 
     Each decision compares the output offset plus the trim's share with the
-    comparator's offset and a fresh noise sample. A high decision clears the
-    bit on trial, because a higher code raises the output difference.
+    comparator's offset and a fresh sample of the decision noise. A high
+    decision clears the bit on trial, because a higher code raises the output
+    difference.
     """
     trim = np.full(output_mv.shape, TRIM_MID_CODE, dtype=int)
     trial = TRIM_MID_CODE
@@ -52,7 +53,7 @@ def replay(model, output_offsets_mv, comparator_offsets_mv, draws=DRAWS, seed=SE
     generator = np.random.default_rng(seed)
     output_mv = generator.normal(output_mean, output_sigma, draws)
     comparator_mv = generator.normal(comparator_mean, comparator_sigma, draws)
-    codes, table = search(model, output_mv, comparator_mv, model.comparator_noise_mv, generator)
+    codes, table = search(model, output_mv, comparator_mv, model.decision_noise_mv(), generator)
     residual_mv = (output_mv + table[codes]) / model.top_gain()
     return residual_mv, codes, (output_mean, output_sigma, comparator_mean, comparator_sigma)
 
@@ -68,7 +69,7 @@ def figures(model, output_offsets_mv, comparator_offsets_mv, draws=DRAWS, seed=S
         ("output_offset_sigma_mv", output_sigma),
         ("comparator_offset_mean_mv", comparator_mean),
         ("comparator_offset_sigma_mv", comparator_sigma),
-        ("comparator_noise_mv", model.comparator_noise_mv),
+        ("decision_noise_mv", model.decision_noise_mv()),
         ("trim_step_uv", (model.trim_output_mv(TRIM_MID_CODE + 1) / model.top_gain()) * 1e3),
     ]
     for share in PERCENTILES:

@@ -262,7 +262,7 @@ not change. The inputs and results are listed in the following table.
 | decision noise, comparator estimate and OUT together | 4.48 mV rms |
 | trim step at the input | 0.283 mV |
 | trim range at the input | -9.01 mV to +8.73 mV |
-| residual offset at the input, 50th, 90th, 99th, 99.9th percentile | 0.185, 0.451, 0.690, 0.911 mV |
+| residual offset at the input, 50th, 90th, 99th, 99.9th percentile | 0.186, 0.452, 0.695, 0.911 mV |
 | largest residual | 1.04 mV |
 | residuals above the 2 mV limit | 0 of 10,000 |
 | final codes at 0 or 63 | 6 of 10,000 |
