@@ -3,37 +3,28 @@
 # ---------------------------------------------------------------------------
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
-from measure.wrdata import DataError, read_text
+from measure.runlog import figures
+from measure.wrdata import DataError
 
 NODES = ("gp_n", "gp_p", "gn_n", "gn_p", "xp", "xn", "bias_n", "bias_p", "cm_bias",
          "inp", "inn", "outp", "outn")
-LINE = re.compile(r"^op_(\w+) = (\S+)$")
 
 
 def levels(path):
     """Every op_NODE level of a run log, in volts."""
     path = Path(path)
-    found = {}
-    for number, line in enumerate(read_text(path).splitlines(), start=1):
-        match = LINE.match(line.strip())
-        if not match:
-            continue
-        name, token = match.groups()
-        try:
-            value = float(token)
-        except ValueError:
-            raise DataError(path, f"line {number}: '{token}' is not a number") from None
-        if not -0.5 <= value <= 2.0:
-            raise DataError(path, f"line {number}: op_{name} = {value} V is off the supply")
-        found[name] = value
-    missing = [node for node in NODES if node not in found]
+    found = figures(path)
+    missing = [node for node in NODES if f"op_{node}" not in found]
     if missing:
         raise DataError(path, "no level for " + ", ".join(missing))
-    return {node: found[node] for node in NODES}
+    for node in NODES:
+        value = found[f"op_{node}"]
+        if not -0.5 <= value <= 2.0:
+            raise DataError(path, f"op_{node} = {value} V is off the supply")
+    return {node: found[f"op_{node}"] for node in NODES}
 
 
 def main(arguments=None):

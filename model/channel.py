@@ -98,13 +98,12 @@ class Channel:
         self.reverse_corner = reverse_corner
         self.fit_s = 2j * math.pi * fit_frequency
 
-    def polynomials(self):
+    def denominator(self):
+        """D(s) of the docstring, without the coupling of gm2 and gm3."""
         n, t, l = self.network, self.gm, self.load
         y_x = (t.y22 + self.x_load) * l.y22 - l.y12 * self.forward
         y_g = (n.y22 + t.y11) * y_x - t.y12 * t.y21 * l.y22
-        denominator = (self.source + n.y11) * y_g - n.y12 * n.y21 * y_x
-        numerator = -self.source * n.y21 * t.y21 * self.forward
-        return numerator, denominator
+        return (self.source + n.y11) * y_g - n.y12 * n.y21 * y_x
 
     def matrix(self, s):
         """Node admittance matrix at each s, with the coupling of gm2 and gm3."""
@@ -156,8 +155,7 @@ class Channel:
 
     def poles_hz(self):
         """Poles of the lumped network, highest first, as complex frequencies."""
-        _, denominator = self.polynomials()
-        return sorted(denominator.roots() / (2 * math.pi), key=abs, reverse=True)
+        return sorted(self.denominator().roots() / (2 * math.pi), key=abs, reverse=True)
 
     def feedback_pair(self):
         """Natural frequency and damping of the X and OUT pole pair.
@@ -358,6 +356,7 @@ def figures(blocks):
 
     step_mv = model.trim_output_mv(TRIM_MID_CODE + 1)
     gain = model.top_gain()
+    leakage = model.leakage()
     result += [
         ("model_trim_step_uv", step_mv / gain * 1e3),
         ("model_trim_range_low_mv", model.trim_output_mv(0) / gain),
@@ -366,8 +365,8 @@ def figures(blocks):
         ("model_comparator_noise_mv", model.comparator_noise_mv),
         ("model_decision_noise_mv", model.decision_noise_mv()),
         ("model_noise_nv", model.input_noise_nv()),
-        ("model_calibration_leakage_db", 20 * math.log10(model.leakage())),
-        ("model_tolerated_tone_mv", TONE_SHARE_V / model.leakage() * 1e3),
+        ("model_calibration_leakage_db", 20 * math.log10(leakage)),
+        ("model_tolerated_tone_mv", TONE_SHARE_V / leakage * 1e3),
     ]
     return result
 
