@@ -5,8 +5,13 @@
 # with KLAYOUT_PATH pointing at the kit's klayout folder.
 
 import os
+import sys
 
 import pya
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from draw import (box, device, label, landing, layout, place, poly_contact, square,  # noqa: E402
+                  stack_to_m3, via1, via2, via3, write)
 
 OUT = globals().get("out") or "build/layout/transconductor.gds"
 
@@ -74,90 +79,6 @@ PMOS_ENABLE_PAD = (0.85, PMOS_SWITCH_Y - 0.325)
 DRIVER_PITCH = 5.9
 DRIVER_Y0    = -3.4
 DRIVER_X     = -19.9
-
-# ---------------------------------------------------------------------------
-# layers
-# ---------------------------------------------------------------------------
-layout = pya.Layout()
-layout.dbu = 0.001
-LAYERS = {
-    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
-    "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0),
-    "via3": (49, 0), "m4": (50, 0),
-    "m1_label": (8, 25), "m3_label": (30, 25), "m4_label": (50, 25),
-}
-LAYER = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
-
-
-def nm(value):
-    return int(round(value * 1000))
-
-
-def box(cell, layer, x1, y1, x2, y2):
-    cell.shapes(LAYER[layer]).insert(pya.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2))))
-
-
-def square(cell, layer, x, y, half_width, half_height=None):
-    box(cell, layer, x - half_width, y - (half_height or half_width), x + half_width, y + (half_height or half_width))
-
-
-def label(cell, layer, text, x, y):
-    cell.shapes(LAYER[layer]).insert(pya.Text(text, nm(x), nm(y)))
-
-
-def place(parent, child, x, y, rotation=pya.Trans.R0):
-    parent.insert(pya.CellInstArray(child.cell_index(), pya.Trans(rotation, nm(x), nm(y))))
-
-
-# ---------------------------------------------------------------------------
-# contacts and vias
-# ---------------------------------------------------------------------------
-def poly_contact(cell, x, y, via=False, grow=0.0):
-    square(cell, "poly", x, y, 0.15)
-    square(cell, "cont", x, y, 0.08)
-    box(cell, "m1", x - 0.145 + min(grow, 0), y - 0.145, x + 0.145 + max(grow, 0), y + 0.145)
-    if via:
-        square(cell, "via1", x, y, 0.095)
-        square(cell, "m2", x, y, 0.145, 0.10)
-
-
-# Landings are 0.72 um long, so that a landing alone meets the minimum area.
-def landing(cell, layer, x, y, along):
-    square(cell, layer, x, y, *((0.36, 0.10) if along == "x" else (0.10, 0.36)))
-
-
-def via1(cell, x, y, along="x"):
-    square(cell, "via1", x, y, 0.095)
-    square(cell, "m1", x, y, 0.145)
-    landing(cell, "m2", x, y, along)
-
-
-def via2(cell, x, y, along="x"):
-    square(cell, "via2", x, y, 0.095)
-    landing(cell, "m2", x, y, along)
-    landing(cell, "m3", x, y, "y")
-
-
-def via3(cell, x, y):
-    square(cell, "via3", x, y, 0.095)
-    landing(cell, "m3", x, y, "y")
-    square(cell, "m4", x, y, 0.145, 0.10)
-
-
-def stack_to_m3(cell, x, y, along="x"):
-    via1(cell, x, y, along)
-    via2(cell, x, y, along)
-
-
-# ---------------------------------------------------------------------------
-# kit devices
-# ---------------------------------------------------------------------------
-def device(kind, width):
-    cell = layout.create_cell(kind, "SG13_dev", {"w": f"{width}u", "l": "0.13u", "ng": "1"})
-    if cell is None:
-        raise RuntimeError(f"no {kind} PCell, is KLAYOUT_PATH the kit's klayout folder?")
-    return cell
-
 
 nmos_signal = device("nmos", 0.3)
 pmos_signal = device("pmos", 0.6)
@@ -444,7 +365,4 @@ for net, y in BUSES.items():
     box(top, "m4", 0.5, y - 0.2, array_width - 0.5, y + 0.2)
     label(top, "m4_label", net, array_width / 2, y)
 
-os.makedirs(os.path.dirname(os.path.abspath(OUT)), exist_ok=True)
-layout.write(OUT)
-box_um = top.dbbox()
-print(f"transconductor: {box_um.width():.2f} um x {box_um.height():.2f} um -> {OUT}")
+write(top, OUT)
