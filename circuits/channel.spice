@@ -22,6 +22,19 @@ Xload xp xn outp outn outp outn cm_bias cm_bias bias_n bias_p short vdd vss load
 Xtrim outp outn trim5 trim4 trim3 trim2 trim1 trim0 bias_n vdd vss trim_dac
 
 Xcomparator outp outn comparator_clock decision vdd vss comparator
+
+* wire estimates between the blocks
+* Routes of the floorplan at 0.2 fF per um, until the assembly is drawn.
+Cwgpn gp_n   vss 12f   $ 60 um
+Cwgpp gp_p   vss 12f
+Cwgnn gn_n   vss 12f
+Cwgnp gn_p   vss 12f
+Cwxp  xp     vss 8f    $ 40 um
+Cwxn  xn     vss 8f
+Cwop  outp   vss 12f   $ 60 um to the comparator and the pins
+Cwon  outn   vss 12f
+Cwbn  bias_n vss 30f   $ 150 um
+Cwbp  bias_p vss 30f
 .ends amplifier
 
 * ---------------------------------------------------------------------------

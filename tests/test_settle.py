@@ -123,6 +123,92 @@ def test_band_option(tmp_path, capsys):
 
 
 # ---------------------------------------------------------------------------
+# Operating state and release case
+# ---------------------------------------------------------------------------
+
+def write_release(folder, nodes, release=0.1e-6, step=1e-9):
+    """A case whose start signal is a release line stepping to the supply."""
+    time = np.arange(0, 2.1e-6 + step / 2, step)
+    vectors = [("release", np.where(time < release, 0.0, SUPPLY))] + [(label, node(time)) for label, node in nodes]
+    header = " ".join(f"time {label}" for label, _ in vectors)
+    table = np.column_stack([column for _, values in vectors for column in (time, values)])
+    np.savetxt(folder / "release.txt", table, fmt="%.10e", header=header, comments="")
+
+
+def write_log(folder, operating, tolerance=0.01):
+    lines = [f"state_tolerance = {tolerance}"] + [f"op_{name} = {value}" for name, value in operating.items()]
+    (folder / "run.log").write_text("\n".join(lines) + "\n")
+
+
+def started(final, start_time, settle_time):
+    """Flat at 0.2 V until start_time, then straight to final at settle_time."""
+    def node(time):
+        fraction = np.clip((time - start_time) / (settle_time - start_time), 0, 1)
+        return 0.2 + (final - 0.2) * fraction
+    return node
+
+
+CASES = ["--file", "startup.txt:ramp", "--file", "release.txt:release", "--state"]
+
+
+@pytest.mark.parametrize("order", [("ramp", "release"), ("release", "ramp")])
+def test_release_case_measured_from_the_release(tmp_path, capsys, order):
+    # The release crosses 90 % at 99.9 ns, between the 99 and 100 ns samples.
+    # The node ramps from 0.2 V at 100 ns to 0.72 V at 700 ns and enters the
+    # 12 mV band 13.85 ns before its end, 586.25 ns after the release.
+    write_run(tmp_path, [("bias_n", ramp_to(0.72, 0.2, 1.2e-6)), ("supply_ma", lambda time: 6.6 + 0 * time)])
+    write_release(tmp_path, [("bias_n", started(0.72, 0.1e-6, 0.7e-6)), ("supply_ma", lambda time: 6.62 + 0 * time)])
+    write_log(tmp_path, {"bias_n": 0.72, "supply_ma": 6.6})
+    files = {"ramp": CASES[0:2], "release": CASES[2:4]}
+    result = figures([tmp_path] + files[order[0]] + files[order[1]] + ["--state"], capsys)
+    assert result["ramp_bias_n_settle_ns"] == pytest.approx(300 - 0.012 / 0.52 * 300, abs=0.05)
+    assert result["release_bias_n_settle_ns"] == pytest.approx(586.25, abs=0.05)
+    assert result["settle_ns"] == result["release_bias_n_settle_ns"]
+    assert "release_supply_ma_settle_ns" not in result
+
+
+def test_settling_is_judged_against_the_operating_point(tmp_path, capsys):
+    # Final value 0.73 V, 10 mV above the operating point: the 12 mV band
+    # about 0.72 V is entered 22 mV before the end of the ramp.
+    write_run(tmp_path, [("bias_n", ramp_to(0.73, 0.2, 1.2e-6))])
+    write_release(tmp_path, [("bias_n", started(0.73, 0.1e-6, 0.7e-6))])
+    write_log(tmp_path, {"bias_n": 0.72})
+    result = figures([tmp_path] + CASES, capsys)
+    assert result["ramp_bias_n_settle_ns"] == pytest.approx(300 - 0.022 / 0.53 * 300, abs=0.05)
+
+
+def test_reference_that_never_starts(tmp_path, capsys):
+    write_run(tmp_path, [("bias_n", ramp_to(0.72, 0.2, 1.2e-6))])
+    write_release(tmp_path, [("bias_n", lambda time: 0.2155 + 0 * time)])
+    write_log(tmp_path, {"bias_n": 0.7211})
+    message = failure([tmp_path] + CASES, capsys)
+    assert "release.txt: bias_n ends at 0.2155 V against 0.7211 V at the operating point" in message
+
+
+def test_supply_current_off_its_operating_point(tmp_path, capsys):
+    # 2 % low against a tolerance of 1 %
+    write_run(tmp_path, [("bias_n", ramp_to(0.72, 0.2, 1.2e-6)), ("supply_ma", lambda time: 6.468 + 0 * time)])
+    write_release(tmp_path, [("bias_n", started(0.72, 0.1e-6, 0.7e-6)), ("supply_ma", lambda time: 6.6 + 0 * time)])
+    write_log(tmp_path, {"bias_n": 0.72, "supply_ma": 6.6})
+    message = failure([tmp_path] + CASES, capsys)
+    assert "startup.txt: supply_ma ends at 6.468 against 6.6" in message
+
+
+def test_node_without_operating_point(tmp_path, capsys):
+    write_run(tmp_path, [("bias_n", ramp_to(0.72, 0.2, 1.2e-6)), ("cm_bias", ramp_to(0.5, 0.2, 1.2e-6))])
+    write_release(tmp_path, [("bias_n", started(0.72, 0.1e-6, 0.7e-6))])
+    write_log(tmp_path, {"bias_n": 0.72})
+    assert "cm_bias has no operating point (op_cm_bias)" in failure([tmp_path] + CASES, capsys)
+
+
+def test_log_without_tolerance(tmp_path, capsys):
+    write_run(tmp_path, [("bias_n", ramp_to(0.72, 0.2, 1.2e-6))])
+    write_release(tmp_path, [("bias_n", started(0.72, 0.1e-6, 0.7e-6))])
+    (tmp_path / "run.log").write_text("op_bias_n = 0.72\n")
+    assert "no 'state_tolerance = ' line" in failure([tmp_path] + CASES, capsys)
+
+
+# ---------------------------------------------------------------------------
 # Inputs that must fail
 # ---------------------------------------------------------------------------
 
