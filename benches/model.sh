@@ -15,12 +15,13 @@ for library in psp103 psp103_nqs r3_cmc mosvar; do
 done > "$run/.spiceinit"
 
 # deck NAME BODY...: title, corner, cells and the bodies, run in the run folder
+header=$SIGNOFF_HEADER
 deck() {
     local name=$1
     shift
     {
         echo "* model bench, $name"
-        echo ".include $SIGNOFF_HEADER"
+        echo ".include $header"
         echo ".include $SIGNOFF_NETLIST"
         for body in "$@"; do echo ".include $body"; done
         echo ".end"
@@ -49,3 +50,29 @@ deck comparator "$run/operating_point.spice" "$root/benches/model_comparator.spi
 # block figures, then the model
 python3 -m measure.blocks "$run" > "$run/blocks.json"
 python3 -m model.channel "$run/blocks.json"
+
+# ---------------------------------------------------------------------------
+# calibration replay on this corner's offset spreads
+# ---------------------------------------------------------------------------
+# Fixed-seed mismatch samples of the output offset and of the comparator's
+# offset, each on the corner's mismatch model sections.
+samples=10
+outputs=()
+comparators=()
+for seed in $(seq 1 $samples); do
+    header=$run/header_seed$seed.spice
+    sed -e 's/^\(\.lib .*corner\(MOSlv\|RES\|CAP\)\.lib [a-z_]*\)[[:space:]]*$/\1_mismatch/' \
+        -e '/^\.option seed/d' "$SIGNOFF_HEADER" > "$header"
+    echo ".option seed=$seed" >> "$header"
+    if [ "$(grep -c '_mismatch$' "$header")" != 3 ]; then
+        echo "model.sh: no mismatch sections for the MOS, resistors and capacitors in $SIGNOFF_HEADER" >&2
+        exit 1
+    fi
+    deck "output_seed$seed" "$root/benches/fixture.spice" "$run/operating_point.spice" \
+        "$root/benches/model_output_offset.spice"
+    deck "comparator_seed$seed" "$run/operating_point.spice" "$root/benches/model_comparator.spice"
+    outputs+=("$run/output_seed$seed.log")
+    comparators+=("$run/comparator_seed$seed.log")
+done
+python3 -m model.replay "$run/blocks.json" --outputs "${outputs[@]}" \
+    --comparators "${comparators[@]}" --comparator-figure comparator_offset_mv

@@ -3,6 +3,7 @@
 * ---------------------------------------------------------------------------
 
 .option method=gear reltol=1e-4 klu noopiter keepopinfo
+.csparam supply={vdd}
 
 * supply, source and load
 vsupply vdd  0 {vdd}
@@ -38,4 +39,20 @@ foreach node inp inn outp outn
   let level = v($node)
   echo "op_$node = $&level"
 end
+
+* ---------------------------------------------------------------------------
+* trim in place, codes 0 and 63 against mid-scale
+* ---------------------------------------------------------------------------
+* The DAC as the amplifier wires it, so that the trim range the model
+* replays includes the top level's connections.
+let mid_mv = (v(outp) - v(outn)) * 1e3
+alter vtrim5 dc = 0
+op
+let channel_trim_low_mv = (v(outp) - v(outn)) * 1e3 - op1.mid_mv
+echo "channel_trim_low_mv = $&channel_trim_low_mv"
+alter vtrim5 dc = $&supply
+alter vtrim dc = $&supply
+op
+let channel_trim_high_mv = (v(outp) - v(outn)) * 1e3 - op1.mid_mv
+echo "channel_trim_high_mv = $&channel_trim_high_mv"
 .endc

@@ -36,8 +36,8 @@ let half = supply / 2
 * ---------------------------------------------------------------------------
 * A high decision at the end of the evaluation means the input difference
 * is above the offset.
-let low = -20m
-let high = 20m
+let low = -40m
+let high = 40m
 let search = 0
 while search lt 14
   let middle = (low + high) / 2

@@ -45,19 +45,29 @@ def bandwidth(response):
     return 10 ** (x[j - 1] + fraction * (x[j] - x[j - 1]))
 
 
-def phases_deg(responses, folder):
-    """Phase of each code at the phase frequency, on one branch around the mean.
+def folded_phases_deg(values, where):
+    """Phases of complex values on one branch around their mean.
 
     The phases are taken against the mean unit phasor, so codes that straddle
     +-180 degrees stay side by side instead of 360 degrees apart.
     """
-    values = np.array([response.at(PHASE_FREQUENCY) for response in responses])
+    values = np.asarray(values)
     mean_phasor = np.mean(values / np.abs(values))
     if abs(mean_phasor) < 1e-6:
-        raise DataError(folder, f"phases at {PHASE_FREQUENCY / 1e6:g} MHz cancel, no mean phase")
+        raise DataError(where, f"phases at {PHASE_FREQUENCY / 1e6:g} MHz cancel, no mean phase")
 
     relative = np.degrees(np.angle(values / mean_phasor))
     return math.degrees(np.angle(mean_phasor)) + relative
+
+
+def phases_deg(responses, folder):
+    """Phase of each code at the phase frequency, on one branch around the mean."""
+    return folded_phases_deg([response.at(PHASE_FREQUENCY) for response in responses], folder)
+
+
+def spread_deg(phases):
+    """Largest distance of a phase from the mean over the codes."""
+    return float(np.max(np.abs(phases - np.mean(phases))))
 
 
 # ---------------------------------------------------------------------------
@@ -73,7 +83,7 @@ def figures(folder):
 
     steps = np.diff(gains)
     step_error = np.max(np.abs(steps - NOMINAL_STEP_DB))
-    phase_spread = np.max(np.abs(phases - np.mean(phases)))
+    phase_spread = spread_deg(phases)
 
     result = [
         ("gain_top_db",       gains[-1]),

@@ -151,18 +151,21 @@ def noise(folder):
 
 
 def comparator(folder):
-    values = printed(folder / "comparator.log", ["comparator_offset_mv", "comparator_noise_mv"])
-    return {"offset_mv": values["comparator_offset_mv"], "noise_mv": values["comparator_noise_mv"]}
+    values = printed(folder / "comparator.log", ["comparator_noise_mv"])
+    return {"noise_mv": values["comparator_noise_mv"]}
 
 
 def channel(folder):
     """The transistors' own figures at the top code, for comparison."""
     response = Response(folder / "channel_ac.txt")
     phase = math.degrees(np.angle(response.at(ac_figures.PHASE_FREQUENCY)))
+    trim = printed(folder / "channel.log", ["channel_trim_low_mv", "channel_trim_high_mv"])
     return {
         "gain_top_db": ac_figures.gain_db(response),
         "bandwidth_top_mhz": ac_figures.bandwidth(response) / 1e6,
         "phase_top_deg": phase,
+        "trim_low_mv": trim["channel_trim_low_mv"],
+        "trim_high_mv": trim["channel_trim_high_mv"],
     }
 
 

@@ -11,10 +11,10 @@ import numpy as np
 from numpy.polynomial import Polynomial
 from scipy.optimize import brentq
 
-CODES            = 16
-GAIN_FREQUENCY   = 100e6
-PHASE_FREQUENCY  = 400e6
-NOMINAL_STEP_DB  = 26.02 / 15
+from measure.ac_figures import (CODES, GAIN_FREQUENCY, NOMINAL_STEP_DB, PHASE_FREQUENCY,
+                                folded_phases_deg, spread_deg)
+from measure.wrdata import DataError
+
 WAVELENGTH_M     = 1550e-9
 TRIM_MID_CODE    = 32
 TRIM_BITS        = 6
@@ -236,7 +236,6 @@ class Model:
         comparator = blocks.get("comparator")
         if not isinstance(comparator, dict):
             raise ModelError("comparator: missing")
-        self.comparator_offset_mv = number(comparator, "offset_mv", "comparator")
         self.comparator_noise_mv = number(comparator, "noise_mv", "comparator")
 
         noise = blocks.get("noise")
@@ -251,6 +250,15 @@ class Model:
         self.transistors = blocks.get("channel", {})
         self.fit = fit
 
+        # The block run gives the code's shape, the channel run the span as
+        # the amplifier wires the DAC.
+        low = number(self.transistors, "trim_low_mv", "channel")
+        high = number(self.transistors, "trim_high_mv", "channel")
+        block_span = self.block_trim_mv(2 ** TRIM_BITS - 1) - self.block_trim_mv(0)
+        if block_span <= 0:
+            raise ModelError("trim: the block's full scale is not positive")
+        self.trim_scale = (high - low) / block_span
+
     def channel(self, code, calibrating=False):
         network = self.network_short if calibrating else self.network
         forward = self.forward_short if calibrating else self.load.y21
@@ -264,10 +272,11 @@ class Model:
 
     def phases_deg(self):
         """400 MHz phases on one branch around their mean phasor."""
-        values = np.array([self.channel(code).response(PHASE_FREQUENCY)[0]
-                           for code in range(CODES)])
-        mean = np.mean(values / np.abs(values))
-        return math.degrees(np.angle(mean)) + np.degrees(np.angle(values / mean))
+        values = [self.channel(code).response(PHASE_FREQUENCY)[0] for code in range(CODES)]
+        try:
+            return folded_phases_deg(values, "model")
+        except DataError as error:
+            raise ModelError(str(error)) from None
 
     def bandwidths_hz(self):
         return np.array([self.channel(code).bandwidth_hz() for code in range(CODES)])
@@ -278,10 +287,14 @@ class Model:
         bits = [(code >> bit) & 1 for bit in range(TRIM_BITS)]
         return self.trim_zero_ua + sum(b * w for b, w in zip(bits, self.trim_weights_ua))
 
-    def trim_output_mv(self, code):
-        """Output offset that a code adds against mid-scale, in mV."""
+    def block_trim_mv(self, code):
+        """Output offset of a code against mid-scale from the block runs, in mV."""
         change_ua = self.trim_current_ua(code) - self.trim_current_ua(TRIM_MID_CODE)
         return change_ua * 1e-3 / self.load_output_dc
+
+    def trim_output_mv(self, code):
+        """Output offset that a code adds against mid-scale in the channel, in mV."""
+        return self.block_trim_mv(code) * self.trim_scale
 
     def top_gain(self):
         return abs(self.channel(CODES - 1).response(GAIN_FREQUENCY)[0])
@@ -323,7 +336,7 @@ def figures(blocks):
     bandwidths = model.bandwidths_hz()
     top = model.channel(CODES - 1)
     steps = np.diff(gains)
-    spread = float(np.max(np.abs(phases - np.mean(phases))))
+    spread = spread_deg(phases)
 
     result = []
     transistors = model.transistors
@@ -361,7 +374,7 @@ def figures(blocks):
         ("model_trim_step_uv", step_mv / gain * 1e3),
         ("model_trim_range_low_mv", model.trim_output_mv(0) / gain),
         ("model_trim_range_high_mv", model.trim_output_mv(2 ** TRIM_BITS - 1) / gain),
-        ("model_comparator_offset_mv", model.comparator_offset_mv),
+        ("model_trim_scale", model.trim_scale),
         ("model_comparator_noise_mv", model.comparator_noise_mv),
         ("model_decision_noise_mv", model.decision_noise_mv()),
         ("model_noise_nv", model.input_noise_nv()),

@@ -5,6 +5,7 @@
 import argparse
 import json
 import math
+import os
 import sys
 
 import numpy as np
@@ -83,30 +84,34 @@ def figures(model, output_offsets_mv, comparator_offsets_mv, draws=DRAWS, seed=S
     return result
 
 
-def sample_figures(folders, name):
-    return [figure(run_log(folder), name) for folder in folders]
+def sample_figures(runs, name):
+    """One printed figure of each run, named by its folder or its log."""
+    return [figure(run_log(run) if os.path.isdir(run) else run, name) for run in runs]
 
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m model.replay",
-        usage="%(prog)s BLOCKS_JSON --outputs DIR... --comparators DIR...",
+        usage="%(prog)s BLOCKS_JSON --outputs RUN... --comparators RUN...",
         description="Replay the trim search over drawn offsets with the channel model of "
                     "one corner. Output offsets at mid-scale (out_diff_mv of each --outputs "
-                    "run log) and comparator offsets (offset_mv of each --comparators run "
-                    "log) give the normal spreads that the offsets are drawn from, with a "
+                    "run) and comparator offsets (--comparator-figure of each --comparators "
+                    "run) give the normal spreads that the offsets are drawn from, with a "
                     "fixed seed. Prints the residual offset's percentiles, input-referred, "
                     "and the count above the 2 mV limit.")
     parser.add_argument("blocks")
     parser.add_argument("--outputs", nargs="+", required=True)
     parser.add_argument("--comparators", nargs="+", required=True)
+    parser.add_argument("--comparator-figure", default="offset_mv", metavar="NAME",
+                        help="figure of the comparator runs that holds the offset (offset_mv)")
     parser.add_argument("--draws", type=int, default=DRAWS)
     options = parser.parse_args(arguments)
     try:
         with open(options.blocks) as handle:
             model = Model(json.load(handle))
         result = figures(model, sample_figures(options.outputs, "out_diff_mv"),
-                         sample_figures(options.comparators, "offset_mv"), options.draws)
+                         sample_figures(options.comparators, options.comparator_figure),
+                         options.draws)
     except (OSError, json.JSONDecodeError) as error:
         print(f"model.replay: {options.blocks}: {error}", file=sys.stderr)
         return 1

@@ -37,7 +37,7 @@ def blocks(gms=None, c_outs=None):
         "fit_frequency_hz": 200e6,
         "source_ohm": 50.0,
         "channel": {"gain_top_db": 20 * math.log10(16), "bandwidth_top_mhz": 1010,
-                    "phase_top_deg": 158.2},
+                    "phase_top_deg": 158.2, "trim_low_mv": -32.0, "trim_high_mv": 31.0},
         "transconductor": codes,
         "load": {"x": [0, 0], "reverse": [-GM3, 0], "forward": [GM2, 0],
                  "output": [G_OUT, c_outs or C_OUT], "output_dc": 1e-3,
@@ -47,7 +47,7 @@ def blocks(gms=None, c_outs=None):
         "network_short": copy.deepcopy(network),
         "trim": {"code00_ua": -31.5, "bit_weights_ua": [2 ** bit for bit in range(6)],
                  "code63_ua": 31.5},
-        "comparator": {"offset_mv": 0.0, "noise_mv": 0.0},
+        "comparator": {"noise_mv": 0.0},
         "noise": {"frequency_hz": 200e6, "gate": 1e-30, "x": 1e-30, "out": 1e-30},
     }
 
@@ -92,6 +92,25 @@ def test_trim_output_is_code_times_step():
     assert model.trim_output_mv(32) == pytest.approx(0)
     assert model.trim_output_mv(33) == pytest.approx(1.0)
     assert model.trim_output_mv(0) == pytest.approx(-32.0)
+
+
+@pytest.mark.parametrize("span", [(-16.0, 15.5), (-64.0, 62.0)])
+def test_trim_span_follows_the_channel_run(span):
+    # The channel's own span scales every code of the block run's shape
+    figures = blocks()
+    figures["channel"]["trim_low_mv"], figures["channel"]["trim_high_mv"] = span
+    model = Model(figures)
+    scale = (span[1] - span[0]) / 63
+    assert model.trim_scale == pytest.approx(scale)
+    assert model.trim_output_mv(33) == pytest.approx(scale)
+    assert model.trim_output_mv(0) == pytest.approx(-32.0 * scale)
+
+
+def test_channel_run_without_trim_span_fails():
+    figures = blocks()
+    del figures["channel"]["trim_high_mv"]
+    with pytest.raises(ModelError, match="trim_high_mv"):
+        Model(figures)
 
 
 def test_range_error_of_three_degrees():
