@@ -22,23 +22,25 @@ channel: build
 	signoff sim signoff/pga.toml channel --corner typ
 
 # ---------------------------------------------------------------------------
-# transconductor layout
+# layout of the analog blocks
 # ---------------------------------------------------------------------------
-# Always rebuilt, in seconds, because a planted fault patches the script in a
+# Always rebuilt, in seconds, because a planted fault patches a script in a
 # copy whose build folder may look newer than the patch.
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-LAYOUT_GDS   := build/layout/transconductor.gds
+BLOCKS       := transconductor load input_network trim_dac comparator bias
 
 layout:
-	mkdir -p $(dir $(LAYOUT_GDS))
-	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/transconductor.py -rd out=$(LAYOUT_GDS)
-	$(PYTHON) -m doc.plots.layout_plot $(LAYOUT_GDS) doc/plots/layout.png
+	mkdir -p build/layout
+	@for block in $(BLOCKS); do \
+	    KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/$$block.py -rd out=build/layout/$$block.gds || exit 1; \
+	done
+	$(PYTHON) -m doc.plots.layout_plot build/layout doc/plots
 
-# extracted array for the hand runs
-EXTRACTED := $(CURDIR)/build/extracted/transconductor.spice
+# extracted blocks for the hand runs
+EXTRACTED := $(CURDIR)/build/extracted
 
 extracted: layout
-	signoff extract signoff/transconductor.toml transconductor
+	signoff extract signoff/amplifier.toml $(BLOCKS)
 
 # ---------------------------------------------------------------------------
 # datasheet plots
@@ -106,14 +108,14 @@ trim-range: build
 	benches/trim_range.sh 10 slow_cold fast_cold
 
 mismatch-ac: extracted
-	TRANSCONDUCTOR_NETLIST=$(EXTRACTED) benches/mismatch_ac.sh 5 typ
+	EXTRACTED=$(EXTRACTED) benches/mismatch_ac.sh 5 typ
 
 linearity:
 	benches/linearity.sh typ slow_cold
 
 # crossed corners are hand runs only and stay out of every configuration
 crossed: build extracted
-	TRANSCONDUCTOR_NETLIST=$(EXTRACTED) benches/crossed.sh
+	EXTRACTED=$(EXTRACTED) benches/crossed.sh
 
 admittance: layout
 	benches/admittance.sh typ
@@ -121,24 +123,14 @@ admittance: layout
 # ---------------------------------------------------------------------------
 # channel model
 # ---------------------------------------------------------------------------
-# The replay takes the model's block figures at typ and the spreads of two
-# fixed-seed mismatch runs at mid-scale trim, amplifier output and comparator.
-.PHONY: model replay range-error
+# The model bench also replays the trim search on each corner's own
+# mismatch samples of the output and comparator offsets.
+.PHONY: model range-error
 
 model: layout
 	@for corner in $(CORNERS); do \
 	    signoff sim signoff/pga.toml model --corner $$corner --out build/model/$$corner || exit 1; \
 	done
-
-REPLAY_SAMPLES := $(shell seq 1 10)
-
-replay: layout
-	signoff sim signoff/pga.toml model --corner typ --out build/replay/model
-	benches/run_samples.sh benches/common_mode_dc.sp replay_outputs 10 typ
-	benches/run_samples.sh benches/block_comparator.sp replay_comparators 10 typ
-	$(PYTHON) -m model.replay build/replay/model/spec/model/typ/blocks.json \
-	    --outputs $(addprefix build/replay_outputs/typ/seed,$(REPLAY_SAMPLES)) \
-	    --comparators $(addprefix build/replay_comparators/typ/seed,$(REPLAY_SAMPLES))
 
 # Phase spreads of the last sign-off run at every corner and of the
 # mismatch-ac samples, both on the extracted array.

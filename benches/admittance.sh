@@ -7,11 +7,12 @@ set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 corner=$1
 build=$root/build/admittance/$corner
-netlist=$root/build/extracted/transconductor.spice
+extracted=$root/build/extracted
+netlist=$extracted/transconductor.spice
 mkdir -p "$build"
 
-# extracted array and its couplings
-(cd "$root" && signoff extract signoff/transconductor.toml transconductor)
+# extracted blocks and the array's couplings
+(cd "$root" && signoff extract signoff/amplifier.toml transconductor load input_network trim_dac comparator bias)
 python3 -m measure.coupling "$netlist" || status=$?
 
 # Amplifier with sense sources on the gate nets. The array's gate pins are
@@ -32,7 +33,7 @@ python3 -m measure.coupling "$netlist" || status=$?
 grep -q '^Xgm gp_n_array' "$build/setup_sensed.spice" && grep -q 'amplifier_sensed$' "$build/setup_sensed.spice" ||
     { echo "admittance.sh: the sense sources could not be placed" >&2; exit 1; }
 
-# extracted array in place of its schematic
-TRANSCONDUCTOR_NETLIST=$netlist "$root/benches/run_corner.sh" "$root/benches/admittance.sp" "$corner" "$build"
+# extracted blocks in place of their schematics
+EXTRACTED=$extracted "$root/benches/run_corner.sh" "$root/benches/admittance.sp" "$corner" "$build"
 python3 -m measure.admittance "$build"
 exit ${status:-0}

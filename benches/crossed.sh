@@ -28,7 +28,8 @@ for corner in "${corners[@]}"; do
         python3 -m measure.ac_figures "$folder/ac" > "$folder/ac/post.log" || true
         python3 -m measure.loop_figures "$folder/loop" differential xcm outcm cmpath \
             --not-pm cmpath --cm cmpath > "$folder/loop/post.log" || true
-        python3 -m measure.settle "$folder/startup" > "$folder/startup/post.log" || true
+        python3 -m measure.settle "$folder/startup" --file startup.txt:ramp \
+            --file release.txt:release --state > "$folder/startup/post.log" || true
     )
 done
 

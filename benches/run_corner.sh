@@ -3,7 +3,8 @@
 # run_corner.sh    run a plain deck at one named corner
 # ---------------------------------------------------------------------------
 # usage: benches/run_corner.sh DECK CORNER RUNDIR [SEED]
-# TRANSCONDUCTOR_NETLIST, when set, replaces the array's schematic.
+# EXTRACTED, when set, names the folder of extracted blocks that replace
+# every schematic.
 set -euo pipefail
 
 deck=$1
@@ -43,8 +44,9 @@ cells=""
 for block in "$root"/circuits/*.spice; do
   name=$(basename "$block")
   [ "$name" = channel.spice ] && continue
-  if [ "$name" = transconductor.spice ] && [ -n "${TRANSCONDUCTOR_NETLIST:-}" ]; then
-    block=$TRANSCONDUCTOR_NETLIST
+  if [ -n "${EXTRACTED:-}" ] && [ "$name" != calibration_logic.spice ]; then
+    block=$EXTRACTED/$name
+    [ -f "$block" ] || { echo "run_corner.sh: no extracted $name in $EXTRACTED" >&2; exit 1; }
   fi
   sed "s|\$ROOT|$root|g" "$block" > "$rundir/cells/$name"
   cells="$cells $rundir/cells/$name"

@@ -11,16 +11,17 @@
 * two in series. Together they carry about 13 uA at typ, a little under a
 * single unit device, and they average four mismatch draws, which holds the
 * full-scale spread to about 9 % sigma against 20 % for one device. A unit
-* PMOS, four times a diode element, carries about 4/26 of the reference,
-* 1.7 uA at typ with its drain at the output, which puts 63 units at 109 uA
-* of full scale and covers about 3.6 sigma of the output offset. Units are 2 um wide and 4 um long, so the cell nodes that an on
+* PMOS, four times a diode element, carries a third of the reference, about
+* 3.7 uA at typ with its drain at the output, which puts 63 units near
+* 230 uA of full scale, enough to cover 4 sigma of the output offset at every
+* corner. Units are 2 um wide and 4 um long, so the cell nodes that an on
 * switch hands to the output stay small.
 
 xmrefa1  gate_p bias_n refa   vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ unit geometry, so the copy tracks bias_n
 xmrefa2  refa   bias_n vss    vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmrefb1  gate_p bias_n refb   vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmrefb2  refb   bias_n vss    vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmpdiode gate_p gate_p vdd vdd  sg13_lv_pmos w=0.5u l=4u m=26 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 26 quarter units in parallel
+xmpdiode gate_p gate_p vdd vdd  sg13_lv_pmos w=0.5u l=4u m=12 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 12 quarter units in parallel
 
 * ---------------------------------------------------------------------------
 * binary sources and steering switches

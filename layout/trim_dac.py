@@ -18,8 +18,8 @@ OUT = globals().get("out") or "build/layout/trim_dac.gds"
 # placement map
 # ---------------------------------------------------------------------------
 # Row 0 is at the bottom, column 0 at the left. A digit is a bit's unit,
-# R a unit of the sink reference, D a slot of three quarter-unit diode
-# devices and d a slot of one. Position (c, r) mostly pairs with (9 - c, 7 - r);
+# R a unit of the sink reference, D a slot of one quarter-unit diode
+# device and d a slot of two. Position (c, r) mostly pairs with (9 - c, 7 - r);
 # the odd groups take the two places next to the centre.
 SOURCES = [
     # 0  1  2  3  4  5  6  7  8  9
@@ -38,7 +38,7 @@ SINKS = {
     "top":    " N  P  N  P  N  G  P  N  P  N",
 }
 SOURCE_SIZES = {"5": 32, "4": 16, "3": 8, "2": 4, "1": 2, "0": 1, "R": 7}
-DIODE_QUARTERS = {"D": 3, "d": 1}
+DIODE_QUARTERS = {"D": 1, "d": 2}
 SINK_SIZES = {"P": 9, "N": 9, "G": 2}
 COLUMNS = 10
 
@@ -124,7 +124,7 @@ def check_placement():
                 assert row[c] == row[c + 1]
     counts = {name: len(where) for name, where in places.items() if name not in DIODE_QUARTERS}
     assert counts == SOURCE_SIZES, f"unit counts {counts}"
-    assert sum(DIODE_QUARTERS[name] * len(places.get(name, [])) for name in DIODE_QUARTERS) == 26
+    assert sum(DIODE_QUARTERS[name] * len(places.get(name, [])) for name in DIODE_QUARTERS) == 12
 
     groups = dict(places)
     groups["diode"] = [where for name in DIODE_QUARTERS for where in places.get(name, [])
@@ -215,11 +215,11 @@ def poly_pad(x, y):
     square(top, "m1", x, y, 0.145, 0.16)
 
 
-# diode slots: three or one quarter devices joined by full-height strips
-# The poly spans the whole slot, or the lone quarter device's gate would
+# diode slots: one or two quarter devices joined by full-height strips
+# The poly spans the whole slot, or a lone quarter device's gate would
 # not reach the gate region and would float.
 diode_cells = {}
-for name, offsets in (("D", (0.0, 0.75, 1.5)), ("d", (0.75,))):
+for name, offsets in (("D", (0.75,)), ("d", (0.0, 1.5))):
     slot = layout.create_cell(f"trim_diode_{len(offsets)}")
     for offset in offsets:
         place(slot, quarter_p, 0.0, offset)
