@@ -47,6 +47,18 @@ def search(model, output_mv, comparator_mv, noise_mv, generator):
     return trim, table
 
 
+def coverage_sigma(model, mean_mv, sigma_mv):
+    """Distance from the mean output offset to the nearer end of the trim's reach.
+
+    A code nulls an offset equal to minus its trim output, so the codes reach
+    offsets from -trim(63) to -trim(0).
+    """
+    lowest = -model.trim_output_mv(2 ** TRIM_BITS - 1)
+    highest = -model.trim_output_mv(0)
+    nearer = min(mean_mv - lowest, highest - mean_mv)
+    return nearer / sigma_mv if sigma_mv > 0 else math.copysign(math.inf, nearer)
+
+
 def replay(model, output_offsets_mv, comparator_offsets_mv, draws=DRAWS, seed=SEED):
     """Input-referred residual offsets in mV after the trim search."""
     output_mean, output_sigma = spread(output_offsets_mv, "output offsets")
@@ -72,6 +84,7 @@ def figures(model, output_offsets_mv, comparator_offsets_mv, draws=DRAWS, seed=S
         ("comparator_offset_sigma_mv", comparator_sigma),
         ("decision_noise_mv", model.decision_noise_mv()),
         ("trim_step_uv", (model.trim_output_mv(TRIM_MID_CODE + 1) / model.top_gain()) * 1e3),
+        ("trim_coverage_sigma", coverage_sigma(model, output_mean, output_sigma)),
     ]
     for share in PERCENTILES:
         label = f"{share:g}".replace(".", "_")

@@ -62,6 +62,12 @@ def test_percentiles_are_ordered_and_seeded():
     assert first["residual_p99_mv"] <= first["residual_p99_9_mv"] <= first["residual_max_mv"]
 
 
+@pytest.mark.parametrize("mean, expected", [(4.0, (32 - 4.0) / 5), (-6.0, (31 - 6.0) / 5)])
+def test_coverage_counts_to_the_nearer_end(mean, expected):
+    # 1 mV a code reaches offsets from -31 mV to +32 mV about mid-scale
+    assert replay.coverage_sigma(model(), mean, 5.0) == pytest.approx(expected)
+
+
 def test_too_few_samples_fail():
     with pytest.raises(replay.ModelError, match="at least 3"):
         replay.replay(model(), [1.0, 2.0], [0.0, 0.0, 0.0])
