@@ -90,34 +90,34 @@ sweep:
 	    echo "== $$corner"; grep '^L_um' build/sweep/$$corner/run.log || exit 1; \
 	done
 
-tone-calibration: build
-	benches/tone_calibration.sh typ slow_cold
+tone-calibration: build extracted
+	EXTRACTED=$(EXTRACTED) benches/tone_calibration.sh typ slow_cold
 
-short-resistance:
+short-resistance: extracted
 	@for corner in $(CORNERS); do \
-	    benches/run_corner.sh benches/block_input_short.sp $$corner build/short/$$corner || exit 1; \
+	    EXTRACTED=$(EXTRACTED) benches/run_corner.sh benches/block_input_short.sp $$corner build/short/$$corner || exit 1; \
 	    echo "$$corner $$(grep '^short_' build/short/$$corner/run.log | tr '\n' ' ')"; \
 	done
 
-mismatch-dc:
-	benches/mismatch_dc.sh 10 typ slow_cold fast_cold
+mismatch-dc: extracted
+	EXTRACTED=$(EXTRACTED) benches/mismatch_dc.sh 10 typ slow_cold fast_cold
 
 .PHONY: trim-range mismatch-ac linearity crossed flow
 
-trim-range: build
-	benches/trim_range.sh 10 slow_cold fast_cold
+trim-range: build extracted
+	EXTRACTED=$(EXTRACTED) benches/trim_range.sh 10 slow_cold fast_cold
 
 mismatch-ac: extracted
 	EXTRACTED=$(EXTRACTED) benches/mismatch_ac.sh 5 typ
 
-linearity:
-	benches/linearity.sh typ slow_cold
+linearity: extracted
+	EXTRACTED=$(EXTRACTED) benches/linearity.sh typ slow_cold
 
 # crossed corners are hand runs only and stay out of every configuration
 crossed: build extracted
 	EXTRACTED=$(EXTRACTED) benches/crossed.sh
 
-admittance: layout
+admittance: extracted
 	benches/admittance.sh typ
 
 # ---------------------------------------------------------------------------
@@ -133,7 +133,7 @@ model: layout
 	done
 
 # Phase spreads of the last sign-off run at every corner and of the
-# mismatch-ac samples, both on the extracted array.
+# mismatch-ac samples, both on the extracted amplifier.
 range-error:
 	@test -f build/signoff/pga/spec/values.csv || { echo "range-error: run make signoff first" >&2; exit 1; }
 	@test -d build/mismatch_ac/typ || { echo "range-error: run make mismatch-ac first" >&2; exit 1; }

@@ -11,8 +11,8 @@ extracted=$root/build/extracted
 netlist=$extracted/transconductor.spice
 mkdir -p "$build"
 
-# extracted blocks and the array's couplings
-(cd "$root" && signoff extract signoff/amplifier.toml transconductor load input_network trim_dac comparator bias)
+# the array's couplings, on the blocks that make extracted writes
+[ -f "$netlist" ] || { echo "admittance.sh: no $netlist, run make extracted" >&2; exit 1; }
 python3 -m measure.coupling "$netlist" || status=$?
 
 # Amplifier with sense sources on the gate nets. The array's gate pins are
