@@ -30,8 +30,10 @@ XMitp sip vdd vdd vdd sg13_lv_pmos w=2.40u l=0.13u as=0.816p ad=0.816p ps=5.48u 
 * nodes near 0.3 V. The output follows inp.
 .subckt load_cmamp inp inn out tail_p vdd vss
 XMt  st tail_p vdd vdd sg13_lv_pmos w=2.00u l=0.50u as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ 4 uA tail
-XM1  d1 inp st vdd sg13_lv_pmos w=4.00u l=0.50u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM2  out inn st vdd sg13_lv_pmos w=4.00u l=0.50u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM1a d1 inp st vdd sg13_lv_pmos w=2.00u l=0.50u as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ halves in a common centroid
+XM2a out inn st vdd sg13_lv_pmos w=2.00u l=0.50u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM2b out inn st vdd sg13_lv_pmos w=2.00u l=0.50u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM1b d1 inp st vdd sg13_lv_pmos w=2.00u l=0.50u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM3  d1 d1 vss vss sg13_lv_nmos w=1.00u l=0.50u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM4  out d1 vss vss sg13_lv_nmos w=1.00u l=0.50u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends load_cmamp
@@ -43,7 +45,8 @@ XM4  out d1 vss vss sg13_lv_nmos w=1.00u l=0.50u as=0.34p ad=0.34p ps=2.68u pd=2
 
 * local bias
 XMb1  vbp   bias_n vss vss sg13_lv_nmos w=1.20u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u   $ 60 uA from the reference
-XMb2  vbp   vbp    vdd vdd sg13_lv_pmos w=4.80u l=0.13u as=1.632p ad=1.632p ps=10.3u pd=10.3u
+XMb2a vbp   vbp    vdd vdd sg13_lv_pmos w=2.40u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u   $ halves of 4.8 um
+XMb2b vbp   vbp    vdd vdd sg13_lv_pmos w=2.40u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u
 XMb3  vbtn  vbtn   vss vss sg13_lv_nmos w=1.20u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u   $ gm3 tail mirror
 XMb4  vbtn  vbp    vdd vdd sg13_lv_pmos w=2.40u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u
 XMb5  vbtp  vbtp   vdd vdd sg13_lv_pmos w=2.40u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u
@@ -68,10 +71,10 @@ Xc2pn xp g2p_n cap_cmim w=18.3e-6 l=18.3e-6
 Xc2pp xp g2p_p cap_cmim w=18.3e-6 l=18.3e-6
 Xc2nn xn g2n_n cap_cmim w=18.3e-6 l=18.3e-6
 Xc2np xn g2n_p cap_cmim w=18.3e-6 l=18.3e-6
-Xr2pn g2p_n bias_n  vss rhigh w=0.5e-6 l=15e-6 b=0
-Xr2nn g2n_n bias_n  vss rhigh w=0.5e-6 l=15e-6 b=0
-Xr2pp g2p_p cm_gate vss rhigh w=0.5e-6 l=15e-6 b=0
-Xr2np g2n_p cm_gate vss rhigh w=0.5e-6 l=15e-6 b=0
+Xr2pn g2p_n bias_n  vss rhigh w=0.5e-6 l=7.16e-6 b=1
+Xr2nn g2n_n bias_n  vss rhigh w=0.5e-6 l=7.16e-6 b=1
+Xr2pp g2p_p cm_gate vss rhigh w=0.5e-6 l=7.16e-6 b=1
+Xr2np g2n_p cm_gate vss rhigh w=0.5e-6 l=7.16e-6 b=1
 XM2pn outp g2p_n vss vss sg13_lv_nmos w=10u l=0.13u ng=4 as=2.0p ad=2.0p ps=16u pd=16u   $ about 7.5 mS with the PMOS, sets the bandwidth into 200 fF
 XM2pp outp g2p_p vdd vdd sg13_lv_pmos w=20u l=0.13u ng=8 as=4.0p ad=4.0p ps=30u pd=30u
 XM2nn outn g2n_n vss vss sg13_lv_nmos w=10u l=0.13u ng=4 as=2.0p ad=2.0p ps=16u pd=16u
@@ -94,10 +97,10 @@ Xc3pn fbp  g3p_n cap_cmim w=14.1e-6 l=14.1e-6
 Xc3pp fbp  g3p_p cap_cmim w=14.1e-6 l=14.1e-6
 Xc3nn fbn  g3n_n cap_cmim w=14.1e-6 l=14.1e-6
 Xc3np fbn  g3n_p cap_cmim w=14.1e-6 l=14.1e-6
-Xr3pn g3p_n vb3n vss rhigh w=0.5e-6 l=120e-6 b=0
-Xr3nn g3n_n vb3n vss rhigh w=0.5e-6 l=120e-6 b=0
-Xr3pp g3p_p vb3p vss rhigh w=0.5e-6 l=120e-6 b=0
-Xr3np g3n_p vb3p vss rhigh w=0.5e-6 l=120e-6 b=0
+Xr3pn g3p_n vb3n vss rhigh w=0.5e-6 l=9.38e-6 b=11
+Xr3nn g3n_n vb3n vss rhigh w=0.5e-6 l=9.38e-6 b=11
+Xr3pp g3p_p vb3p vss rhigh w=0.5e-6 l=9.38e-6 b=11
+Xr3np g3n_p vb3p vss rhigh w=0.5e-6 l=9.38e-6 b=11
 Xg3a g3p_n g3p_p g3n_n g3n_p xp xn vbtn vbtp vdd vss load_unit
 Xg3b g3p_n g3p_p g3n_n g3n_p xp xn vbtn vbtp vdd vss load_unit
 Xg3c g3p_n g3p_p g3n_n g3n_p xp xn vbtn vbtp vdd vss load_unit
@@ -116,10 +119,10 @@ Xclpn xp  glp_n cap_cmim w=14.1e-6 l=14.1e-6
 Xclpp xp  glp_p cap_cmim w=14.1e-6 l=14.1e-6
 Xclnn xn  gln_n cap_cmim w=14.1e-6 l=14.1e-6
 Xclnp xn  gln_p cap_cmim w=14.1e-6 l=14.1e-6
-Xrlpn glp_n bias_n vss rhigh w=0.5e-6 l=40e-6 b=0
-Xrlnn gln_n bias_n vss rhigh w=0.5e-6 l=40e-6 b=0
-Xrlpp glp_p vbl    vss rhigh w=0.5e-6 l=40e-6 b=0
-Xrlnp gln_p vbl    vss rhigh w=0.5e-6 l=40e-6 b=0
+Xrlpn glp_n bias_n vss rhigh w=0.5e-6 l=9.49e-6 b=3
+Xrlnn gln_n bias_n vss rhigh w=0.5e-6 l=9.49e-6 b=3
+Xrlpp glp_p vbl    vss rhigh w=0.5e-6 l=9.49e-6 b=3
+Xrlnp gln_p vbl    vss rhigh w=0.5e-6 l=9.49e-6 b=3
 XMlpn xp glp_n vss vss sg13_lv_nmos w=1.2u l=0.13u ng=4 as=0.24p ad=0.24p ps=3.2u pd=3.2u   $ 60 uA, about 0.8 mS with the PMOS
 XMlpp xp glp_p vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=4 as=0.48p ad=0.48p ps=5.6u pd=5.6u
 XMlnn xn gln_n vss vss sg13_lv_nmos w=1.2u l=0.13u ng=4 as=0.24p ad=0.24p ps=3.2u pd=3.2u
@@ -130,7 +133,16 @@ XMlnp xn gln_p vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=4 as=0.48p ad=0.48p ps=5.6
 * to centre the gain window over the crossed corners. Its conductance rises
 * at cold and falls at hot, which offsets the gain's own temperature drift,
 * and it sets the differential DC level of X.
-Xrx   xp  xn  vss rsil w=0.5e-6 l=218e-6 b=0
+* Drawn as eight pieces in series, each with its own contacts, so each is
+* 26.08 um long for the 218 um resistor's value.
+Xrx1  xp  rx1 vss rsil w=0.5e-6 l=26.08e-6 b=0
+Xrx2  rx1 rx2 vss rsil w=0.5e-6 l=26.08e-6 b=0
+Xrx3  rx2 rx3 vss rsil w=0.5e-6 l=26.08e-6 b=0
+Xrx4  rx3 rx4 vss rsil w=0.5e-6 l=26.08e-6 b=0
+Xrx5  rx4 rx5 vss rsil w=0.5e-6 l=26.08e-6 b=0
+Xrx6  rx5 rx6 vss rsil w=0.5e-6 l=26.08e-6 b=0
+Xrx7  rx6 rx7 vss rsil w=0.5e-6 l=26.08e-6 b=0
+Xrx8  rx7 xn  vss rsil w=0.5e-6 l=26.08e-6 b=0
 
 * common-mode-only load
 * A pair of inverters with shared gates driven from the X sense node adds
@@ -141,8 +153,8 @@ Xrx   xp  xn  vss rsil w=0.5e-6 l=218e-6 b=0
 * twenty times slower, so the sense divider is used instead.
 Xccn  xs    gcm_n  cap_cmim w=14.1e-6 l=14.1e-6
 Xccp  xs    gcm_p  cap_cmim w=14.1e-6 l=14.1e-6
-Xrcmn gcm_n bias_n vss rhigh w=0.5e-6 l=40e-6 b=0
-Xrcmp gcm_p vbl    vss rhigh w=0.5e-6 l=40e-6 b=0
+Xrcmn gcm_n bias_n vss rhigh w=0.5e-6 l=9.49e-6 b=3
+Xrcmp gcm_p vbl    vss rhigh w=0.5e-6 l=9.49e-6 b=3
 XMcpn xp gcm_n vss vss sg13_lv_nmos w=7.2u l=0.13u ng=24 as=1.44p ad=1.44p ps=16u pd=16u   $ 360 uA, about 3 mS of common-mode conductance from xs
 XMcpp xp gcm_p vdd vdd sg13_lv_pmos w=14.4u l=0.13u ng=24 as=2.88p ad=2.88p ps=30u pd=30u
 XMcnn xn gcm_n vss vss sg13_lv_nmos w=7.2u l=0.13u ng=24 as=1.44p ad=1.44p ps=16u pd=16u
@@ -158,8 +170,8 @@ XMrp  vm vm vdd vdd sg13_lv_pmos w=2.00u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4
 Xrxp  xp  xs  vss rhigh w=0.5e-6 l=10e-6 b=0
 Xrxn  xn  xs  vss rhigh w=0.5e-6 l=10e-6 b=0
 Xrxs  xs  vss vss rhigh w=0.5e-6 l=7.5e-6 b=0
-Xrvm  vm  vs  vss rhigh w=0.5e-6 l=20e-6 b=0
-Xrvs  vs  vss vss rhigh w=0.5e-6 l=30e-6 b=0
+Xrvm  vm  vs  vss rhigh w=0.5e-6 l=9.66e-6 b=1
+Xrvs  vs  vss vss rhigh w=0.5e-6 l=6.99e-6 b=3
 Xax   xs  vs  bias_p vbap vdd vss load_cmamp m=2   $ slews 9 pF of PMOS gate nets at start-up
 
 * ---------------------------------------------------------------------------
@@ -167,14 +179,11 @@ Xax   xs  vs  bias_p vbap vdd vss load_cmamp m=2   $ slews 9 pF of PMOS gate net
 * ---------------------------------------------------------------------------
 * The sense divider is kept near 30 kOhm Thevenin so that its pole with the
 * amplifier's input stays well above the loop's 25 MHz unity-gain frequency.
-Xrop  outp os  vss rhigh w=0.5e-6 l=37.5e-6 b=0
-Xron  outn os  vss rhigh w=0.5e-6 l=37.5e-6 b=0
-Xros  os   vss vss rhigh w=0.5e-6 l=27.5e-6 b=0
-Xrrt  vdd  rr  vss rhigh w=0.5e-6 l=190e-6 b=0
-Xrrb  rr   vss vss rhigh w=0.5e-6 l=80e-6 b=0
+Xrop  outp os  vss rhigh w=0.5e-6 l=8.87e-6 b=3
+Xron  outn os  vss rhigh w=0.5e-6 l=8.87e-6 b=3
+Xros  os   vss vss rhigh w=0.5e-6 l=6.37e-6 b=3
+Xrrt  vdd  rr  vss rhigh w=0.5e-6 l=8.86e-6 b=19
+Xrrb  rr   vss vss rhigh w=0.5e-6 l=9.41e-6 b=7
 Xao   os  rr  cm_out vbap vdd vss load_cmamp
 
-* wire estimates
-Cwop  outp vss 20f   $ wire estimate
-Cwon  outn vss 20f   $ wire estimate
 .ends load
