@@ -129,20 +129,19 @@ XMlnn xn gln_n vss vss sg13_lv_nmos w=1.2u l=0.13u ng=4 as=0.24p ad=0.24p ps=3.2
 XMlnp xn gln_p vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=4 as=0.48p ad=0.48p ps=5.6u pd=5.6u
 
 * differential resistor
-* Silicided poly between xp and xn, 3.1 kOhm or 0.65 mS a side, long enough
-* to centre the gain window over the crossed corners. Its conductance rises
-* at cold and falls at hot, which offsets the gain's own temperature drift,
-* and it sets the differential DC level of X.
-* Drawn as eight pieces in series, each with its own contacts, so each is
-* 26.08 um long for the 218 um resistor's value.
-Xrx1  xp  rx1 vss rsil w=0.5e-6 l=26.08e-6 b=0
-Xrx2  rx1 rx2 vss rsil w=0.5e-6 l=26.08e-6 b=0
-Xrx3  rx2 rx3 vss rsil w=0.5e-6 l=26.08e-6 b=0
-Xrx4  rx3 rx4 vss rsil w=0.5e-6 l=26.08e-6 b=0
-Xrx5  rx4 rx5 vss rsil w=0.5e-6 l=26.08e-6 b=0
-Xrx6  rx5 rx6 vss rsil w=0.5e-6 l=26.08e-6 b=0
-Xrx7  rx6 rx7 vss rsil w=0.5e-6 l=26.08e-6 b=0
-Xrx8  rx7 xn  vss rsil w=0.5e-6 l=26.08e-6 b=0
+* Silicided poly between xp and xn, 2.3 kOhm or 0.87 mS a side, which
+* centres the gain window over the four corners with the blocks drawn. Its
+* conductance rises at cold and falls at hot, which offsets the gain's own
+* temperature drift, and it sets the differential DC level of X. It is drawn
+* as eight pieces in series, each with its own contacts.
+Xrx1  xp  rx1 vss rsil w=0.5e-6 l=20e-6 b=0
+Xrx2  rx1 rx2 vss rsil w=0.5e-6 l=20e-6 b=0
+Xrx3  rx2 rx3 vss rsil w=0.5e-6 l=20e-6 b=0
+Xrx4  rx3 rx4 vss rsil w=0.5e-6 l=20e-6 b=0
+Xrx5  rx4 rx5 vss rsil w=0.5e-6 l=20e-6 b=0
+Xrx6  rx5 rx6 vss rsil w=0.5e-6 l=20e-6 b=0
+Xrx7  rx6 rx7 vss rsil w=0.5e-6 l=20e-6 b=0
+Xrx8  rx7 xn  vss rsil w=0.5e-6 l=20e-6 b=0
 
 * common-mode-only load
 * A pair of inverters with shared gates driven from the X sense node adds

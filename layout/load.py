@@ -412,9 +412,8 @@ for net, y, x_end, x_line in (("gp_n", 2.85, 77.2, None), ("gn_n", 1.30, 76.6, 7
 # X resistor, folded about the axis
 # ---------------------------------------------------------------------------
 # Eight silicided pieces in series, xp at the top piece and xn at its mirror
-# image. Each piece carries its own contact resistance, so the pieces are
-# shortened until the series total equals the schematic's.
-RSIL_X, RSIL_PIECE, RSIL_PITCH = 45.0, 26.08, 1.2
+# image.
+RSIL_X, RSIL_PIECE, RSIL_PITCH = 45.0, 20.0, 1.2
 rsil = pcell("rsil", w="0.5u", l=f"{RSIL_PIECE}u", b=0)
 centres = [RSIL_PITCH * (3.5 - index) for index in range(8)]
 for index, y in enumerate(centres):
