@@ -22,6 +22,11 @@ xcomp     inp inn clk decision vdd 0 comparator
 cload     decision 0        5f
 .ic v(decision)=0 v(xcomp.decision_n)={vdd}
 
+* The latch's balanced point is a solution of its own with the clock high,
+* and Newton lands on a latched one from some device orders, so the noise
+* analysis starts it from a balanced guess.
+.nodeset v(xcomp.outm)={0.45*vdd} v(xcomp.outp)={0.45*vdd} v(xcomp.dinm)={0.05*vdd} v(xcomp.dinp)={0.05*vdd}
+
 .control
 set num_threads=1
 set numdgt=10
@@ -62,12 +67,15 @@ echo "comparator_offset_mv = $&offset_mv"
 * noise at the balanced point of evaluation
 * ---------------------------------------------------------------------------
 * An estimate only, because ngspice's devices are silent in transient. The
-* latch is linearised at its balanced point with the clock high, and the
-* input-referred noise is integrated to 1 GHz, near the channel's bandwidth.
-* The source resistors stand for the amplifier, whose noise the channel
-* model adds, so they are noiseless here.
-alter voffset_p dc = 0
-alter voffset_n dc = 0
+* latch is linearised at its balanced point with the clock high, the input
+* difference at the offset just found, and the input-referred noise is
+* integrated to 1 GHz, near the channel's bandwidth. The source resistors
+* stand for the amplifier, whose noise the channel model adds, so they are
+* noiseless here.
+let half_p = (low + high) / 4
+let half_n = -half_p
+alter voffset_p dc = $&half_p
+alter voffset_n dc = $&half_n
 alter vclock dc = $&supply
 noise v(xcomp.dinm, xcomp.dinp) voffset_p dec 10 1e6 1e9
 setplot noise2

@@ -35,6 +35,7 @@ Cwop  outp   vss 12f   $ 60 um to the comparator and the pins
 Cwon  outn   vss 12f
 Cwbn  bias_n vss 30f   $ 150 um
 Cwbp  bias_p vss 30f
+Cwcm  cm_bias vss 16f  $ 80 um from the OUT loop's amplifier to gm2's gate resistors
 .ends amplifier
 
 * ---------------------------------------------------------------------------

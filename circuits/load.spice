@@ -176,11 +176,12 @@ Xax   xs  vs  bias_p vbap vdd vss load_cmamp m=2   $ slews 9 pF of PMOS gate net
 * ---------------------------------------------------------------------------
 * OUT common-mode loop
 * ---------------------------------------------------------------------------
-* The sense divider is kept near 30 kOhm Thevenin so that its pole with the
-* amplifier's input stays well above the loop's 25 MHz unity-gain frequency.
-Xrop  outp os  vss rhigh w=0.5e-6 l=8.87e-6 b=3
-Xron  outn os  vss rhigh w=0.5e-6 l=8.87e-6 b=3
-Xros  os   vss vss rhigh w=0.5e-6 l=6.37e-6 b=3
+* The sense divider is kept near 15 kOhm Thevenin so that its pole with the
+* amplifier's input and the drawn os line stays well above the loop's
+* unity-gain frequency, near 48 MHz at fast_cold.
+Xrop  outp os  vss rhigh w=0.5e-6 l=9.04e-6 b=1
+Xron  outn os  vss rhigh w=0.5e-6 l=9.04e-6 b=1
+Xros  os   vss vss rhigh w=0.5e-6 l=6.54e-6 b=1
 Xrrt  vdd  rr  vss rhigh w=0.5e-6 l=8.86e-6 b=19
 Xrrb  rr   vss vss rhigh w=0.5e-6 l=9.41e-6 b=7
 Xao   os  rr  cm_out vbap vdd vss load_cmamp

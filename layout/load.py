@@ -307,7 +307,7 @@ for length, stripes, x, gate, line in ((15, 2, 12.0, "g2_n", "bias_n"), (15, 2, 
 
 # output divider resistor, outp to os
 OS_LINE = contact - 1.0
-outp_end, os_end = rhigh(side, 37.5, 4, 2.0)
+outp_end, os_end = rhigh(side, 18.75, 2, 2.0)
 stack_to_m3(side, outp_end, contact, "y")
 vline(side, "m3", outp_end, strap, contact)
 stack_to_m3(side, outp_end, strap, "y")
@@ -317,9 +317,12 @@ via3(side, os_end, OS_LINE)
 hline(side, "m4", os_end - 0.145, WIDTH - 10.0, OS_LINE)
 
 # bias lines, joined to the n side's at the left
+# cm_gate stops past its resistor, because its capacitance sits inside the
+# OUT common-mode loop, where the lines beside it cost phase margin.
 BIAS_JOIN_X = {"bias_n": 6.0, "cm_gate": 6.6, "vbl": 7.2, "vb3n": 7.8, "vb3p": 8.4}
+BIAS_LINE_END = {"cm_gate": 31.0}
 for net, y in BIAS_LINES.items():
-    hline(side, "m2", BIAS_JOIN_X[net] - 0.36, WIDTH, y)
+    hline(side, "m2", BIAS_JOIN_X[net] - 0.36, BIAS_LINE_END.get(net, WIDTH), y)
     via2(side, BIAS_JOIN_X[net], y, "x")
     vline(side, "m3", BIAS_JOIN_X[net], 0.0, y)
 hline(side, "m2", 106.6, RAIL_RIGHT - 1.0, VSS_LINE)
@@ -720,7 +723,7 @@ place(top, reference, REF_X, 0, pya.Trans.M0)
 # The X loop's divider and the common-mode gate resistors, drawn in the p
 # frame and mirrored.
 zone = layout.create_cell("load_resistors_n")
-os_end_n, os_vss = rhigh(zone, 27.5, 4, 107.5)
+os_end_n, os_vss = rhigh(zone, 13.75, 2, 107.5)
 vs_vss, vs_end = rhigh(zone, 30, 4, 110.9)
 vm_vs, vm_end = rhigh(zone, 20, 2, 114.3)
 gcm_p_end, vbl_end = rhigh(zone, 40, 4, 116.6)
