@@ -39,7 +39,8 @@ fi
 mkdir -p "$rundir/cells"
 cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$rundir/"
 
-# leaf blocks, which the sign-off tool supplies in its own runs
+# leaf blocks, which the sign-off tool supplies in its own runs, in place of
+# a deck's own includes of them
 cells=""
 for block in "$root"/circuits/*.spice; do
   name=$(basename "$block")
@@ -61,7 +62,8 @@ done
   [ -n "$seed" ] && echo ".option seed=$seed"
   echo ".temp $temp"
   echo ".param vdd=$vdd"
-  tail -n +2 "$deck" | sed "s|\$ROOT|$root|g"
+  tail -n +2 "$deck" | sed -e '/^\.include \$ROOT\/circuits\/\(bias\|input_network\|transconductor\|load\|trim_dac\|comparator\)\.spice/d' \
+                         -e "s|\$ROOT|$root|g"
 } > "$rundir/run.sp"
 
 cd "$rundir"
