@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import argparse
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -98,10 +99,14 @@ def case_figures(path, prefix, band_fraction, hold, state=None):
     one, each voltage node against its operating point at full supply, in a
     band of the tolerance times the supply, and each current (a name ending
     in _ma) only at the end of the run, within the tolerance times its
-    operating value, so a reference that never starts fails.
+    operating value. A node or current that ends outside its band has not
+    settled inside the run and is given the run's length after the start,
+    which its settling time exceeds, so a reference that never starts fails
+    the row.
     """
     time, start_signal, nodes = read_waveforms(path)
     start = supply_reached(time, start_signal, path)
+    unsettled = (time[-1] - start) * 1e9
     if state is not None:
         band_fraction, operating = state
 
@@ -114,14 +119,17 @@ def case_figures(path, prefix, band_fraction, hold, state=None):
 
         if state is not None and name.endswith("_ma"):
             if abs(node[-1] - target) > band_fraction * abs(target):
-                raise DataError(path, f"{name} ends at {node[-1]:.4g} against {target:.4g} at the "
-                                      f"operating point, outside {band_fraction:g} of it")
+                warn(path, f"{name} ends at {node[-1]:.4g} against {target:.4g} at the operating "
+                           f"point, outside {band_fraction:g} of it")
+                result.append((f"{prefix}{name}_settle_ns", unsettled))
             continue
 
         band = band_fraction * start_signal[-1]
         if target is not None and abs(node[-1] - target) > band:
-            raise DataError(path, f"{name} ends at {node[-1]:.4g} V against {target:.4g} V at the "
-                                  f"operating point, outside {band * 1e3:.3g} mV")
+            warn(path, f"{name} ends at {node[-1]:.4g} V against {target:.4g} V at the operating "
+                       f"point, outside {band * 1e3:.3g} mV")
+            result.append((f"{prefix}{name}_settle_ns", unsettled))
+            continue
         instant = settled(time, node, band, target)
         if time[-1] - instant < hold:
             raise DataError(
@@ -131,6 +139,10 @@ def case_figures(path, prefix, band_fraction, hold, state=None):
                 f"of the run, so it never settles inside the run")
         result.append((f"{prefix}{name}_settle_ns", max(instant - start, 0.0) * 1e9))
     return result
+
+
+def warn(path, message):
+    print(f"measure.settle: {path}: {message}", file=sys.stderr)
 
 
 def figures(folder, cases, band_fraction, hold, state=False):
@@ -164,8 +176,9 @@ def main(arguments=None):
                "the last HOLD ns of the run fails. With --state, the run log must hold "
                "state_tolerance and op_NAME for every node: each voltage must end and "
                "settle within state_tolerance times the supply of its operating value, "
-               "each current (NAME ending in _ma) end within state_tolerance of it, or "
-               "the run fails. DIR is taken as the run folder when given, and "
+               "and each current (NAME ending in _ma) end within state_tolerance of it. "
+               "One that ends outside is printed with the run's length after the start, "
+               "and a warning. DIR is taken as the run folder when given, and "
                "$SIGNOFF_DIR otherwise.")
     parser.add_argument("folder", nargs="*", metavar="DIR", help="run folder (optional)")
     parser.add_argument("--file", action="append", type=case, metavar="FILE[:PREFIX]",

@@ -178,20 +178,40 @@ def test_settling_is_judged_against_the_operating_point(tmp_path, capsys):
 
 
 def test_reference_that_never_starts(tmp_path, capsys):
+    # bias_n stays at 0.2155 V: unsettled, given the 2000.1 ns from the
+    # release (99.9 ns) to the end of the run, with a warning
     write_run(tmp_path, [("bias_n", ramp_to(0.72, 0.2, 1.2e-6))])
     write_release(tmp_path, [("bias_n", lambda time: 0.2155 + 0 * time)])
     write_log(tmp_path, {"bias_n": 0.7211})
-    message = failure([tmp_path] + CASES, capsys)
-    assert "release.txt: bias_n ends at 0.2155 V against 0.7211 V at the operating point" in message
+    result = figures([tmp_path] + CASES, capsys)
+    assert result["release_bias_n_settle_ns"] == pytest.approx(2000.1, abs=0.01)
+    assert result["settle_ns"] == result["release_bias_n_settle_ns"]
 
 
-def test_supply_current_off_its_operating_point(tmp_path, capsys):
-    # 2 % low against a tolerance of 1 %
-    write_run(tmp_path, [("bias_n", ramp_to(0.72, 0.2, 1.2e-6)), ("supply_ma", lambda time: 6.468 + 0 * time)])
-    write_release(tmp_path, [("bias_n", started(0.72, 0.1e-6, 0.7e-6)), ("supply_ma", lambda time: 6.6 + 0 * time)])
+def test_unsettled_node_is_reported(tmp_path, capsys):
+    write_run(tmp_path, [("bias_n", ramp_to(0.72, 0.2, 1.2e-6))])
+    write_release(tmp_path, [("bias_n", lambda time: 0.2155 + 0 * time)])
+    write_log(tmp_path, {"bias_n": 0.7211})
+    main([str(tmp_path)] + CASES)
+    error = capsys.readouterr().err
+    assert "release.txt: bias_n ends at 0.2155 V against 0.7211 V at the operating point" in error
+
+
+@pytest.mark.parametrize("order", [("low", "right"), ("right", "low")])
+def test_supply_current_off_its_operating_point(tmp_path, capsys, order):
+    # 2 % low against a tolerance of 1 %, in either case: the run's length
+    # from the supply's 90 % (0.9 us) to the end (3 us) in the ramp case
+    currents = {"low": 6.468, "right": 6.6}
+    write_run(tmp_path, [("bias_n", ramp_to(0.72, 0.2, 1.2e-6)),
+                         ("supply_ma", lambda time: currents[order[0]] + 0 * time)])
+    write_release(tmp_path, [("bias_n", started(0.72, 0.1e-6, 0.7e-6)),
+                             ("supply_ma", lambda time: currents[order[1]] + 0 * time)])
     write_log(tmp_path, {"bias_n": 0.72, "supply_ma": 6.6})
-    message = failure([tmp_path] + CASES, capsys)
-    assert "startup.txt: supply_ma ends at 6.468 against 6.6" in message
+    result = figures([tmp_path] + CASES, capsys)
+    case = "ramp" if order[0] == "low" else "release"
+    expected = 2100 if case == "ramp" else 2000.1
+    assert result[f"{case}_supply_ma_settle_ns"] == pytest.approx(expected, abs=0.01)
+    assert result["settle_ns"] == result[f"{case}_supply_ma_settle_ns"]
 
 
 def test_node_without_operating_point(tmp_path, capsys):
