@@ -10,12 +10,10 @@ import sys
 import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import (LAYER, box, device, label, layout, pcell, place, poly_contact, square,  # noqa: E402
+from draw import (box, device, label, layout, pcell, place, poly_contact, square,  # noqa: E402
                   via1, via2, via3, write)
 
 OUT = globals().get("out") or "build/layout/bias.gds"
-
-LAYER.update({"topmetal1": layout.layer(126, 0), "topvia1": layout.layer(125, 0)})
 
 # ---------------------------------------------------------------------------
 # floor plan, um

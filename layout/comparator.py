@@ -10,7 +10,7 @@ import sys
 import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import box, device, label, layout, place, poly_contact, square, stdcell, write  # noqa: E402
+from draw import box, device, label, layout, place, square, stdcell, write  # noqa: E402
 
 OUT = globals().get("out") or "build/layout/comparator.gds"
 

@@ -14,9 +14,10 @@ layout.dbu = 0.001
 LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
     "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0),
-    "via3": (49, 0), "m4": (50, 0), "via4": (66, 0), "m5": (67, 0),
+    "via3": (49, 0), "m4": (50, 0), "via4": (66, 0), "m5": (67, 0), "topvia1": (125, 0),
+    "topmetal1": (126, 0),
     "m1_label": (8, 25), "m2_label": (10, 25), "m3_label": (30, 25), "m4_label": (50, 25),
-    "m5_label": (67, 25),
+    "m5_label": (67, 25), "topmetal1_label": (126, 25),
 }
 LAYER = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
 

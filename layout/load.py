@@ -10,14 +10,12 @@ import sys
 import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import (LAYER, box, device, label, landing, layout, pcell, place, poly_contact,  # noqa: E402
-                  square, stack_to_m3, via1, via2, via3, write)
+from draw import (LAYER, box, device, label, layout, pcell, place, square,  # noqa: E402
+                  stack_to_m3, via1, via2, via3, write)
+from unit_cell import OUTER_STRAP, half_cell, unit_cells  # noqa: E402
+from unit_cell import SOURCE_X as TAIL_X  # noqa: E402
 
 OUT = globals().get("out") or "build/layout/load.gds"
-
-for name, pair in (("via4", (66, 0)), ("topvia1", (125, 0)), ("topmetal1", (126, 0)), ("topmetal1_label", (126, 25))):
-    LAYER[name] = layout.layer(*pair)
-
 
 def via4(cell, x, y):
     square(cell, "via4", x, y, 0.095)
@@ -45,8 +43,6 @@ def vline(cell, layer, x, y1, y2, half=0.1):
 # tails are 0.2 um and 0.4 um wider than the switches, so every part above
 # the NMOS tail moves up by 0.2 um and the supply rail by 0.6 um.
 UNIT_WIDTH  = 5.4
-PAIR_X      = 1.25
-TAIL_X      = PAIR_X - 1.02
 NMOS_TAIL_Y = 0.72
 NMOS_PAIR_Y = 2.04
 PMOS_PAIR_Y = 5.64
@@ -58,91 +54,21 @@ UNIT_VDD    = (8.71, 9.15)
 UNIT_PTAP   = (0.07, 0.37)
 UNIT_NTAP   = (8.78, 9.08)
 UNIT_NWELL  = (5.33, 9.32)
-OUTER_STRAP = PAIR_X + 0.15
-INNER_STRAP = PAIR_X + 1.17
 XN_STRIPE   = OUTER_STRAP
 XP_STRIPE   = UNIT_WIDTH - XN_STRIPE
 NMOS_TAIL_PAD = (0.42, NMOS_TAIL_Y + 1.54)
 PMOS_TAIL_PAD = (0.85, PMOS_TAIL_Y - 0.325)
 
-nmos_signal = device("nmos", 0.3)
-pmos_signal = device("pmos", 0.6)
-nmos_tail = device("nmos", 1.2)
-pmos_tail = device("pmos", 2.4)
-
-half = layout.create_cell("load_unit_half")
-x = PAIR_X
-nmos_top = NMOS_PAIR_Y + 0.3
-pmos_top = PMOS_PAIR_Y + 0.6
-
-# devices
-for kind, y in ((nmos_signal, NMOS_PAIR_Y), (pmos_signal, PMOS_PAIR_Y)):
-    place(half, kind, x + 0.81, y, pya.Trans.M90)
-    place(half, kind, x + 0.51, y)
-place(half, nmos_tail, TAIL_X, NMOS_TAIL_Y)
-place(half, pmos_tail, TAIL_X, PMOS_TAIL_Y)
-
-# gn gates, pads outside the pairs
-poly_contact(half, x + 1.065, GATE_LINES["gn_n"], via=True, grow=0.03)
-box(half, "poly", x + 0.85, GATE_LINES["gn_n"], x + 0.98, NMOS_PAIR_Y - 0.15)
-poly_contact(half, x + 1.065, GATE_LINES["gn_p"], via=True, grow=0.03)
-box(half, "poly", x + 0.85, pmos_top + 0.15, x + 0.98, GATE_LINES["gn_p"])
-
-# gp gates, pads between the pairs
-for edge, side in ((nmos_top, 1), (PMOS_PAIR_Y, -1)):
-    contact_y = edge + side * 0.51
-    box(half, "poly", x + 0.34, edge + side * 0.10, x + 0.47, edge + side * 0.66)
-    box(half, "poly", x + 0.34, edge + side * 0.36, x + 0.81, edge + side * 0.66)
-    square(half, "cont", x + 0.66, contact_y, 0.08)
-    box(half, "m1", x + 0.515, edge + side * 0.35, x + 0.805, edge + side * 0.67)
-    square(half, "via1", x + 0.66, contact_y, 0.095)
-    square(half, "m2", x + 0.66, contact_y, 0.145, 0.10)
-
-# tail gates, up to a Metal3 landing
-gate_x = TAIL_X + 0.34
-for (pad_x, pad_y), grow, landing_size in ((NMOS_TAIL_PAD, -0.03, (0.19, 0.19)),
-                                           (PMOS_TAIL_PAD, 0.03, (0.36, 0.10))):
-    poly_contact(half, pad_x, pad_y, grow=grow)
-    box(half, "poly", min(pad_x, gate_x), pad_y - 0.07, max(pad_x, gate_x + 0.13), pad_y + 0.07)
-    square(half, "via1", pad_x, pad_y, 0.095)
-    square(half, "m2", pad_x, pad_y, *landing_size)
-    square(half, "via2", pad_x, pad_y, 0.095)
-    landing(half, "m3", pad_x, pad_y, "y")
-box(half, "poly", gate_x, NMOS_TAIL_Y + 1.1, gate_x + 0.13, NMOS_TAIL_PAD[1])
-box(half, "poly", gate_x, PMOS_TAIL_PAD[1], gate_x + 0.13, PMOS_TAIL_Y - 0.1)
-
-# pSD of the PMOS tails joined across the unit edge
-box(half, "psd", 0.0, PMOS_TAIL_Y - 0.3, TAIL_X, PMOS_TAIL_Y + 2.7)
-
-# sources: tail to rail, tail to pair
-box(half, "m1", TAIL_X + 0.07, UNIT_VSS[1] - 0.14, TAIL_X + 0.23, NMOS_TAIL_Y + 0.1)
-box(half, "m1", TAIL_X + 0.07, PMOS_TAIL_Y + 2.3, TAIL_X + 0.23, UNIT_VDD[0] + 0.1)
-box(half, "m1", TAIL_X + 0.58, NMOS_PAIR_Y - 0.34, x + 0.74, NMOS_PAIR_Y - 0.18)
-box(half, "m1", x + 0.58, NMOS_PAIR_Y - 0.34, x + 0.74, NMOS_PAIR_Y + 0.05)
-box(half, "m1", TAIL_X + 0.58, pmos_top + 0.18, x + 0.74, pmos_top + 0.34)
-box(half, "m1", x + 0.58, pmos_top - 0.05, x + 0.74, pmos_top + 0.34)
-
-# drain straps, NMOS to PMOS
-for strap_x in (OUTER_STRAP, INNER_STRAP):
-    box(half, "m1", strap_x - 0.08, NMOS_PAIR_Y, strap_x + 0.08, pmos_top)
+half = half_cell("load_unit_half", (1.2, 2.4), (NMOS_TAIL_Y, NMOS_PAIR_Y, PMOS_PAIR_Y, PMOS_TAIL_Y),
+                 GATE_LINES, (NMOS_TAIL_PAD, PMOS_TAIL_PAD), (UNIT_VSS[1], UNIT_VDD[0]))
+units = unit_cells("load_unit", half, UNIT_WIDTH, BAR_Y)
 
 # The inverted half's tails are off: their gate landings drop to the rails.
-units = []
-for name, (xn_bar, xp_bar) in (("load_unit_even", BAR_Y), ("load_unit_odd", BAR_Y[::-1])):
-    unit = layout.create_cell(name)
-    place(unit, half, 0, 0)
-    place(unit, half, UNIT_WIDTH, 0, pya.Trans.M90)
-    for y, straps, stripe in ((xn_bar, (OUTER_STRAP, UNIT_WIDTH - INNER_STRAP), XN_STRIPE),
-                              (xp_bar, (INNER_STRAP, UNIT_WIDTH - OUTER_STRAP), XP_STRIPE)):
-        box(unit, "m2", straps[0] - 0.145, y - 0.10, straps[1] + 0.145, y + 0.10)
-        for strap_x in straps:
-            via1(unit, strap_x, y)
-        via2(unit, stripe, y)
+for unit in units:
     for (pad_x, pad_y), rail in ((NMOS_TAIL_PAD, UNIT_VSS), (PMOS_TAIL_PAD, UNIT_VDD)):
         rail_y = sum(rail) / 2
         stack_to_m3(unit, UNIT_WIDTH - pad_x, rail_y, "y")
         vline(unit, "m3", UNIT_WIDTH - pad_x, min(rail_y, pad_y), max(rail_y, pad_y))
-    units.append(unit)
 
 
 # ---------------------------------------------------------------------------

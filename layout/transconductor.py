@@ -7,11 +7,10 @@
 import os
 import sys
 
-import pya
-
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import (box, device, label, landing, layout, place, poly_contact, square,  # noqa: E402
-                  stack_to_m3, via1, via2, via3, write)
+from draw import box, device, label, layout, place, square, stack_to_m3, via1, via2, via3, write  # noqa: E402
+from unit_cell import OUTER_STRAP, half_cell, unit_cells  # noqa: E402
+from unit_cell import SOURCE_X as SWITCH_X  # noqa: E402
 
 OUT = globals().get("out") or "build/layout/transconductor.gds"
 
@@ -42,8 +41,6 @@ COLUMNS, ROWS = 16, 10
 # ---------------------------------------------------------------------------
 UNIT_WIDTH    = 5.4
 ROW_PITCH     = 9.0
-PAIR_X        = 1.25      # left edge of the signal pairs in the forward half
-SWITCH_X      = PAIR_X - 1.02
 NMOS_SWITCH_Y = 0.72
 NMOS_PAIR_Y   = 1.84
 PMOS_PAIR_Y   = 5.44
@@ -67,8 +64,6 @@ NTAP     = (8.18, 8.48)
 NWELL    = (5.13, 8.72)
 
 # X nets: drain straps of each half, stripes over the outer straps
-OUTER_STRAP = PAIR_X + 0.15
-INNER_STRAP = PAIR_X + 1.17
 XN_STRIPE   = OUTER_STRAP
 XP_STRIPE   = UNIT_WIDTH - XN_STRIPE
 
@@ -80,94 +75,15 @@ DRIVER_PITCH = 5.9
 DRIVER_Y0    = -3.4
 DRIVER_X     = -19.9
 
-nmos_signal = device("nmos", 0.3)
-pmos_signal = device("pmos", 0.6)
 nmos_switch = device("nmos", 1.0)
 pmos_switch = device("pmos", 2.0)
 
 # ---------------------------------------------------------------------------
-# forward half of the unit cell
-# ---------------------------------------------------------------------------
-# The pair shares its source column: device A is mirrored onto device B's
-# source diffusion. The switches stand beside the pairs. The inverted half is
-# this cell mirrored about the unit's axis, so both halves are one drawing.
-half = layout.create_cell("array_half")
-x = PAIR_X
-nmos_top = NMOS_PAIR_Y + 0.3
-pmos_top = PMOS_PAIR_Y + 0.6
-
-# devices
-for kind, y in ((nmos_signal, NMOS_PAIR_Y), (pmos_signal, PMOS_PAIR_Y)):
-    place(half, kind, x + 0.81, y, pya.Trans.M90)
-    place(half, kind, x + 0.51, y)
-place(half, nmos_switch, SWITCH_X, NMOS_SWITCH_Y)
-place(half, pmos_switch, SWITCH_X, PMOS_SWITCH_Y)
-
-# gn gates, pads outside the pairs
-poly_contact(half, x + 1.065, GATE_LINES["gn_n"], via=True, grow=0.03)
-box(half, "poly", x + 0.85, GATE_LINES["gn_n"], x + 0.98, NMOS_PAIR_Y - 0.15)
-poly_contact(half, x + 1.065, GATE_LINES["gn_p"], via=True, grow=0.03)
-box(half, "poly", x + 0.85, pmos_top + 0.15, x + 0.98, GATE_LINES["gn_p"])
-
-# gp gates, pads between the pairs
-# Each pad sits midway between the drain straps, with the via on the
-# contact, because its side coupling to the straps loads the gate net.
-for edge, side in ((nmos_top, 1), (PMOS_PAIR_Y, -1)):
-    contact_y = edge + side * 0.51
-    box(half, "poly", x + 0.34, edge + side * 0.10, x + 0.47, edge + side * 0.66)
-    box(half, "poly", x + 0.34, edge + side * 0.36, x + 0.81, edge + side * 0.66)
-    square(half, "cont", x + 0.66, contact_y, 0.08)
-    box(half, "m1", x + 0.515, edge + side * 0.35, x + 0.805, edge + side * 0.67)
-    square(half, "via1", x + 0.66, contact_y, 0.095)
-    square(half, "m2", x + 0.66, contact_y, 0.145, 0.10)
-
-# switch gates, up to a Metal3 landing for the enable stub
-gate_x = SWITCH_X + 0.34
-# The NMOS landing is square because a long one would reach the gp_n line.
-for (pad_x, pad_y), grow, landing_size in ((NMOS_ENABLE_PAD, -0.03, (0.19, 0.19)),
-                                           (PMOS_ENABLE_PAD, 0.03, (0.36, 0.10))):
-    poly_contact(half, pad_x, pad_y, grow=grow)
-    box(half, "poly", min(pad_x, gate_x), pad_y - 0.07, max(pad_x, gate_x + 0.13), pad_y + 0.07)
-    square(half, "via1", pad_x, pad_y, 0.095)
-    square(half, "m2", pad_x, pad_y, *landing_size)
-    square(half, "via2", pad_x, pad_y, 0.095)
-    landing(half, "m3", pad_x, pad_y, "y")
-box(half, "poly", gate_x, NMOS_SWITCH_Y + 1.1, gate_x + 0.13, NMOS_ENABLE_PAD[1])
-box(half, "poly", gate_x, PMOS_ENABLE_PAD[1], gate_x + 0.13, PMOS_SWITCH_Y - 0.1)
-
-# pSD of the PMOS switches joined across the unit edge
-box(half, "psd", 0.0, PMOS_SWITCH_Y - 0.3, SWITCH_X, PMOS_SWITCH_Y + 2.3)
-
-# sources: switch to rail, switch to pair
-box(half, "m1", SWITCH_X + 0.07, VSS_RAIL[1] - 0.14, SWITCH_X + 0.23, NMOS_SWITCH_Y + 0.1)
-box(half, "m1", SWITCH_X + 0.07, PMOS_SWITCH_Y + 1.9, SWITCH_X + 0.23, VDD_RAIL[0] + 0.1)
-box(half, "m1", SWITCH_X + 0.58, NMOS_PAIR_Y - 0.34, x + 0.74, NMOS_PAIR_Y - 0.18)
-box(half, "m1", x + 0.58, NMOS_PAIR_Y - 0.34, x + 0.74, NMOS_PAIR_Y + 0.05)
-box(half, "m1", SWITCH_X + 0.58, pmos_top + 0.18, x + 0.74, pmos_top + 0.34)
-box(half, "m1", x + 0.58, pmos_top - 0.05, x + 0.74, pmos_top + 0.34)
-
-# drain straps, NMOS to PMOS
-for strap_x in (OUTER_STRAP, INNER_STRAP):
-    box(half, "m1", strap_x - 0.08, NMOS_PAIR_Y, strap_x + 0.08, pmos_top)
-
-# ---------------------------------------------------------------------------
 # unit cells
 # ---------------------------------------------------------------------------
-# Each bar joins an inner strap, the stripe of its net and the outer strap
-# of the same net. The two variants swap the bars' heights and alternate by
-# column, so no gate net sees one X net's bar more often than the other's.
-units = []
-for name, (xn_bar, xp_bar) in (("array_unit_even", BAR_Y), ("array_unit_odd", BAR_Y[::-1])):
-    unit = layout.create_cell(name)
-    place(unit, half, 0, 0)
-    place(unit, half, UNIT_WIDTH, 0, pya.Trans.M90)
-    for y, straps, stripe in ((xn_bar, (OUTER_STRAP, UNIT_WIDTH - INNER_STRAP), XN_STRIPE),
-                              (xp_bar, (INNER_STRAP, UNIT_WIDTH - OUTER_STRAP), XP_STRIPE)):
-        box(unit, "m2", straps[0] - 0.145, y - 0.10, straps[1] + 0.145, y + 0.10)
-        for strap_x in straps:
-            via1(unit, strap_x, y)
-        via2(unit, stripe, y)
-    units.append(unit)
+half = half_cell("array_half", (1.0, 2.0), (NMOS_SWITCH_Y, NMOS_PAIR_Y, PMOS_PAIR_Y, PMOS_SWITCH_Y),
+                 GATE_LINES, (NMOS_ENABLE_PAD, PMOS_ENABLE_PAD), (VSS_RAIL[1], VDD_RAIL[0]))
+units = unit_cells("array_unit", half, UNIT_WIDTH, BAR_Y)
 
 # ---------------------------------------------------------------------------
 # segment driver
