@@ -12,8 +12,8 @@
 * single unit device, and they average four mismatch draws, which holds the
 * full-scale spread to about 9 % sigma against 20 % for one device. A unit
 * PMOS, four times a diode element, carries a third of the reference, about
-* 3.7 uA at typ with its drain at the output, which puts 63 units near
-* 230 uA of full scale, enough to cover 4 sigma of the output offset at every
+* 3.6 uA at typ with its drain at the output, which puts 63 units near
+* 225 uA of full scale, enough to cover 4 sigma of the output offset at every
 * corner. Units are 2 um wide and 4 um long, so the cell nodes that an on
 * switch hands to the output stay small.
 

@@ -116,12 +116,16 @@ def floorplan_picture(folder, png):
     for name, (x, y) in places.items():
         width, height = sizes[name]
         axis.add_patch(Rectangle((x, y), width, height, facecolor="#c6dbef", edgecolor="#08519c"))
-        axis.text(x + width / 2, y + height / 2, f"{name}\n{width:.0f} x {height:.0f}",
-                  ha="center", va="center", fontsize=7)
+        text = f"{name}\n{width:.0f} x {height:.0f}"
+        if width < 30:
+            axis.text(x + width + 2, y + height / 2, text, ha="left", va="center", fontsize=7)
+        else:
+            axis.text(x + width / 2, y + height / 2, text, ha="center", va="center", fontsize=7)
     right = max(x + sizes[name][0] for name, (x, _) in places.items())
+    labelled = right + 30
     top = max(y + sizes[name][1] for name, (_, y) in places.items())
     blocks_area = sum(width * height for width, height in sizes.values())
-    axis.set_xlim(-GAP, right + GAP)
+    axis.set_xlim(-GAP, labelled)
     axis.set_ylim(-GAP, top + GAP)
     axis.set_aspect("equal")
     axis.set_xlabel("x (um)")

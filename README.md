@@ -27,63 +27,30 @@ the output from a StrongARM comparator's decisions, and the code is then held.
 
 ## 1. Results
 
-The figures below were printed by the benches named beside them in the `signoff run
-signoff/pga.toml` that `.ci/run` made on a clean clone of commit 831dec7, with the
-transconductor's extracted layout (capacitance only) and the other blocks as schematics. The
-model row compares the channel model with the transistors. The corners are typ (tt, 1.2 V,
-27 °C), slow_cold and slow_hot (ss, 1.08 V, -20 °C and 85 °C, wcs passives) and fast_cold (ff,
-1.32 V, -20 °C, bcs passives). The margin is the worst corner's distance from the limit. The
-run ended SIGNOFF PASS.
+Every analog block is drawn on the kit's PCells and standard cells, passes the kit's DRC deck
+with no violation, matches its schematic in LVS and is simulated as extracted (capacitance
+only). The nets between the blocks carry wire estimates from the floorplan. The blocks take
+43,454 µm² in a floorplan of 438 µm by 193 µm.
 
-| row | limit | typ | worst corner | margin | bench |
-|---|---|---|---|---|---|
-| gain, top code | ≥ 26 dB | 27.26 dB | 26.89 dB, slow_hot | 0.89 dB | ac |
-| gain, bottom code | 0 to 2 dB | 1.24 dB | 1.86 dB, slow_cold | 0.14 dB | ac |
-| bandwidth, lowest over 16 codes | ≥ 600 MHz | 887 MHz | 721 MHz, slow_cold | 121 MHz | ac |
-| phase spread at 400 MHz | ≤ ±3° | 0.012° | 0.018°, fast_cold | 2.98° | ac |
-| offset after trim, 10 samples | ≤ 2 mV | 0.02 to 0.51 mV | typ only | 1.49 mV | calibration |
-| calibration time | ≤ 500 ns | 424.3 ns | 424.3 ns, slow_hot | 75.7 ns | calibration |
-| input noise at 200 MHz, top code | ≤ 4 nV/√Hz | 1.69 | 1.94, slow_hot | 2.06 | noise |
-| power | ≤ 14 mW | 7.94 mW | typ only | 6.06 mW | channel |
-| whole channel, calibrated, top-code tone | ≥ 26 dB | 27.36 dB | 26.96 dB, slow_hot | 0.96 dB | channel |
-| feedback and common-mode loop phase margin | ≥ 45° | 66.4° | 60.8°, fast_cold | 15.8° | loop |
-| gm2-gm3 common-mode path | ≤ -6 dB | -12.1 dB | -11.3 dB, fast_cold | 5.3 dB | loop |
-| start-up settling | ≤ 1000 ns | 280 ns | 762 ns, slow_cold | 238 ns | startup |
-| model against transistors, top-code gain | ≤ 0.5 dB | 0.021 dB | 0.073 dB, slow_hot | 0.43 dB | model |
-| logic testbench and reset test | 0 failures | 0 | once | | logic |
-| flow setup and hold slack, 5 % derate | ≥ 0 ns | 9.19 ns, 0.11 ns | slow, fast | 0.11 ns | flow |
-| flow routing violations | 0 | 0 | once | | flow |
-| phase spread (stretch) | ≤ ±1° | 0.012° | 0.018°, fast_cold | 0.98° | ac |
-| gain step error (stretch) | ≤ 0.3 dB | 0.448 dB | 0.448 dB | missed by design | ac |
-| offset before trim (stretch), 10 samples | ≤ 2 mV | 0.34 to 6.08 mV | typ only | missed | calibration |
+The main figures are listed in the following table. They were printed by the `signoff run` of
+`signoff/pga.toml` that `.ci/run` made on a clean clone of commit COMMIT, with every block
+extracted, at typ (tt, 1.2 V, 27 °C), slow_cold and slow_hot (ss, 1.08 V, -20 °C and 85 °C, wcs
+passives) and fast_cold (ff, 1.32 V, -20 °C, bcs passives). Both configurations ended SIGNOFF
+PASS. The datasheet (`doc/datasheet.md`, section 6) gives every row with its margin.
 
-The start-up meets its limit but not the 700 ns worst-corner target of the architecture,
-which three attempts did not reach, and stands in `signoff/pending` with its best figure.
+| row | limit | worst corner | bench |
+|---|---|---|---|
+| gain, top code | ≥ 26 dB | 26.57 dB, slow_hot | ac |
+| gain, bottom code | 0 to 2 dB | 1.60 dB, slow_cold | ac |
+| bandwidth, lowest over 16 codes | ≥ 600 MHz | 630 MHz, slow_cold | ac |
+| phase spread at 400 MHz | ≤ ±3° | 0.066°, typ | ac |
+| offset after trim, 10 samples | ≤ 2 mV | 0.53 mV, typ | calibration |
+| input noise at 200 MHz | ≤ 4 nV/√Hz | 2.00 nV/√Hz, slow_hot | noise |
+| power | ≤ 14 mW | 8.10 mW, typ | channel |
 
-The channel model (`model/channel.py`) builds the channel from two-port admittances of each
-block, simulated alone at the channel's operating point, and gives each code's gain, phase,
-poles and noise. Its calibration replay over 10,000 offsets drawn from the mismatch runs
-(`make replay`) leaves a residual of 0.91 mV at the 99.9th percentile and 1.04 mV at most,
-none above 2 mV. Its range error, Δr = λ·Δφ/(4π) at 1550 nm, is at most 0.038 nm over the
-corners and 0.28 nm over five mismatch samples (`make range-error`). The datasheet
-(`doc/datasheet.md`) gives these with the linearity, the input tolerated during calibration,
-the mismatch statistics and the plots.
-
-The transconductor array is drawn (`layout/transconductor.py`, 110.4 µm by 96.3 µm or
-10,632 µm² with its drivers and trunks, 86.4 µm by 90.0 µm for the units alone). It has no DRC
-violation in the kit's deck and matches its schematic in LVS (1980 devices and 23 ports). The
-analog configuration's top-code gain on the extracted array is 27.26 dB at typ and 26.89 dB
-(slow_hot) to 27.88 dB (slow_cold) over the four corners (`signoff run
-signoff/transconductor.toml`). That configuration ends SIGNOFF OPEN because the five blocks that
-are not drawn have no layout, which is by design until every row stands. The gate-net coupling
-to xp less that to xn is at most 0.87 fF against 8 fF, and the forward coupling is 0.45 fF
-against 4 fF (`make admittance`, extracted array).
-
-The design-review runs outside CI are recorded in the review table. Five mismatch samples at
-typ on the extracted array (`make mismatch-ac`) give top-code gains of 26.87 to 27.34 dB,
-bottom-code gains of 1.04 to 1.50 dB and phase spreads up to 0.13°. Over the five crossed
-corners the top-code gain stays within 26.18 dB (ff, 1.08 V, 85 °C) and 27.71 dB (ff, 1.32 V,
--20 °C, wcs passives).
+The start-up settles within its 1000 ns limit (894 ns at slow_cold), but not within the
+700 ns worst-corner target of the datasheet's design targets, which stands in
+`signoff/pending` with its attempts.
 
 ## 2. Use
 
@@ -95,26 +62,27 @@ The sign-off command `signoff` is a tool the project needs; it is installed on t
 machines and is not part of this repository. Only a run whose last line is SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-Further make targets run the design-review checks that are not sign-off rows:
-`make layout` (the array's GDS in `build/layout/` and `doc/plots/layout.png`, also run by
-`make check`), `make admittance` (gate-net admittance at 400 MHz at codes 0 and 15, and the
-gate-net coupling to X of the extracted array), `make sweep` (unit device sweep at four corners), `make tone-calibration` (a 1 mV, 100 MHz tone
-through calibration at typ and slow_cold), `make short-resistance` (the input short at four
-corners), `make mismatch-dc` (X and OUT common modes over 10 mismatch samples at typ, slow_cold
-and fast_cold), `make trim-range` (final trim codes of 10 calibration samples at slow_cold and
-fast_cold), `make mismatch-ac` (ac over 5 mismatch samples at typ, extracted array),
-`make linearity` (output amplitude at -40 dBc HD3 at typ and slow_cold) and `make crossed`
-(each block's shortest bench at five crossed corners, extracted array). `make plots` reruns
-the ac bench at the four corners and the calibration bench at typ, two runs at a time, and
-draws the datasheet's plots in `doc/plots/` from those runs. `make logic-bench` runs the
-logic's own testbench in Icarus, and `make flow` takes the logic through the stock
-OpenROAD flow and prints its slack and routing figures.
+Further make targets run the design-review checks that are not sign-off rows. Each hand run
+takes every block from its extracted layout (`make extracted`).
 
-The channel model has three targets. `make model` runs the model bench at the four corners.
-`make replay` runs it at typ, draws the spreads of the amplifier's output offset and the
-comparator's offset from two 10-sample mismatch runs, and replays the trim search over 10,000
-offsets with a fixed seed. `make range-error` converts the phase spreads of the last sign-off
-run and of the `make mismatch-ac` samples into range error.
+| target | run |
+|---|---|
+| `make layout` | each block's GDS in `build/layout/`, its picture and the floorplan in `doc/plots/` (also run by `make check`) |
+| `make extracted` | each block's extracted netlist in `build/extracted/` |
+| `make admittance` | gate-net admittance at 400 MHz at codes 0 and 15, and the array's gate-net coupling to X |
+| `make crossed` | each block's shortest bench at five crossed corners |
+| `make mismatch-ac` | ac over 5 mismatch samples at typ |
+| `make mismatch-dc` | X and OUT common modes over 10 mismatch samples at typ, slow_cold and fast_cold |
+| `make trim-range` | final trim codes of 10 calibration samples at slow_cold and fast_cold |
+| `make linearity` | output amplitude at -40 dBc HD3 at typ and slow_cold |
+| `make tone-calibration` | a 1 mV, 100 MHz tone through calibration at typ and slow_cold |
+| `make short-resistance` | the input short at the four corners |
+| `make sweep` | unit device sweep at the four corners |
+| `make plots` | the ac bench at the four corners and the calibration bench at typ, then the datasheet's plots |
+| `make model` | the model bench at the four corners, with the calibration replay |
+| `make range-error` | range error of the phase spreads of the last sign-off run and the `make mismatch-ac` samples |
+| `make logic-bench` | the logic's own testbench in Icarus |
+| `make flow` | the logic through the stock OpenROAD flow, with its slack and routing figures |
 
 ## 3. Repository
 
@@ -122,7 +90,7 @@ run and of the `make mismatch-ac` samples into range error.
 |---|---|
 | `circuits/` | one SPICE subcircuit per block, `channel.spice` on top |
 | `benches/` | ngspice testbenches and the corner runner for hand runs |
-| `layout/` | KLayout script of the transconductor array on the kit's PCells |
+| `layout/` | one KLayout script a drawn block, on the kit's PCells, with the shared drawing and unit-cell modules |
 | `rtl/`, `tb/` | calibration logic and its testbenches |
 | `flow/` | OpenROAD flow configuration, constraints and script of the logic |
 | `model/` | channel model, calibration replay and range error, in numpy and scipy |

@@ -16,10 +16,11 @@ transconductance gm3 built from five of the same cells, so the gain is a ratio o
 counts. A 6-bit current-steering DAC trims the output offset, and a StrongARM comparator
 senses the output while the calibration logic runs a SAR search on the trim.
 
-The transconductor is drawn, and its extracted netlist (capacitance only) is simulated in
-every sign-off run. The other blocks are schematics with junction areas and estimated wire
-loads. Every figure below names the run that made it and whether it comes from the extracted
-array, the schematic, the model, a logic simulation or the flow.
+Every analog block is drawn on the kit's PCells and standard cells and is simulated from its
+extracted netlist (capacitance only) in every sign-off run. The nets between the blocks carry
+wire estimates from the floorplan of section 12 until the assembly is drawn. Every figure below
+names the run that made it and whether it comes from the extracted layout, the schematic, the
+model, a logic simulation or the flow.
 
 ## 2. Pins
 
@@ -53,11 +54,11 @@ rppd and rsil, and capacitors are cap_cmim.
 | load | gm2, X to OUT | NMOS 10 (4 fingers), PMOS 20 (8 fingers), coupled with about 25 ns | |
 | | gm3, OUT to X | five tailed unit cells, tails NMOS 1.2 and PMOS 2.4, crossed, coupled with about 120 ns | 30 µA per cell |
 | | X loads | split-gate inverters NMOS 1.2, PMOS 2.4 (4 fingers), biased by current | 60 µA per side |
-| | X resistor | rsil 0.5/218 between xp and xn, 3.1 kΩ | |
+| | X resistor | rsil 0.5/20 in eight pieces in series between xp and xn, 2.3 kΩ | |
 | | common-mode load at X | inverter pair NMOS 7.2, PMOS 14.4 (24 fingers), gates from the X sense node | 360 µA per side |
-| | common-mode loops | PMOS-input amplifiers (pair 4/0.5) for X (two in parallel) and OUT | 4 µA tail each |
+| | common-mode loops | PMOS-input amplifiers (pair 4/0.5 in halves) for X (two in parallel) and OUT, OUT sensed through a divider of about 15 kΩ | 4 µA tail each |
 | | gm2 gate short | PMOS 10, NMOS 4, closed during calibration | |
-| trim_dac | sources | 63 PMOS units of 2/4 in binary cells of 32 to 1, steered to outp or outn | 1.7 µA per unit, 109 µA full scale |
+| trim_dac | sources | 63 PMOS units of 2/4 in binary cells of 32 to 1, steered to outp or outn, mirrored from a diode of 12 quarter units | 3.6 µA per unit, about 225 µA full scale |
 | | common-mode sinks | NMOS 2/4, nine elements per side | 31.5 units per side |
 | bias | core | beta multiplier, NMOS 10/2 with K = 8 under self-cascodes 40/0.5, rppd 1/27.5 of about 7.2 kΩ, start-up | 15 µA per branch |
 | | output | PMOS 4 × 16/2 into an NMOS diode of four 0.3 fingers (bias_n), 2 pF decoupling | 60 µA |
@@ -101,7 +102,37 @@ clock and on done.
 The logic testbench (`make logic-bench`, 3,201 calibrations with the enable phase swept over
 one period in 1 ns steps at every threshold code) gives done at most 424.5 ns after enable.
 
-## 5. Performance
+## 5. Design targets
+
+The design targets below are the budgets that the design was sized against. They are tighter
+than the specification's limits, and a miss of a target is reported but fails no row. The other
+bounds that the design reviews set, and that the hand runs check, follow in the second table.
+
+| item | typ target | worst-corner target | limit |
+|---|---|---|---|
+| gain, top code | 27.0 dB | 26.3 to 27.7 dB | ≥ 26 dB, and bottom code 0 to 2 dB |
+| bandwidth, every code | 0.8 GHz | ≥ 650 MHz | ≥ 600 MHz |
+| phase spread at 400 MHz | ≤ 0.5° | ≤ 1° | ±3° |
+| noise at 200 MHz, top code | 1.7 nV/√Hz | 2.2 nV/√Hz | 4 nV/√Hz |
+| power | 9 mW | | 14 mW at typ |
+| offset after trim | ≤ 1 mV at 3σ | | 2 mV |
+| calibration time | 425 ns | 425 ns | 500 ns |
+| feedback loop phase margin | 65° | ≥ 55° | ≥ 45° |
+| common-mode loop gain | ≤ -15 dB | ≤ -10 dB | ≤ -6 dB |
+| start-up settling | 400 ns | 700 ns | 1000 ns |
+
+| bound | value | checked by |
+|---|---|---|
+| distance of both gain rows from their limits | 0.3 dB at every corner | `ac` |
+| reach of the trim, from the mean output offset | 4 sigma of the output offset at every corner | model bench |
+| gate-net coupling to xp less that to xn, each gate net | ≤ 8 fF | `make admittance` |
+| forward coupling C_ff into X | ≤ 4 fF | `make admittance` |
+| input short on every gate net at slow_cold | ≤ 40 Ω | `make short-resistance` |
+| X and OUT common-mode error over mismatch samples | ±50 mV | `make mismatch-dc` |
+| bench sampling switch | ≤ 250 Ω | every bench |
+| final trim code of a calibration sample | never 0 or 63 | `make trim-range` |
+
+## 6. Performance
 
 The figures are listed in the following table against every row of the specification's
 limits. They come from the `signoff run` of each configuration, `signoff/pga.toml` and
@@ -180,7 +211,7 @@ The rows and targets that are not met are listed below, each with its entry in
 - The transconductor configuration's gain_top is met on the extracted array but stays open,
   because the other five blocks have no layout, which is by design until every row stands.
 
-## 6. Mismatch statistics
+## 7. Mismatch statistics
 
 All samples take the kit's mismatch libraries with fixed seeds 1 to N. The results are
 listed in the following table.
@@ -201,7 +232,7 @@ earlier design (smaller coupling capacitors, shorter X resistor and the first DA
 been repeated. The OUT common-mode error reaches 46.8 to 48.9 mV at the three corners, close
 to its bound.
 
-## 7. Channel model and calibration replay (model)
+## 8. Channel model and calibration replay (model)
 
 The channel model (`model/channel.py`, numpy and scipy) is a node-admittance model of the
 channel's differential half. Its nodes are the input, the gate nets, X and OUT, and each block
@@ -271,7 +302,7 @@ With the first DAC, 86 µA of full scale or 2.9 sigma of the output offset, the 
 left 3 of 10,000 above 2 mV, all at a rail code, and the full scale was raised to 109 µA
 (3.6 sigma).
 
-## 8. Range error (model)
+## 9. Range error (model)
 
 A phase difference between codes appears as a range error of Δr = λ·Δφ/(4π) with the carrier
 at λ = 1550 nm, so the ±3° limit corresponds to ±6.46 nm. The range errors of the phase spreads
@@ -291,7 +322,7 @@ The corners' spreads are those of the final sign-off run (extracted array) and t
 those of `make mismatch-ac` on the same design (extracted array). Mismatch sets the range error,
 at most 0.28 nm over the five samples against 0.04 nm without it.
 
-## 9. Linearity
+## 10. Linearity
 
 `make linearity` drives the amplifier alone at the top code with a 100 MHz tone stepped
 through five levels from 3 mV to 15.2 mV differential peak at the source, with the trim at
@@ -307,7 +338,7 @@ The gain expands at larger amplitudes. At the 15.2 mV level the output is 1.8 dB
 3.3 dB (slow_cold) above a linear extension of the 3 mV level. No row of the specification
 bounds the linearity.
 
-## 10. Largest input tolerated during calibration
+## 11. Largest input tolerated during calibration
 
 During calibration the input short holds the gate nets together and gm2's gate short holds
 gm2's gates together, so an input tone reaches the output only through both shorts. A 100 MHz
@@ -339,7 +370,7 @@ change the leak). The transistor-level check, `make tone-calibration` (a 1 mV to
 calibration, schematic array, 4 pF coupling, same commit), gave final code 31 with and without
 the tone at typ and at slow_cold.
 
-## 11. Area
+## 12. Layout
 
 The transconductor is the only drawn block. It measures 110.4 µm by 96.3 µm (10,632 µm²)
 with its segment drivers and trunks, and 86.4 µm by 90.0 µm for the units alone
@@ -382,7 +413,7 @@ signoff/transconductor.toml` and from `make admittance` at typ on the extracted 
 | gate-net capacitance at 400 MHz, code 0 (same order) | 374, 458, 363, 393 fF |
 | its change from code 0 to code 15 | -2.1, -4.2, +3.5, +3.2 fF |
 
-## 12. Plots
+## 13. Plots
 
 The plots in `doc/plots/` are drawn by `doc/plots/make_plots.py` from the runs that `make plots`
 makes. These are the ac bench at each of the four corners and the calibration bench at typ with
