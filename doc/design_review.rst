@@ -7,10 +7,13 @@ only the requirements and the plan. Each finding below is a case that was shown 
 its severity, the fix taken into the design or the reason for none, and the test or run that
 covers it. A second reading of the plan and the requirements, with no simulation, added
 DR14 to DR16. A reading of the first cut's runs added DR17 to DR19, a review of the revised
-plan DR20 to DR24, and the calibration replay of the channel model DR25. Unless a row says
-otherwise, results come from the ``signoff run`` of each configuration that ``.ci/run`` made on
-commit 831dec7, with the transconductor's extracted layout and the other blocks as schematics.
-Runs that have not been made are marked as not run.
+plan DR20 to DR24, the calibration replay of the channel model DR25, and a review of the
+signed-off channel DR26 to DR30. The results of DR1 to DR25 come from the ``signoff run`` of
+each configuration that ``.ci/run`` made on commit 831dec7, with the transconductor's extracted
+layout and the other blocks as schematics, unless a row says otherwise. The results of DR26 to
+DR30 come from the runs that ``.ci/run`` made on a clean clone of commit COMMIT, with every
+block drawn and extracted, and from the hand runs that they name, on the same design. Runs
+that have not been made are marked as not run.
 
 1. Findings
 ===========
@@ -272,6 +275,63 @@ The findings and their present state are listed in the following table.
        90th, 99th and 99.9th percentile, largest 1.04 mV, none above 2 mV. ``calibration``:
        offset after trim 0.02 to 0.51 mV over ten samples at typ.
 
+   * - DR26
+     - Wire estimates stood only on OUT, while the extracted array alone put 527 fF on xp, and
+       the other blocks were schematics.
+     - bandwidth and loop margins read optimistic
+     - Every block is drawn and extracted. The nets between blocks carry estimates from the
+       floorplan at the amplifier's top level (section 12 of the datasheet). The drawn load
+       cost the OUT loop its margin (37.6° at fast_cold): cm_gate ran 85 fF of Metal2 beside
+       two bias lines, and the sense divider's midpoint 21 fF. cm_gate was shortened to
+       24.5 fF, its route became a top-level estimate, and the divider was halved.
+     - ``signoff run signoff/amplifier.toml``: DRC and LVS of six blocks met, top-code gain
+       AMP_RANGE. ``signoff/pga.toml`` on every block extracted: lowest bandwidth 630 MHz at
+       slow_cold, phase margin 58.0° at fast_cold, common-mode path -7.8 dB at fast_cold,
+       noise 2.00 nV/√Hz at slow_hot, all met.
+   * - DR27
+     - No planted circuit fault moved a figure of the model in CI.
+     - fault requirement met by hand only
+     - The calibration replay runs in the model bench at every corner and its largest
+       residual is the project row ``calibration_residual`` (2 mV). The slip of the trim
+       DAC's reference taken from bias_p instead of bias_n, at the amplifier's top level, is
+       planted against it.
+     - faults check of ``signoff/pga.toml``: the slip takes the largest residual from 1.32 to
+       5.68 mV at typ and to 6.94 and 6.20 mV at slow_cold and slow_hot, where the trim's
+       reach falls below 1 sigma, caught. At fast_cold bias_p sits near bias_n and the
+       residual stays 1.44 mV.
+   * - DR28
+     - The start-up row could not fail on a reference that never starts, and the 1 µs ramp
+       starts the core through leakage.
+     - self-bias start-up not shown
+     - The bench prints the operating point at full supply and judges each node and the
+       supply current against it, within a tolerance printed by the deck (1 %). A second case
+       holds the core at zero current with the supply up and releases it at 100 ns.
+     - ``startup`` at the four corners: the release case settles in 553 to 894 ns and the ramp
+       in 188 to 751 ns, met. The start-up device's gate tied low in the schematic and the
+       layout (LVS still matches) leaves bias_n at 0.19 to 0.24 V against 0.67 to 0.78 V and
+       the supply current under 2 % of its own at every corner, so the row reads 1998 ns,
+       caught by the faults check.
+   * - DR29
+     - Calibration at the slow and fast corners rested on typ, and the trim reached about
+       2.8 sigma of the output offset at slow_cold.
+     - a clipped trim at a slow corner failed no row
+     - The model bench replays the search at every corner on that corner's own ten mismatch
+       samples of the output offset and of the comparator. It reached about 2.5 sigma at
+       fast_cold, so the DAC's reference diode was cut from 26 to 12 quarter units (full scale
+       about 2.2 times wider). ``model_comparator_offset_mv`` was dropped, and the replay prints
+       the samples' comparator offset mean and sigma.
+     - model bench at the four corners: reach 6.8 to 9.1 sigma, largest residual 1.26 to
+       1.49 mV, none above 2 mV, no code at a rail. ``make trim-range`` at slow_cold and
+       fast_cold: TRIM_RANGE.
+   * - DR30
+     - The gain window kept only 0.14 dB at slow_cold, and drawing the load moves C_X and C_OUT.
+     - risks gain_bottom once the load is extracted
+     - The X resistor was shortened from 2.95 kΩ to 2.3 kΩ (eight rsil pieces of 20 µm), which
+       lowers the gain at every corner, most at slow_cold.
+     - ``ac`` with every block extracted: top-code gain 26.57 dB at slow_hot (0.57 dB margin)
+       and bottom-code gain 1.60 dB at slow_cold (0.40 dB margin), met with 0.3 dB at every
+       corner. ``make crossed``: CROSSED_SUMMARY
+
 2. Crossed corners
 ==================
 
@@ -283,7 +343,7 @@ every crossing (``benches/ac_top.sp``) and both gain rows at the two extremes
 corners are unchanged. The crossings are listed in the following table with their
 misses. Every other row of the 95 judged passed: gain, bandwidth and phase (ac), phase margin
 and common-mode path (loop), start-up, bias start-up, input short, comparator decisions and
-the trim DAC's figures, each against the specification's limit and the architecture's
+the trim DAC's figures, each against the specification's limit and the datasheet's
 worst-corner target.
 
 .. list-table::

@@ -14,8 +14,8 @@ from measure.wrdata import DataError
 # Rows
 # ---------------------------------------------------------------------------
 # bench, figure, lowest, highest, basis. Limits are the specification's and
-# budgets the architecture's worst-corner targets (section 5, and DR7 and
-# DR10 for the short and the switch).
+# budgets the worst-corner design targets of the datasheet (section 5, with
+# the bounds of the short and the switch).
 ROWS = [
     ("block_bias",        "settle_ns",          None,  1000,  "limit"),
     ("block_input_short", "short_n_ohm",        None,  40,    "budget"),

@@ -135,47 +135,46 @@ bounds that the design reviews set, and that the hand runs check, follow in the 
 ## 6. Performance
 
 The figures are listed in the following table against every row of the specification's
-limits. They come from the `signoff run` of each configuration, `signoff/pga.toml` and
-`signoff/transconductor.toml`, made by `.ci/run` on a clean clone of commit 831dec7, whose
-circuits and benches are those of this datasheet. The transconductor is simulated as
-extracted and the other blocks as schematics. The corners are typ (tt, 1.2 V, 27 °C),
-slow_cold and slow_hot (ss, 1.08 V, -20 °C and 85 °C, wcs passives) and fast_cold (ff, 1.32 V,
--20 °C, bcs passives). The margin is the worst corner's distance from the limit, and a negative
-margin is a miss.
+limits and the project's own calibration row. They come from the `signoff run` of each
+configuration, `signoff/pga.toml` and `signoff/amplifier.toml`, made by `.ci/run` on a clean
+clone of commit COMMIT, with every block simulated from its extracted layout (capacitance only).
+The corners are typ (tt, 1.2 V, 27 °C), slow_cold and slow_hot (ss, 1.08 V, -20 °C and 85 °C,
+wcs passives) and fast_cold (ff, 1.32 V, -20 °C, bcs passives). The margin is the worst
+corner's distance from the limit, and a negative margin is a miss.
 
 | row | parameter | limit | typ | worst corner | margin | source |
 |---|---|---|---|---|---|---|
-| gain_top | gain, code 15, 100 MHz | ≥ 26 dB | 27.26 dB | 26.89 dB, slow_hot | 0.89 dB | extracted array |
-| gain_top (transconductor) | as above, ac at code 15 alone | ≥ 26 dB | 27.26 dB | 26.89 dB, slow_hot | 0.89 dB | extracted array |
-| gain_bottom | gain, code 0, 100 MHz | 0 to 2 dB | 1.24 dB | 1.86 dB, slow_cold | 0.14 dB | extracted array |
-| bandwidth | lowest -3 dB bandwidth over 16 codes | ≥ 600 MHz | 887 MHz | 721 MHz, slow_cold | 121 MHz | extracted array |
-| phase | 400 MHz phase, largest distance from its mean over 16 codes | ≤ 3° | 0.012° | 0.018°, fast_cold | 2.98° | extracted array |
-| offset | input-referred after trim, code 15, 10 samples, largest | ≤ 2 mV | 0.51 mV | typ only | 1.49 mV | extracted array |
-| calibration_time | enable to done | ≤ 500 ns | 424.3 ns | 424.3 ns, every corner | 75.7 ns | extracted array |
-| noise | input-referred, 200 MHz, code 15, source excluded, from .noise | ≤ 4 nV/√Hz | 1.69 nV/√Hz | 1.94 nV/√Hz, slow_hot | 2.06 nV/√Hz | extracted array |
-| power | supply, tone at code 15 | ≤ 14 mW | 7.94 mW | typ only | 6.06 mW | extracted array |
-| phase_stretch | as phase (stretch) | ≤ 1° | 0.012° | 0.018°, fast_cold | 0.98° | extracted array |
-| gain_step_stretch | largest distance of a step from 1.735 dB (stretch) | ≤ 0.3 dB | 0.448 dB | 0.448 dB, every corner | -0.148 dB, missed by design | extracted array |
-| offset_before_trim | input-referred, trim at mid-scale, 10 samples, largest (stretch) | ≤ 2 mV | 6.08 mV | typ only | -4.08 mV, missed | extracted array |
-| function_typ | whole channel calibrated, 100 MHz tone at code 15 | ≥ 26 dB | 27.36 dB | typ only | 1.36 dB | extracted array |
-| function | as function_typ | ≥ 26 dB | 27.36 dB | 26.96 dB, slow_hot | 0.96 dB | extracted array |
-| feedback_stability | lowest phase margin of the differential, X and OUT loops | ≥ 45° | 66.4° | 60.8°, fast_cold | 15.8° | extracted array |
-| common_mode_stability | peak of the gm2-gm3 common-mode path | ≤ -6 dB | -12.1 dB | -11.3 dB, fast_cold | 5.3 dB | extracted array |
-| startup | supply at 90 % until every self-biased node settles | ≤ 1000 ns | 280 ns | 762 ns, slow_cold | 238 ns | extracted array |
-| model_agreement | model against transistors, top-code gain | ≤ 0.5 dB | 0.021 dB | 0.073 dB, slow_hot | 0.43 dB | model, extracted array |
+| gain_top | gain, code 15, 100 MHz | ≥ 26 dB | 27.03 dB | 26.57 dB, slow_hot | 0.57 dB | extracted |
+| gain_top (amplifier) | as above, ac at code 15 alone | ≥ 26 dB | AMP_TYP | AMP_WORST | AMP_MARGIN | extracted |
+| gain_bottom | gain, code 0, 100 MHz | 0 to 2 dB | 1.02 dB | 1.60 dB, slow_cold | 0.40 dB | extracted |
+| bandwidth | lowest -3 dB bandwidth over 16 codes | ≥ 600 MHz | 752 MHz | 630 MHz, slow_cold | 30 MHz | extracted |
+| phase | 400 MHz phase, largest distance from its mean over 16 codes | ≤ 3° | 0.066° | 0.066°, typ | 2.93° | extracted |
+| offset | input-referred after trim, code 15, 10 samples, largest | ≤ 2 mV | 0.53 mV | typ only | 1.47 mV | extracted |
+| calibration_time | enable to done | ≤ 500 ns | 424.3 ns | 424.3 ns, every corner | 75.7 ns | extracted |
+| noise | input-referred, 200 MHz, code 15, source excluded, from .noise | ≤ 4 nV/√Hz | 1.74 nV/√Hz | 2.00 nV/√Hz, slow_hot | 2.00 nV/√Hz | extracted |
+| power | supply, tone at code 15 | ≤ 14 mW | 8.10 mW | typ only | 5.90 mW | extracted |
+| phase_stretch | as phase (stretch) | ≤ 1° | 0.066° | 0.066°, typ | 0.93° | extracted |
+| gain_step_stretch | largest distance of a step from 1.735 dB (stretch) | ≤ 0.3 dB | 0.448 dB | 0.448 dB, every corner | -0.148 dB, missed by design | extracted |
+| offset_before_trim | input-referred, trim at mid-scale, 10 samples, largest (stretch) | ≤ 2 mV | 2.75 mV | typ only | -0.75 mV, missed | extracted |
+| function_typ | whole channel calibrated, 100 MHz tone at code 15 | ≥ 26 dB | 27.10 dB | typ only | 1.10 dB | extracted |
+| function | as function_typ | ≥ 26 dB | 27.10 dB | 26.61 dB, slow_hot | 0.61 dB | extracted |
+| feedback_stability | lowest phase margin of the differential, X and OUT loops | ≥ 45° | 65.4° | 58.0°, fast_cold | 13.0° | extracted |
+| common_mode_stability | peak of the gm2-gm3 common-mode path | ≤ -6 dB | -8.8 dB | -7.8 dB, fast_cold | 1.8 dB | extracted |
+| startup | settling after the supply ramp and after the reference's release, slower case | ≤ 1000 ns | 661 ns | 894 ns, slow_cold | 106 ns | extracted |
+| model_agreement | model against transistors, top-code gain | ≤ 0.5 dB | 0.095 dB | 0.095 dB, typ | 0.41 dB | model, extracted |
+| calibration_residual | largest residual of the replayed trim search (project row) | ≤ 2 mV | 1.32 mV | 1.49 mV, fast_cold | 0.51 mV | model, extracted |
 | logic_bench | failures of the self-checking testbench | 0 | 0 | no corner | 0 | logic simulation |
 | logic_reset | unknown outputs in the reset test | 0 | 0 | no corner | 0 | logic simulation |
 | flow_setup | setup slack, slow and fast corners, 5 % derate | ≥ 0 ns | 9.19 ns | slow corner | 9.19 ns | flow |
 | flow_hold | hold slack, slow and fast corners, 5 % derate | ≥ 0 ns | 0.11 ns | fast corner | 0.11 ns | flow |
 | flow_routing | detailed routing violations | 0 | 0 | once | 0 | flow |
 
-The bottom-code gain is lowest at slow_hot (0.87 dB, 0.87 dB above its lower limit), and the
-whole channel's calibrated top-code gain is highest at slow_cold (28.14 dB). The bench's
-bootstrapped sampling switch measures 89.6 Ω at typ and at most 125.2 Ω (slow_hot) against its
-250 Ω bound, and the slowest comparator decision during calibration is 0.89 ns (slow_hot).
-Every calibration run ends at trim code 31 at the four corners. The run gave SIGNOFF PASS for
-`signoff/pga.toml`, and SIGNOFF OPEN for `signoff/transconductor.toml` only because the five
-blocks that are not drawn have no layout.
+Both gain rows keep at least 0.3 dB at every corner: the bottom-code gain is lowest at
+slow_hot (0.55 dB, 0.55 dB above its lower limit), and the top-code gain highest at slow_cold
+(27.62 dB). The start-up figure is the slower of the bench's two cases at every corner, which
+is the release of the reference from its zero-current state. The supply-ramp case settles in
+306 ns at typ and 751 ns at slow_cold. SWITCH_AND_DECISION Both configurations ended SIGNOFF
+PASS.
 
 The logic's flow (`make flow`, the `flow` bench) places and routes the calibration logic with
 the kit's stock OpenROAD flow for ihp-sg13g2 at 20 MHz with a 5 % derate, early and late, and
@@ -184,8 +183,7 @@ routed layout with the flow's extracted parasitics. The comparator clock is clk 
 gate, whose enable is checked to change only while clk is low. The worst setup slack comes from
 the 10 ns bound on the release of the asynchronous enable, and the worst hold slack is on the
 direct path from the gain pins to the segment outputs at the fast corner. The flow's figures are
-listed in the following table (`signoff sim signoff/pga.toml flow` and a `make flow` run on a
-clean clone, routed and extracted).
+listed in the following table (the `flow` bench of the same run).
 
 | figure | value |
 |---|---|
@@ -203,13 +201,21 @@ The rows and targets that are not met are listed below, each with its entry in
 - gain_step_stretch is missed by design. Segments of two units cannot give the nominal step
   near 12 to 14 and 98 to 126 net units, and finer steps would need 320 units or fractional
   cells.
-- offset_before_trim is missed, 0.34 to 6.08 mV over the ten samples, four above 2 mV. The
-  output offset at mid-scale trim has a sigma of about 2.5 mV at the input (section 7).
-- startup meets its limit, but 762 ns at slow_cold is 62 ns over the 700 ns worst-corner
-  target of the architecture (section 5). Each loop waits for the one that biases it, and
-  three attempts did not reach the target (`startup_budget`).
-- The transconductor configuration's gain_top is met on the extracted array but stays open,
-  because the other five blocks have no layout, which is by design until every row stands.
+- offset_before_trim is missed, 0.14 to 2.75 mV over the ten samples, three above 2 mV. The
+  output offset at mid-scale trim has a sigma of 34 to 47 mV over the corners, about 1.8 mV at
+  the input (section 8).
+- startup meets its limit, but 894 ns at slow_cold is 194 ns over the 700 ns worst-corner
+  target of section 5. Each loop waits for the one that biases it, and three attempts did not
+  reach the target (`startup_budget`).
+- The lowest bandwidth, 630 MHz at slow_cold, meets its limit but not the 650 MHz worst-corner
+  target. It was 721 MHz with the array alone extracted. Drawing the load took the typ
+  bandwidth from 873 to 799 MHz (ac at typ with the array and the load extracted, the other
+  blocks as schematics), and the shorter X resistor that holds the gain window took about
+  7 MHz at slow_cold.
+- The common-mode path, -7.8 dB at fast_cold, meets its limit but not the -10 dB worst-corner
+  target. It read -11.3 dB with every block as a schematic (`signoff sim signoff/pga.toml loop
+  --corner fast_cold --schematic`) and rose with the drawn load (section 12).
+- CROSSED_LINE
 
 ## 7. Mismatch statistics
 
@@ -242,65 +248,65 @@ open and closed, the transconductor at each of the 16 codes, and the load with t
 comparator and sampling switches on OUT, with gm2's gate short open and closed. gm2 and gm3
 keep the high-pass corners of their coupling. From these the model builds gain, phase and
 pole positions per code, the input-referred noise from the blocks' noise currents at 200 MHz,
-the trim DAC's step and range from its bit currents and the output's DC conductance, and the
-comparator's offset and noise (an estimate from .noise at its balanced point, integrated to
-1 GHz, because ngspice's devices are silent in transient). The model bench (`benches/model.sh`,
-the `model` bench of `signoff/pga.toml`) runs the blocks, then the whole channel's ac at the
-top code, and prints the model's figures beside the transistors'.
+and the trim's step and range. The trim's codes take their shape from the DAC's bit currents
+into the output's DC conductance and their span from the whole channel's output at codes 0 and
+63, so the DAC counts as the amplifier wires it. The comparator's decision noise is an estimate
+from .noise at its balanced point with the clock high, integrated to 1 GHz, because ngspice's
+devices are silent in transient. The model bench (`benches/model.sh`, the `model` bench of
+`signoff/pga.toml`) runs the blocks, then the whole channel's ac at the top code, and prints
+the model's figures beside the transistors'.
 
 The model's figures at each corner are listed in the following table, from the model bench of
-the final `signoff run signoff/pga.toml` (extracted array, other blocks schematic). The
-transistors' lowest bandwidth and phase spread over the 16 codes are the ac bench's in the same
-run.
+the run of section 6 (every block extracted). The transistors' lowest bandwidth and phase spread
+over the 16 codes are the ac bench's in the same run.
 
 | figure | typ | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|
-| top-code gain, model / transistors (dB) | 27.24 / 27.26 | 27.85 / 27.88 | 26.81 / 26.89 | 27.34 / 27.35 |
-| gain_error_db, model_agreement row (≤ 0.5 dB) | 0.021 | 0.032 | 0.073 | 0.015 |
-| bottom-code gain, model / ac bench (dB) | 1.22 / 1.24 | 1.83 / 1.86 | 0.79 / 0.87 | 1.32 / 1.33 |
-| top-code bandwidth, model / transistors (MHz) | 891 / 898 | 744 / 729 | 776 / 766 | 951 / 984 |
-| lowest bandwidth over the codes, model / ac bench (MHz) | 891 / 887 | 744 / 721 | 776 / 762 | 950 / 982 |
-| phase spread at 400 MHz, model / ac bench (°) | 0.027 / 0.012 | 0.032 / 0.016 | 0.031 / 0.006 | 0.024 / 0.018 |
-| top-code phase at 400 MHz, model / transistors (°) | 138.01 / 138.03 | 127.09 / 127.23 | 130.99 / 131.83 | 141.89 / 141.91 |
-| X and OUT pole pair, natural frequency (MHz) and ζ | 821, 0.65 | 676, 0.63 | 739, 0.67 | 879, 0.66 |
-| input pole and coupling pole (MHz) | 3820, 4.2 | 3765, 2.8 | 3776, 3.6 | 3871, 5.5 |
-| input noise at 200 MHz, model / noise bench (nV/√Hz) | 1.61 / 1.69 | 1.57 / 1.65 | 1.86 / 1.94 | 1.43 / 1.52 |
-| trim step at the input (mV) | 0.283 | 0.206 | 0.279 | 0.293 |
-| trim range at the input (mV) | -9.01 to +8.73 | -6.56 to +6.35 | -8.70 to +8.44 | -9.34 to +9.05 |
-| comparator offset, noise estimate (mV) | 0.001, 4.43 | 0.001, 4.29 | 0.001, 4.52 | 0.001, 4.16 |
+| top-code gain, model / transistors (dB) | 26.94 / 27.03 | 27.54 / 27.62 | 26.49 / 26.57 | 27.22 / 27.23 |
+| gain_error_db, model_agreement row (≤ 0.5 dB) | 0.095 | 0.080 | 0.085 | 0.009 |
+| bottom-code gain, model / ac bench (dB) | 0.92 / 1.02 | 1.52 / 1.60 | 0.47 / 0.55 | 1.20 / 1.22 |
+| top-code bandwidth, model / transistors (MHz) | 753 / 759 | 648 / 631 | 698 / 681 | 819 / 821 |
+| lowest bandwidth over the codes, model / ac bench (MHz) | 753 / 752 | 648 / 630 | 698 / 675 | 819 / 818 |
+| phase spread at 400 MHz, model / ac bench (°) | 0.027 / 0.066 | 0.033 / 0.043 | 0.031 / 0.006 | 0.024 / 0.060 |
+| top-code phase at 400 MHz, model / transistors (°) | 129.68 / 130.33 | 119.05 / 119.01 | 125.38 / 125.30 | 134.93 / 133.96 |
+| X and OUT pole pair, natural frequency (MHz) and ζ | 731, 0.68 | 618, 0.67 | 693, 0.70 | 792, 0.69 |
+| input pole and coupling pole (MHz) | 3375, 4.2 | 3324, 2.8 | 3331, 3.6 | 3424, 5.4 |
+| input noise at 200 MHz, model / noise bench (nV/√Hz) | 1.64 / 1.74 | 1.60 / 1.69 | 1.90 / 2.00 | 1.46 / 1.59 |
+| trim step at the input (mV) | 0.537 | 0.409 | 0.493 | 0.591 |
+| trim range at the input (mV) | -16.59 to +16.12 | -12.45 to +12.06 | -12.74 to +12.54 | -18.80 to +18.22 |
+| channel span over the block runs' span | 0.935 | 0.969 | 0.949 | 0.967 |
+| comparator decision noise estimate (mV rms) | 4.35 | 4.15 | 4.44 | 4.07 |
 
-The model's phase spread is 1.3 to 5 times the transistors', because a lumped
-conductance and capacitance per code leave out part of the array's small per-code difference,
-but it stays below 0.04° at every corner. The top-code figures agree closely, and the model
-bears out the gain window, the bandwidth and the noise.
+The model's phase spread and the ac bench's lie between 0.006° and 0.066° and differ by up to
+five times either way, because a lumped conductance and capacitance per code leave out part of
+the array's small per-code difference. The top-code figures agree closely, and the model bears
+out the gain window, the bandwidth and the noise.
 
-The model's pole pair at X and OUT is the damping figure that the design quotes. The loop
-bench's formula reads 0.42 to 0.48 on the extracted array because it keeps only g_X·C_OUT of the
-damping term.
+The calibration replay runs in the model bench at every corner. It draws 10,000 output offsets
+at mid-scale trim and 10,000 comparator offsets with a fixed seed from the spreads of ten
+fixed-seed mismatch samples at the same corner, taken on the corner's mismatch model sections
+(`benches/model_output_offset.spice`, the load with the trim DAC, comparator and sampling
+switches with X held, and the comparator deck of the model), and runs the SAR of the
+calibration logic decision by decision, with a fresh sample of the decision noise at every
+comparison. The inputs and results are listed in the following table. The reach of the trim is
+the distance from the mean output offset to the nearer end of the offsets that the codes can
+null, in sigma of the output offset.
 
-The calibration replay (`make replay`) takes the model at typ, draws 10,000 output offsets at
-mid-scale trim and 10,000 comparator offsets with a fixed seed from the spreads of two
-10-sample mismatch runs at typ, and runs the SAR of the calibration logic decision by decision,
-with a fresh sample of the decision noise at every comparison. The amplifier's output offset
-comes from `benches/common_mode_dc.sp` (top code, trim at mid-scale) and the comparator's from
-`benches/block_comparator.sp`, both on the schematic, whose DC levels the C-only extraction does
-not change. The inputs and results are listed in the following table.
+| figure | typ | slow_cold | slow_hot | fast_cold |
+|---|---|---|---|---|
+| output offset at mid-scale trim, mean and sigma (mV) | 4.9, 41.2 | 1.5, 42.5 | 0.6, 34.0 | 6.8, 46.8 |
+| comparator offset, mean and sigma (mV) | -3.70, 2.71 | -3.07, 2.35 | -3.49, 2.56 | -3.92, 2.89 |
+| decision noise, comparator and OUT together (mV rms) | 4.39 | 4.18 | 4.48 | 4.10 |
+| reach of the trim (sigma, at least 4) | 8.8 | 6.8 | 7.8 | 9.1 |
+| residual at the input, 50th, 90th, 99th, 99.9th percentile (mV) | 0.42, 0.77, 1.05, 1.20 | 0.32, 0.61, 0.83, 1.01 | 0.36, 0.71, 0.97, 1.12 | 0.46, 0.81, 1.08, 1.28 |
+| largest residual, calibration_residual row (mV) | 1.32 | 1.26 | 1.32 | 1.49 |
+| residuals above the 2 mV limit, codes at 0 or 63 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
 
-| figure | value |
-|---|---|
-| output offset at mid-scale trim, mean and sigma | 12.5 mV, 56.7 mV (0.54 mV and 2.47 mV at the input) |
-| comparator offset, mean and sigma | 0.66 mV, 3.69 mV |
-| decision noise, comparator estimate and OUT together | 4.48 mV rms |
-| trim step at the input | 0.283 mV |
-| trim range at the input | -9.01 mV to +8.73 mV |
-| residual offset at the input, 50th, 90th, 99th, 99.9th percentile | 0.186, 0.452, 0.695, 0.911 mV |
-| largest residual | 1.04 mV |
-| residuals above the 2 mV limit | 0 of 10,000 |
-| final codes at 0 or 63 | 6 of 10,000 |
-
-With the first DAC, 86 µA of full scale or 2.9 sigma of the output offset, the same replay
-left 3 of 10,000 above 2 mV, all at a rail code, and the full scale was raised to 109 µA
-(3.6 sigma).
+The comparator's offsets have a mean near -3.5 mV at every corner, of which -1.1 mV is the
+nominal extracted comparator's own at typ. The largest residual is set by the
+trim step, about 0.5 mV at the input, with the decision noise. With the earlier DAC of 109 µA
+full scale, the replay at every corner reached only about 2.5 sigma at fast_cold and left up to
+13 of 10,000 residuals above 2 mV, which led to the wider DAC (DR29).
 
 ## 9. Range error (model)
 
@@ -327,7 +333,8 @@ at most 0.28 nm over the five samples against 0.04 nm without it.
 `make linearity` drives the amplifier alone at the top code with a 100 MHz tone stepped
 through five levels from 3 mV to 15.2 mV differential peak at the source, with the trim at
 mid-scale, the short open and the comparator idle. Its results are listed in the following
-table (schematic array, circuits of commit 831dec7, the final design).
+table. They come from the channel of commit 831dec7, with every block as a schematic, before
+the blocks were drawn and the X resistor and trim DAC changed, and have not been repeated.
 
 | corner | output at -40 dBc HD3, differential peak | HD3 at the 3 mV level |
 |---|---|---|
@@ -351,41 +358,85 @@ the following table with the short's resistance.
 
 | corner | PMOS short, NMOS short | leak with both shorts closed | largest tone, differential peak |
 |---|---|---|---|
-| typ | 35.9 Ω, 30.8 Ω | -35.9 dB | 62 mV |
-| slow_cold | 39.7 Ω, 39.5 Ω | -34.6 dB | 54 mV |
-| slow_hot | 32.8 Ω, 35.6 Ω | -38.3 dB | 82 mV |
-| fast_cold | 40.3 Ω, 26.5 Ω | -33.6 dB | 48 mV |
+| typ | 35.9 Ω, 30.8 Ω | -36.6 dB | 67 mV |
+| slow_cold | 39.7 Ω, 39.5 Ω | -35.1 dB | 57 mV |
+| slow_hot | 32.8 Ω, 35.6 Ω | -38.9 dB | 88 mV |
+| fast_cold | 40.3 Ω, 26.5 Ω | -34.0 dB | 50 mV |
 | ff, 1.32 V, -20 °C, wcs (crossed) | 51.5 Ω (PMOS) | -27.2 dB | 23 mV |
 | fs, 1.2 V, 27 °C (crossed) | 56.3 Ω (PMOS) | -35.1 dB | 57 mV |
 
-The figures at the four corners come from the model bench of the final sign-off run (extracted
-array).
-
-The short's resistances at the four corners are from `make short-resistance` (schematic) and
-those at the crossings from `make crossed`. The PMOS short is sized for 40 Ω at slow_cold and
-reaches 40.3 Ω at fast_cold and 51.5 Ω and 56.3 Ω at the two crossings, where the tolerated
-tone is lowest. The crossings are hand runs of the model bench with the kit's corner libraries
-in its header (commit bc28588, before the trim DAC's full scale was raised, which does not
-change the leak). The transistor-level check, `make tone-calibration` (a 1 mV tone through
-calibration, schematic array, 4 pF coupling, same commit), gave final code 31 with and without
-the tone at typ and at slow_cold.
+The leak and the largest tone at the four corners come from the model bench of the run of
+section 6 (every block extracted). The short's resistances at the four corners are from
+`make short-resistance` on the extracted input network. The two crossings are hand runs of the
+model bench on the design of commit bc28588, with the array alone extracted, and have not been
+repeated on the drawn blocks. The PMOS short is sized for 40 Ω at slow_cold and reaches 40.3 Ω at
+fast_cold and 51.5 Ω and 56.3 Ω at the two crossings, where the tolerated tone is lowest. The
+transistor-level check, `make tone-calibration` (a 1 mV tone through calibration, schematic
+blocks, same commit), gave final code 31 with and without the tone at typ and at slow_cold.
 
 ## 12. Layout
 
-The transconductor is the only drawn block. It measures 110.4 µm by 96.3 µm (10,632 µm²)
-with its segment drivers and trunks, and 86.4 µm by 90.0 µm for the units alone
-(`make layout`). The bias, input network, load, trim DAC, comparator and calibration logic
-are not drawn, so no area is given for them or for the channel.
+Each analog block is drawn by one short KLayout script in `layout/`, which places the kit's
+PCells one at a time, and the kit's standard cells where the schematic uses them, and draws its
+straps by coordinates. Two small modules hold what the scripts share: `layout/draw.py` (shapes,
+vias, labels and kit cells) and `layout/unit_cell.py` (the split-gate unit, drawn once for the
+array and for gm3). `make layout` builds every block's GDS in `build/layout/`, and its picture
+and the floorplan in `doc/plots/`. No GDS or extracted netlist is committed.
 
-`layout/transconductor.py` places the kit's PCells in 16 columns by 10 rows at a pitch of
-5.4 µm by 9.0 µm. The unit is drawn once as its forward half, and the inverted half is that
-drawing mirrored about the cell's vertical axis. xp and xn run as a pair of Metal3 stripes
-over every column, and each row carries on Metal4 only the enable lines of its own segments.
-Poly lines tied to the rails stand beside the outer columns as dummies and form no device.
-The placement map is given in the following table, with row 9 at the top. F is an
-always-forward unit and a number is a segment of the code table. Each segment of even size
-and the always-forward group are point-symmetric about the centre, and the centroids of the
-odd segments lie within 0.71 unit pitch of it.
+The blocks are listed in the following table. Each passes the kit's DRC deck with no violation
+and matches its schematic in LVS (`signoff run signoff/amplifier.toml`, the run of section 6).
+The LVS count is the schematic's devices after parallel devices and series resistors are merged.
+The drawn count is the transistors of the extracted netlist, finger by finger where a device
+is drawn as fingers, with the dummies that have every terminal on one rail. The wiring is the
+extracted capacitance of the block's nets.
+
+| block | size | area | devices, LVS | transistors drawn | wiring | matching |
+|---|---|---|---|---|---|---|
+| transconductor | 110.4 × 96.3 µm | 10,632 µm² | 1980 | 1980 | 3546 fF | segments common-centroid about the array's centre, unit halves mirrored, equal coupling of each gate net to xp and xn |
+| load | 130.3 × 100.2 µm | 13,053 µm² | 148 | 239 | 648 fF | p and n sides mirrored about the axis between xp and xn, gm3 as five array units, amplifier input pairs in A B B A halves, X resistor folded point-symmetric |
+| input_network | 106.2 × 118.2 µm | 12,553 µm² | 12 | 58 | 229 fF | four capacitors as two mirrored pairs, each short split into two halves turned 180° |
+| trim_dac | 61.3 × 47.2 µm | 2,890 µm² | 39 | 174, 44 dummies | 309 fF | sources, reference and sinks in one common-centroid array with a ring of dummies, each bit's centroid within one pitch of the centre |
+| comparator | 10.4 × 19.1 µm | 199 µm² | 23 | 30, 4 dummies | 23 fF | input pair as a cross-coupled quad with dummies, latch halves mirrored |
+| bias | 63.7 × 64.8 µm | 4,128 µm² | 13 | 31 | 185 fF | core as a 3 × 3 common centroid with the reference device in the middle, mirror devices side by side, start-up apart |
+
+The blocks take 43,455 µm² together. In the floorplan (`doc/plots/floorplan.png`) the input
+network stands at the left, the array in the middle with the gate nets entering from the left
+and X leaving to the right, the load to the right of the array, the trim DAC and the comparator
+beside the load's outputs and the bias below, 10 µm apart, in 438 µm by 193 µm. Until the
+assembly is drawn, the amplifier's top level carries wire estimates of 0.2 fF per µm of the
+routes that the floorplan implies, listed in the following table.
+
+| nets | route | estimate |
+|---|---|---|
+| gp_n, gp_p, gn_n, gn_p | 60 µm each | 12 fF each |
+| xp, xn | 40 µm each | 8 fF each |
+| outp, outn, to the comparator and the pins | 60 µm each | 12 fF each |
+| bias_n, bias_p | 150 µm each | 30 fF each |
+| cm_bias, from the OUT loop's amplifier to gm2's gate resistors | 80 µm | 16 fF |
+
+The extracted wiring of the signal nets is listed in the following table, per block, to ground
+and to other nets together.
+
+| net | array | load | input network | trim DAC | comparator |
+|---|---|---|---|---|---|
+| xp, xn | 527, 524 fF | 44, 42 fF | | | |
+| outp, outn | | 6.8, 6.8 fF | | 19.3, 19.3 fF | 2.7, 2.7 fF |
+| gp_n, gp_p | 237, 268 fF | | 68, 51 fF | | |
+| gn_n, gn_p | 204, 211 fF | | 68, 51 fF | | |
+
+The input network's n gate nets carry 17 fF more than its p gate nets because the PMOS short is
+wider than the NMOS short, and 21 fF of each n net is side coupling between the PMOS short's
+interleaved strips, which the schematic's devices do not carry.
+
+The array places the kit's PCells in 16 columns by 10 rows at a pitch of 5.4 µm by 9.0 µm.
+The unit is drawn once as its forward half, and the inverted half is that drawing mirrored
+about the cell's vertical axis. xp and xn run as a pair of Metal3 stripes over every column,
+and each row carries on Metal4 only the enable lines of its own segments. Poly lines tied to
+the rails stand beside the outer columns as dummies and form no device. The placement map is
+given in the following table, with row 9 at the top. F is an always-forward unit and a number
+is a segment of the code table. Each segment of even size and the always-forward group are
+point-symmetric about the centre, and the centroids of the odd segments lie within 0.71 unit
+pitch of it.
 
 | row | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -400,18 +451,16 @@ odd segments lie within 0.71 unit pitch of it.
 | 1 | F | F | F | F | 15 | 15 | 15 | 15 | 15 | 15 | 15 | 15 | F | F | F | F |
 | 0 | F | F | F | F | F | F | F | F | F | F | F | F | F | F | F | F |
 
-The checks of the drawn array are listed in the following table. They come from `signoff run
-signoff/transconductor.toml` and from `make admittance` at typ on the extracted array.
+The checks of the drawn array are listed in the following table. They come from the run of
+section 6 and from `make admittance` at typ, with every block extracted. The gate-net figures
+are read at the array's pins, between the input network and the array.
 
 | item | value |
 |---|---|
-| DRC, kit deck | no violation |
-| LVS | 1980 devices and 23 ports match |
-| extracted wiring capacitance | 3545 fF, 200 to 270 fF per gate net |
 | gate-net coupling to xp less that to xn (gp_n, gp_p, gn_n, gn_p) | 0.87, 0.07, -0.23, 0.26 fF, bound 8 fF |
 | forward coupling C_ff into X | 0.45 fF, bound 4 fF |
 | gate-net capacitance at 400 MHz, code 0 (same order) | 374, 458, 363, 393 fF |
-| its change from code 0 to code 15 | -2.1, -4.2, +3.5, +3.2 fF |
+| its change from code 0 to code 15 | -4.4, -7.3, +5.2, +5.2 fF |
 
 ## 13. Plots
 

@@ -105,7 +105,7 @@ up to four runs at once beside other work on 8 cores).
 
 With the channel model, the flow and four planted faults in the configurations, `.ci/run` on a
 clean clone of commit 831dec7 took 22.7 min of wall time and 120.6 CPU-minutes (user 119.3,
-sys 1.3), within the 180 CPU-minutes of the architecture (section 6). Its analysis times are
+sys 1.3), within the 180 CPU-minutes that CI is held to. Its analysis times are
 listed below.
 
 | bench | typ | slow_cold | slow_hot | fast_cold |

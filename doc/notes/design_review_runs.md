@@ -15,7 +15,7 @@ schematic.
 | `trim-range` | `calibration.sp`, 10 samples at slow_cold and fast_cold | final trim code, never 0 or 63 | 80 min |
 | `mismatch-ac` | `ac.sp`, 5 samples at typ | gain_top_db, gain_bottom_db, phase_spread_deg and bandwidth_min_mhz of each sample | 19 min |
 | `linearity` | `linearity.sp` at typ and slow_cold | output amplitude (differential, peak) where HD3 of a 100 MHz tone reaches -40 dBc | 9 min |
-| `crossed` | the block benches, `ac.sp`, `loop.sp` and `startup.sp` at five crossed corners | each row against the specification's limit and the architecture's budget | 40 min |
+| `crossed` | the block benches, `ac.sp`, `loop.sp` and `startup.sp` at five crossed corners | each row against the specification's limit and the datasheet's design target | 40 min |
 
 Samples take the kit's mismatch libraries with seeds 1 to N.
 
@@ -45,7 +45,7 @@ the slow devices have the least gm.
 
 The rows and their bounds are a table in `measure/crossed.py`. Gain, bandwidth and phase come
 from the ac bench, stability from the loop bench and start-up from the startup bench, each held
-to the specification's limit and to the worst-corner target of the architecture (section 5).
+to the specification's limit and to the worst-corner design target of the datasheet (section 5).
 The block benches add the bias start-up (the start-up limit), the input short (40 Ω), the
 comparator's decision time (25 ns, half a clock period) and its wrong decisions (none). The trim
 DAC's full scale, step and DNL are printed without a bound.

@@ -1,7 +1,7 @@
 # Start-up against its 700 ns budget
 
 Start-up at slow_cold is 763 ns on the extracted array with the 3.1 kΩ X resistor, against the
-700 ns worst-corner budget of the architecture (section 5). The 1000 ns limit is met at every
+700 ns worst-corner target of the datasheet's design targets (section 5). The 1000 ns limit is met at every
 corner. Each loop settles only after the one that biases it: bias_n settles at 391 ns after the
 supply reaches 90 %, bias_p at 469 ns, the X common mode at 621 ns, cm_bias at 679 ns and the
 output difference at 763 ns (`signoff sim signoff/pga.toml startup --corner slow_cold`). The
@@ -23,3 +23,9 @@ shorter X common-mode settling together. Attempts 2 and 3 were not adopted, beca
 meets the budget and each moves a loop's margin (the OUT loop already has the lowest phase
 margin, at fast_cold). The budget is listed as out of reach in the pending list, with the
 limit met.
+
+With every block drawn and the release case added to the bench, the start-up row's figure is the
+release case's: 894 ns at slow_cold, against 751 ns for the supply ramp on the same design
+(`signoff run signoff/pga.toml`, every block extracted). The release starts the chain at the
+bias block's core, which the ramp has already started by the time the supply reaches 90 %, so
+the chain's whole length shows. The same three causes set it, and no further attempt was made.

@@ -11,5 +11,5 @@ Halving the bias resistors (about 8.5 kΩ) kept the gate nets' pole where it was
 (`m=2`, 8 µA of tail), so its unity-gain frequency into the doubled load is unchanged. Start-up
 is 726 ns at slow_cold and 462 ns at slow_hot, and the lowest loop margin is 60.7° at
 fast_cold (`loop` and `startup` benches, extracted array). The 726 ns meets the 1000 ns limit
-but stays 26 ns above the 700 ns worst-corner target of the architecture (section 5), where the
+but stays 26 ns above the 700 ns worst-corner target of the datasheet's design targets (section 5), where the
 output's differential settling is now the last to finish.
