@@ -11,7 +11,7 @@ plan DR20 to DR24, the calibration replay of the channel model DR25, and a revie
 signed-off channel DR26 to DR30. The results of DR1 to DR25 come from the ``signoff run`` of
 each configuration that ``.ci/run`` made on commit 831dec7, with the transconductor's extracted
 layout and the other blocks as schematics, unless a row says otherwise. The results of DR26 to
-DR30 come from the runs that ``.ci/run`` made on a clean clone of commit COMMIT, with every
+DR30 come from the runs that ``.ci/run`` made on a clean clone of commit 94bf212, with every
 block drawn and extracted, and from the hand runs that they name, on the same design. Runs
 that have not been made are marked as not run.
 
@@ -285,7 +285,8 @@ The findings and their present state are listed in the following table.
        two bias lines, and the sense divider's midpoint 21 fF. cm_gate was shortened to
        24.5 fF, its route became a top-level estimate, and the divider was halved.
      - ``signoff run signoff/amplifier.toml``: DRC and LVS of six blocks met, top-code gain
-       AMP_RANGE. ``signoff/pga.toml`` on every block extracted: lowest bandwidth 630 MHz at
+       27.03 dB at typ and 26.57 to 27.62 dB over the corners, SIGNOFF PASS. ``signoff/pga.toml``
+       on every block extracted: lowest bandwidth 630 MHz at
        slow_cold, phase margin 58.0° at fast_cold, common-mode path -7.8 dB at fast_cold,
        noise 2.00 nV/√Hz at slow_hot, all met.
    * - DR27
@@ -322,7 +323,7 @@ The findings and their present state are listed in the following table.
        the samples' comparator offset mean and sigma.
      - model bench at the four corners: reach 6.8 to 9.1 sigma, largest residual 1.26 to
        1.49 mV, none above 2 mV, no code at a rail. ``make trim-range`` at slow_cold and
-       fast_cold: TRIM_RANGE.
+       fast_cold: final codes 23 to 35 and 26 to 34 over ten samples each, never 0 or 63.
    * - DR30
      - The gain window kept only 0.14 dB at slow_cold, and drawing the load moves C_X and C_OUT.
      - risks gain_bottom once the load is extracted
@@ -330,21 +331,20 @@ The findings and their present state are listed in the following table.
        lowers the gain at every corner, most at slow_cold.
      - ``ac`` with every block extracted: top-code gain 26.57 dB at slow_hot (0.57 dB margin)
        and bottom-code gain 1.60 dB at slow_cold (0.40 dB margin), met with 0.3 dB at every
-       corner. ``make crossed``: CROSSED_SUMMARY
+       corner. ``make crossed``: the fast_low_hot crossing misses both gain rows (25.69 and
+       -0.33 dB), which the resistor cannot mend without the four corners' margins
+       (``gain_window_crossed`` in the pending list). The other crossings hold both rows.
 
 2. Crossed corners
 ==================
 
 Each block's shortest bench was run once outside CI at the crossings of the specification's
-supply, temperature and process ranges (``make crossed``, extracted array, with the X resistor
-at 1.8 kΩ). After the resistor was lengthened to 3.1 kΩ the top-code gain was run again at
-every crossing (``benches/ac_top.sp``) and both gain rows at the two extremes
-(``benches/ac.sp``), through ``benches/run_corner.sh`` with the extracted array. The locked
-corners are unchanged. The crossings are listed in the following table with their
-misses. Every other row of the 95 judged passed: gain, bandwidth and phase (ac), phase margin
-and common-mode path (loop), start-up, bias start-up, input short, comparator decisions and
-the trim DAC's figures, each against the specification's limit and the datasheet's
-worst-corner target.
+supply, temperature and process ranges (``make crossed``, every block extracted, the design of
+commit 94bf212). The locked corners are unchanged. The crossings are listed in the following
+table with their misses against the specification's limits and the datasheet's worst-corner
+design targets. Every other row of the 95 judged passed: gain, bandwidth and phase (ac), phase
+margin and common-mode path (loop), start-up, bias start-up, input short, comparator decisions
+and the trim DAC's figures.
 
 .. list-table::
    :header-rows: 1
@@ -356,34 +356,32 @@ worst-corner target.
      - action
    * - fast_low_hot
      - ff, 1.08 V, 85 °C, bcs
-     - with the 1.8 kΩ X resistor, top-code gain 25.90 dB and bottom-code gain -0.12 dB,
-       both rows missed. Bandwidth 926 MHz, phase spread 0.016°, margin 66.8°, start-up 218 ns.
-     - Mended. The X resistor was lengthened to 3.1 kΩ, which raises the loop gain by about
-       10 %: 26.18 dB and 0.16 dB here, 27.89 dB and 1.87 dB at slow_cold, and 26.18 to
-       27.89 dB at the top code over every corner and crossing, so both rows hold with 0.13 dB
-       of margin or more.
+     - top-code gain 25.69 dB and bottom-code gain -0.33 dB, both rows missed. Bandwidth
+       827 MHz, phase spread 0.012°, margin 67.1°.
+     - Not mended. The X resistor moves this crossing together with the bottom code at
+       slow_cold, and the design keeps 0.3 dB on both gain rows at the four corners (DR30).
+       Listed as ``gain_window_crossed`` in the pending list.
    * - slow_cold_bcs
      - ss, 1.08 V, -20 °C, bcs
-     - every row met: gain 26.86 and 0.84 dB, 833 MHz, 64.9°, start-up 383 ns (27.32 dB at
-       the top code with the 3.1 kΩ resistor)
+     - gain 26.95 and 0.94 dB, 736 MHz, 65.5°. Common-mode path -8.5 dB, over the -10 dB
+       target and within the -6 dB limit.
      - none
    * - fast_cold_wcs
      - ff, 1.32 V, -20 °C, wcs
-     - rows met (gain 27.41 and 1.39 dB, 791 MHz, 60.0°, start-up 519 ns, and 27.71 dB at the
-       top code with the 3.1 kΩ resistor). The input short's
-       PMOS reaches 51.5 Ω against the 40 Ω target of DR7.
-     - Not widened, because the switch's capacitance would load the gate nets at every code.
-       The channel model at this crossing puts the leak through both closed shorts at
-       -27.2 dB, so a 23 mV tone moves the trimmed offset by 1 mV (DR7).
+     - gain 27.61 and 1.60 dB, 690 MHz, 57.9°. Common-mode path -7.1 dB (target missed),
+       start-up 931 ns (700 ns target missed, limit met). The input short's PMOS reaches 51.5 Ω
+       against the 40 Ω target of DR7.
+     - The short is not widened, because its capacitance would load the gate nets at every
+       code. The channel model at this crossing puts the leak through both closed shorts at
+       -27.2 dB (design of commit bc28588), so a 23 mV tone moves the trimmed offset by 1 mV.
    * - slow_fast
      - sf, 1.20 V, 27 °C, typ
-     - every row met: gain 26.85 and 0.83 dB, 883 MHz, 66.1°, start-up 384 ns (27.14 dB at
-       the top code with the 3.1 kΩ resistor)
+     - gain 26.96 and 0.95 dB, 766 MHz, 65.3°. Common-mode path -8.6 dB and start-up 702 ns,
+       both over their targets and within their limits.
      - none
    * - fast_slow
      - fs, 1.20 V, 27 °C, typ
-     - rows met (gain 27.09 and 1.07 dB, 852 MHz, 66.7°, start-up 243 ns, and 27.40 dB at the
-       top code with the 3.1 kΩ resistor). The input short's
-       PMOS reaches 56.3 Ω against the 40 Ω target of DR7.
-     - As for fast_cold_wcs. The model puts the leak at -35.1 dB, so a 57 mV tone moves the
-       trimmed offset by 1 mV.
+     - gain 27.12 and 1.11 dB, 744 MHz, 65.3°. Common-mode path -8.9 dB (target missed). The
+       input short's PMOS reaches 56.3 Ω against the 40 Ω target of DR7.
+     - As for fast_cold_wcs. The model puts the leak at -35.1 dB (commit bc28588), so a 57 mV
+       tone moves the trimmed offset by 1 mV.

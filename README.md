@@ -33,7 +33,7 @@ only). The nets between the blocks carry wire estimates from the floorplan. The 
 43,454 µm² in a floorplan of 438 µm by 193 µm.
 
 The main figures are listed in the following table. They were printed by the `signoff run` of
-`signoff/pga.toml` that `.ci/run` made on a clean clone of commit COMMIT, with every block
+`signoff/pga.toml` that `.ci/run` made on a clean clone of commit 94bf212, with every block
 extracted, at typ (tt, 1.2 V, 27 °C), slow_cold and slow_hot (ss, 1.08 V, -20 °C and 85 °C, wcs
 passives) and fast_cold (ff, 1.32 V, -20 °C, bcs passives). Both configurations ended SIGNOFF
 PASS. The datasheet (`doc/datasheet.md`, section 6) gives every row with its margin.
@@ -49,8 +49,9 @@ PASS. The datasheet (`doc/datasheet.md`, section 6) gives every row with its mar
 | power | ≤ 14 mW | 8.10 mW, typ | channel |
 
 The start-up settles within its 1000 ns limit (894 ns at slow_cold), but not within the
-700 ns worst-corner target of the datasheet's design targets, which stands in
-`signoff/pending` with its attempts.
+700 ns worst-corner target of the datasheet's design targets. At the crossing of the fast
+process with the low supply and the hot end (`make crossed`), the gain misses both gain rows.
+Both stand in `signoff/pending` with their attempts.
 
 ## 2. Use
 

@@ -87,9 +87,10 @@ taken at the falling edge of clk, MSB first. done rises with the LSB, the short 
 gate short are released with it, and the gain pins take over.
 
 The timing is listed in the following table for enable 1 ns after a rising clk edge at
-20 MHz, close to the worst phase. Times are from `signoff sim signoff/pga.toml calibration --corner
-typ --samples 0` (commit 5ad08b8, extracted array, unchanged by the later design changes, whose final sign-off run gives done at 424.25 to 424.28 ns at the four corners), read at mid-supply on the comparator
-clock and on done.
+20 MHz, close to the worst phase. Times are from `signoff sim signoff/pga.toml calibration
+--corner typ --samples 0` on commit 5ad08b8 with the array extracted, read at mid-supply on the
+comparator clock and on done. The run of section 6, with every block drawn, gives done at
+424.25 to 424.28 ns at the four corners.
 
 | event | clk edge | time after enable |
 |---|---|---|
@@ -137,15 +138,15 @@ bounds that the design reviews set, and that the hand runs check, follow in the 
 The figures are listed in the following table against every row of the specification's
 limits and the project's own calibration row. They come from the `signoff run` of each
 configuration, `signoff/pga.toml` and `signoff/amplifier.toml`, made by `.ci/run` on a clean
-clone of commit COMMIT, with every block simulated from its extracted layout (capacitance only).
-The corners are typ (tt, 1.2 V, 27 °C), slow_cold and slow_hot (ss, 1.08 V, -20 °C and 85 °C,
+clone of commit 94bf212, with every block simulated from its extracted layout (capacitance
+only). The corners are typ (tt, 1.2 V, 27 °C), slow_cold and slow_hot (ss, 1.08 V, -20 °C and 85 °C,
 wcs passives) and fast_cold (ff, 1.32 V, -20 °C, bcs passives). The margin is the worst
 corner's distance from the limit, and a negative margin is a miss.
 
 | row | parameter | limit | typ | worst corner | margin | source |
 |---|---|---|---|---|---|---|
 | gain_top | gain, code 15, 100 MHz | ≥ 26 dB | 27.03 dB | 26.57 dB, slow_hot | 0.57 dB | extracted |
-| gain_top (amplifier) | as above, ac at code 15 alone | ≥ 26 dB | AMP_TYP | AMP_WORST | AMP_MARGIN | extracted |
+| gain_top (amplifier) | as above, ac at code 15 alone | ≥ 26 dB | 27.03 dB | 26.57 dB, slow_hot | 0.57 dB | extracted |
 | gain_bottom | gain, code 0, 100 MHz | 0 to 2 dB | 1.02 dB | 1.60 dB, slow_cold | 0.40 dB | extracted |
 | bandwidth | lowest -3 dB bandwidth over 16 codes | ≥ 600 MHz | 752 MHz | 630 MHz, slow_cold | 30 MHz | extracted |
 | phase | 400 MHz phase, largest distance from its mean over 16 codes | ≤ 3° | 0.066° | 0.066°, typ | 2.93° | extracted |
@@ -173,8 +174,10 @@ Both gain rows keep at least 0.3 dB at every corner: the bottom-code gain is low
 slow_hot (0.55 dB, 0.55 dB above its lower limit), and the top-code gain highest at slow_cold
 (27.62 dB). The start-up figure is the slower of the bench's two cases at every corner, which
 is the release of the reference from its zero-current state. The supply-ramp case settles in
-306 ns at typ and 751 ns at slow_cold. SWITCH_AND_DECISION Both configurations ended SIGNOFF
-PASS.
+306 ns at typ and 751 ns at slow_cold. The bench's bootstrapped sampling switch measures
+89.7 Ω at typ and at most 125.3 Ω (slow_hot) against its 250 Ω bound, and the slowest
+comparator decision during calibration is 1.02 ns (slow_hot). Both configurations ended
+SIGNOFF PASS.
 
 The logic's flow (`make flow`, the `flow` bench) places and routes the calibration logic with
 the kit's stock OpenROAD flow for ihp-sg13g2 at 20 MHz with a 5 % derate, early and late, and
@@ -215,28 +218,44 @@ The rows and targets that are not met are listed below, each with its entry in
 - The common-mode path, -7.8 dB at fast_cold, meets its limit but not the -10 dB worst-corner
   target. It read -11.3 dB with every block as a schematic (`signoff sim signoff/pga.toml loop
   --corner fast_cold --schematic`) and rose with the drawn load (section 12).
-- CROSSED_LINE
+- The fast_low_hot crossing (ff, 1.08 V, 85 °C, bcs passives) misses both gain rows, 25.69 dB
+  at the top code and -0.33 dB at the bottom code (`make crossed`, section 7). The X resistor
+  moves it together with the bottom code at slow_cold, so it stands in `signoff/pending`
+  (`gain_window_crossed`).
 
-## 7. Mismatch statistics
+## 7. Mismatch statistics and crossed corners
 
-All samples take the kit's mismatch libraries with fixed seeds 1 to N. The results are
-listed in the following table.
+All samples take the kit's mismatch libraries with fixed seeds 1 to N, and every run below has
+every block extracted unless it says otherwise. The results are listed in the following table.
 
-| run | netlist | samples | result |
-|---|---|---|---|
-| calibration bench of the final `signoff run signoff/pga.toml` | extracted array | 10 at typ | offset after trim 0.022 to 0.505 mV, before trim 0.34 to 6.08 mV, slowest decision 0.80 ns, every run done at 424.3 ns |
-| `make mismatch-ac` | extracted array | 5 at typ | top-code gain 26.87 to 27.34 dB, bottom-code gain 1.04 to 1.50 dB, phase spread 0.027° to 0.131°, lowest bandwidth 866 to 935 MHz |
-| `make replay`, output offset at mid-scale trim (`benches/common_mode_dc.sp`) | schematic | 10 at typ | -100.7 to +86.4 mV at the output, sigma 56.7 mV, 2.5 mV at the input |
-| `make replay`, comparator (`benches/block_comparator.sp`) | schematic | 10 at typ | offset -6.68 to +4.72 mV, sigma 3.69 mV |
-| `make mismatch-dc` | schematic | 10 at typ, slow_cold and fast_cold | X common-mode error -26.7 to +26.2 mV and OUT -29.6 to +48.9 mV against the nominal sample, bound ±50 mV |
-| `make trim-range` | schematic, 1.8 kΩ X resistor, 2 pF coupling, first DAC | 10 at slow_cold and fast_cold | final trim codes 1 to 43 (slow_cold) and 5 to 37 (fast_cold), never 0 or 63 |
+| run | samples | result |
+|---|---|---|
+| calibration bench of the run of section 6 | 10 at typ | offset after trim 0.137 to 0.531 mV, before trim 0.135 to 2.75 mV, slowest decision 0.61 ns, every run done at 424.3 ns |
+| model bench of the run of section 6, output offset at mid-scale trim | 10 at each corner | sigma 41.2, 42.5, 34.0 and 46.8 mV at the output (typ, slow_cold, slow_hot, fast_cold) |
+| model bench of the run of section 6, comparator | 10 at each corner | mean -3.07 to -3.92 mV, sigma 2.35 to 2.89 mV |
+| `make mismatch-ac` | 5 at typ | top-code gain 27.00 to 27.48 dB, bottom-code gain 0.58 to 1.75 dB, phase spread 0.014° to 0.236°, lowest bandwidth 717 to 741 MHz |
+| `make trim-range` | 10 at slow_cold and fast_cold | final trim codes 23 to 35 (slow_cold) and 26 to 34 (fast_cold), never 0 or 63 |
+| `make mismatch-dc`, schematic blocks of commit 831dec7 | 10 at typ, slow_cold and fast_cold | X common-mode error -26.7 to +26.2 mV and OUT -29.6 to +48.9 mV against the nominal sample, bound ±50 mV |
 
 The bottom code is the difference of 84 forward and 76 inverted units, so unit mismatch moves
-its gain most. The output offset is large against the first DAC's range, which the calibration
-replay of section 7 showed and which led to the wider DAC. The trim-range run was made on an
-earlier design (smaller coupling capacitors, shorter X resistor and the first DAC) and has not
-been repeated. The OUT common-mode error reaches 46.8 to 48.9 mV at the three corners, close
-to its bound.
+its gain most. The mismatch DC run was made before the blocks were drawn and has not been
+repeated. Its OUT common-mode error reached 46.8 to 48.9 mV at the three corners, close to its
+bound.
+
+Each block's shortest bench was run at the crossings of the specification's supply,
+temperature and process ranges (`make crossed`), every row against the specification's limit
+and the worst-corner design target of section 5. Of the 95 rows judged, 11 missed, listed in
+the following table. The other rows passed, among them bandwidth (at least 689 MHz), phase
+spread (at most 0.073°), phase margin (at least 57.9°) and the trim DAC's figures at every
+crossing.
+
+| crossing | process, supply, temperature, passives | missed rows |
+|---|---|---|
+| fast_low_hot | ff, 1.08 V, 85 °C, bcs | top-code gain 25.69 dB (limit 26 dB), bottom-code gain -0.33 dB (limit 0 dB) |
+| slow_cold_bcs | ss, 1.08 V, -20 °C, bcs | common-mode path -8.5 dB (target -10 dB) |
+| fast_cold_wcs | ff, 1.32 V, -20 °C, wcs | common-mode path -7.1 dB (target), input short 51.5 Ω (target 40 Ω), start-up 931 ns (target 700 ns, limit met) |
+| slow_fast | sf, 1.20 V, 27 °C, typ | common-mode path -8.6 dB (target), start-up 702 ns (target) |
+| fast_slow | fs, 1.20 V, 27 °C, typ | common-mode path -8.9 dB (target), input short 56.3 Ω (target) |
 
 ## 8. Channel model and calibration replay (model)
 
@@ -317,16 +336,16 @@ formula to the ac bench's spreads at the four corners and to the `make mismatch-
 
 | phase spread from | spread at 400 MHz | range error |
 |---|---|---|
-| ac bench, typ | 0.0118° | 0.025 nm |
-| ac bench, slow_cold | 0.0158° | 0.034 nm |
-| ac bench, slow_hot | 0.0062° | 0.013 nm |
-| ac bench, fast_cold | 0.0179° | 0.038 nm |
-| `make mismatch-ac`, 5 samples at typ | 0.027° to 0.131° | 0.058 to 0.283 nm |
+| ac bench, typ | 0.0663° | 0.143 nm |
+| ac bench, slow_cold | 0.0429° | 0.092 nm |
+| ac bench, slow_hot | 0.0063° | 0.014 nm |
+| ac bench, fast_cold | 0.0604° | 0.130 nm |
+| `make mismatch-ac`, 5 samples at typ | 0.014° to 0.236° | 0.030 to 0.508 nm |
 | the phase row's limit | 3° | 6.46 nm |
 
-The corners' spreads are those of the final sign-off run (extracted array) and the samples'
-those of `make mismatch-ac` on the same design (extracted array). Mismatch sets the range error,
-at most 0.28 nm over the five samples against 0.04 nm without it.
+The corners' spreads are those of the run of section 6 and the samples' those of
+`make mismatch-ac`, both with every block extracted. Mismatch sets the range error, at most
+0.51 nm over the five samples against 0.14 nm without it.
 
 ## 10. Linearity
 
@@ -399,7 +418,7 @@ extracted capacitance of the block's nets.
 | comparator | 10.4 × 19.1 µm | 199 µm² | 23 | 30, 4 dummies | 23 fF | input pair as a cross-coupled quad with dummies, latch halves mirrored |
 | bias | 63.7 × 64.8 µm | 4,128 µm² | 13 | 31 | 185 fF | core as a 3 × 3 common centroid with the reference device in the middle, mirror devices side by side, start-up apart |
 
-The blocks take 43,455 µm² together. In the floorplan (`doc/plots/floorplan.png`) the input
+The blocks take 43,454 µm² together. In the floorplan (`doc/plots/floorplan.png`) the input
 network stands at the left, the array in the middle with the gate nets entering from the left
 and X leaving to the right, the load to the right of the array, the trim DAC and the comparator
 beside the load's outputs and the bias below, 10 µm apart, in 438 µm by 193 µm. Until the
@@ -465,23 +484,18 @@ are read at the array's pins, between the input network and the array.
 ## 13. Plots
 
 The plots in `doc/plots/` are drawn by `doc/plots/make_plots.py` from the runs that `make plots`
-makes. These are the ac bench at each of the four corners and the calibration bench at typ with
-the nominal sample only, each a `signoff sim signoff/pga.toml` run with the transconductor's
-extracted layout (capacitance only) and the other blocks as schematics. The footnote of each
-plot names its runs and the commit they ran at. The plots are listed in the following table.
+makes, and by `doc/plots/layout_plot.py` from the GDS that `make layout` builds. The runs are
+the ac bench at each of the four corners and the calibration bench at typ with the nominal
+sample only, each a `signoff sim signoff/pga.toml` run with every block extracted. The
+footnote of each plot names its runs and the commit they ran at. The plots are listed in the
+following table.
 
 | plot | content | runs |
 |---|---|---|
 | `gain_phase.png` | gain and phase against frequency at the 16 codes, with the 100 MHz gain and 400 MHz phase frequencies marked | ac at typ and slow_cold |
 | `phase_codes.png` | phase at 400 MHz against the code, less the corner's mean over the 16 codes, with the ±3° limit and the ±1° stretch | ac at the four corners |
 | `calibration.png` | output difference, trim code and done from power-up to after the held code | calibration at typ |
-| `layout.png` | drawn layers of the transconductor array | `make layout` |
+| `layout_BLOCK.png` | drawn layers of each block | `make layout` |
+| `floorplan.png` | the blocks' outlines in the floorplan of section 12 | `make layout` |
 
-The runs behind the present plots (commit 831dec7) give the figures in the following table,
-which agree with the sign-off figures of section 5. The phase at 400 MHz falls from code 0 to
-code 15 by 0.006° at slow_hot and by 0.020° to 0.028° at the other corners.
-
-| corner | typ | slow_cold | slow_hot | fast_cold |
-|---|---|---|---|---|
-| phase spread at 400 MHz | 0.012° | 0.016° | 0.006° | 0.018° |
-| lowest bandwidth | 887 MHz, code 15 | 721 MHz, code 15 | 762 MHz, code 0 | 982 MHz, code 0 |
+PLOT_FIGURES
