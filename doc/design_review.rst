@@ -224,7 +224,8 @@ The findings and their present state are listed in the following table.
      - ``signoff run signoff/transconductor.toml``: no DRC violation, LVS match of 1980
        devices and 23 ports, top-code gain 26.89 dB (slow_hot) to 27.88 dB (slow_cold), 27.26 dB
        at typ. The row stays open because the other five blocks have no layout, which is by
-       design until every row stands.
+       design until every row stands. With every block drawn the configuration is
+       ``signoff/amplifier.toml``, on a new locked limits file, and ends SIGNOFF PASS (DR26).
    * - DR21
      - The planted fault patched the transconductor's schematic, which the extracted netlist
        no longer reaches.
@@ -237,7 +238,11 @@ The findings and their present state are listed in the following table.
        capacitors drawn at 5.16 µm a side (input network) raise the input noise to 32.9 to
        46.2 nV/√Hz, caught by the noise row, and move the model's top-code gain from 27.24 to
        5.78 dB and its noise from 1.61 to 32.7 nV/√Hz at typ; a SAR that keeps the bit on a high decision (calibration logic) gives
-       6402 failures in the logic testbench.
+       6402 failures in the logic testbench. Once every block was drawn, the X resistor's slip
+       moved into the load's schematic and layout together, since LVS compares the length of
+       series resistors, and drops the top-code gain to 23.84 to 24.29 dB. The coupling
+       capacitor fault was withdrawn, because LVS compares capacitor sizes, and DR27 and DR28
+       plant the circuit slips that replace it.
    * - DR22
      - A ring of dummy units would add 672 transistors, which LVS does not drop and which
        cost 29 % more per Newton iteration.

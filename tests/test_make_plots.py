@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from doc.plots.make_plots import CORNERS, PNGS, footnote, main, trim_code
+from doc.plots.make_plots import BLOCKS, CORNERS, PNGS, footnote, main, trim_code
 from measure.ac_figures import figures as ac_figures
 from measure.wrdata import DataError
 
@@ -33,7 +33,9 @@ def run_folder(runs, bench, corner, netlist="* transconductor, extracted by Magi
     folder = run / "spec" / bench / corner
     folder.mkdir(parents=True)
     (run / "netlists").mkdir()
-    (run / "netlists" / "transconductor.spice").write_text(netlist + ".subckt transconductor\n")
+    for block in BLOCKS:
+        text = netlist.replace("transconductor", block)
+        (run / "netlists" / f"{block}.spice").write_text(text + f".subckt {block}\n")
     (run / "commit").write_text(COMMIT + "\n")
     return folder
 
@@ -246,8 +248,8 @@ def test_missing_commit_fails(runs, tmp_path, capsys):
 
 
 def test_unlabelled_netlist_fails(runs, tmp_path, capsys):
-    netlist = runs / "calibration_typ" / "netlists" / "transconductor.spice"
-    netlist.write_text(".subckt transconductor\n")
+    netlist = runs / "calibration_typ" / "netlists" / "load.spice"
+    netlist.write_text(".subckt load\n")
     assert "does not say the netlist is extracted" in failure(runs, tmp_path, capsys)
 
 
@@ -261,15 +263,30 @@ def test_footnote_names_each_commit(runs):
     assert text.splitlines() == [
         "signoff sim signoff/pga.toml ac --corner C, one run for each C in "
         "typ, slow_cold, slow_hot, fast_cold",
-        "extracted transconductor, other blocks schematic, commit "
+        "every block extracted, commit "
         "0123abc (typ, slow_cold, fast_cold) and fedc987+changes (slow_hot)",
     ]
 
 
 def test_footnote_of_a_schematic_run(runs):
     netlists = runs / "calibration_typ" / "netlists"
-    (netlists / "transconductor.spice").rename(netlists / "transconductor.schematic.spice")
+    for block in BLOCKS:
+        (netlists / f"{block}.spice").rename(netlists / f"{block}.schematic.spice")
     assert footnote(runs, "calibration", ["typ"], " --samples 0").splitlines() == [
         "signoff sim signoff/pga.toml calibration --corner typ --samples 0",
         "schematic, commit 0123abc",
     ]
+
+
+def test_footnote_of_a_run_with_some_blocks_drawn(runs):
+    netlists = runs / "calibration_typ" / "netlists"
+    for block in ("load", "bias"):
+        (netlists / f"{block}.spice").rename(netlists / f"{block}.schematic.spice")
+    assert footnote(runs, "calibration", ["typ"], " --samples 0").splitlines()[1] == (
+        "extracted input_network, transconductor, trim_dac, comparator, other blocks "
+        "schematic, commit 0123abc")
+
+
+def test_missing_block_netlist_fails(runs, tmp_path, capsys):
+    (runs / "calibration_typ" / "netlists" / "trim_dac.spice").unlink()
+    assert "no trim_dac netlist" in failure(runs, tmp_path, capsys)

@@ -15,7 +15,7 @@ import matplotlib.pyplot as plt
 from matplotlib.collections import PolyCollection
 from matplotlib.patches import Rectangle
 
-BLOCKS = ["input_network", "transconductor", "load", "trim_dac", "comparator", "bias"]
+from doc.plots.make_plots import BLOCKS
 
 # drawn layers, bottom first
 LAYERS = [

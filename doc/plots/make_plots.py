@@ -28,6 +28,7 @@ from measure.wrdata import DataError, Response, read, read_text
 HERE            = Path(__file__).resolve().parent
 CONFIG          = "signoff/pga.toml"
 CORNERS         = ["typ", "slow_cold", "slow_hot", "fast_cold"]
+BLOCKS          = ["input_network", "transconductor", "load", "trim_dac", "comparator", "bias"]
 BANDWIDTH_WORST = "slow_cold"
 PHASE_LIMIT     = 3.0
 PHASE_STRETCH   = 1.0
@@ -53,18 +54,22 @@ def bench_folder(run, bench, corner):
 
 
 def netlist_kind(run):
-    """How the run simulated the transconductor, from its netlists folder."""
+    """Which blocks the run simulated as extracted, from its netlists folder."""
     netlists = Path(run) / "netlists"
-    extracted = netlists / "transconductor.spice"
-    schematic = netlists / "transconductor.schematic.spice"
-    if extracted.is_file():
-        first_line = read_text(extracted).partition("\n")[0]
-        if "extracted" not in first_line:
-            raise DataError(extracted, "first line does not say the netlist is extracted")
-        return "extracted transconductor, other blocks schematic"
-    if schematic.is_file():
+    extracted = []
+    for block in BLOCKS:
+        path = netlists / f"{block}.spice"
+        if path.is_file():
+            if "extracted" not in read_text(path).partition("\n")[0]:
+                raise DataError(path, "first line does not say the netlist is extracted")
+            extracted.append(block)
+        elif not (netlists / f"{block}.schematic.spice").is_file():
+            raise DataError(netlists, f"no {block} netlist")
+    if len(extracted) == len(BLOCKS):
+        return "every block extracted"
+    if not extracted:
         return "schematic"
-    raise DataError(netlists, "no transconductor netlist")
+    return f"extracted {', '.join(extracted)}, other blocks schematic"
 
 
 def commit(run):

@@ -498,4 +498,12 @@ following table.
 | `layout_BLOCK.png` | drawn layers of each block | `make layout` |
 | `floorplan.png` | the blocks' outlines in the floorplan of section 12 | `make layout` |
 
-PLOT_FIGURES
+The runs behind the present plots were made at commit a1d034d, whose circuits, layouts and
+benches are those of commit 94bf212, and give the figures of section 6, listed in the following
+table. The phase at 400 MHz rises from code 0 to code 15 by 0.002° at slow_hot and by 0.06° to
+0.094° at the other corners, and the lowest bandwidth is at code 0 but at slow_hot.
+
+| corner | typ | slow_cold | slow_hot | fast_cold |
+|---|---|---|---|---|
+| phase spread at 400 MHz | 0.066° | 0.043° | 0.006° | 0.060° |
+| lowest bandwidth | 752 MHz, code 0 | 630 MHz, code 0 | 675 MHz, code 15 | 818 MHz, code 0 |
