@@ -501,7 +501,8 @@ following table.
 The runs behind the present plots were made at commit a1d034d, whose circuits, layouts and
 benches are those of commit 94bf212, and give the figures of section 6, listed in the following
 table. The phase at 400 MHz rises from code 0 to code 15 by 0.002° at slow_hot and by 0.06° to
-0.094° at the other corners, and the lowest bandwidth is at code 0 but at slow_hot.
+0.094° at the other corners. The lowest bandwidth is at code 0 at every corner but slow_hot,
+where it is at code 15.
 
 | corner | typ | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|
