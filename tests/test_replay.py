@@ -98,3 +98,35 @@ def test_command_reads_run_logs(tmp_path, capsys):
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["residual_max_mv"]) == pytest.approx(0.6 / GAIN, rel=1e-4)
     assert float(printed["residual_over_limit"]) == 0
+
+
+def test_command_reads_named_logs_and_figure(tmp_path, capsys):
+    # Logs named directly, and the comparator's offset under its model-deck name
+    path = tmp_path / "blocks.json"
+    path.write_text(__import__("json").dumps(blocks()))
+    outputs, comparators = [], []
+    for k in range(3):
+        output = tmp_path / f"output_seed{k}.log"
+        output.write_text("out_diff_mv = 10.4\n")
+        comparator = tmp_path / f"comparator_seed{k}.log"
+        comparator.write_text("comparator_offset_mv = 2.0\ncomparator_noise_mv = 4.4\n")
+        outputs.append(str(output))
+        comparators.append(str(comparator))
+    assert replay.main([str(path), "--outputs", *outputs, "--comparators", *comparators,
+                        "--comparator-figure", "comparator_offset_mv", "--draws", "10"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["comparator_offset_mean_mv"]) == pytest.approx(2.0)
+    # the search nulls the output less the comparator offset, which leaves 1.4 mV
+    assert float(printed["residual_max_mv"]) == pytest.approx(1.4 / GAIN, rel=1e-4)
+
+
+def test_command_fails_on_the_wrong_comparator_figure(tmp_path, capsys):
+    path = tmp_path / "blocks.json"
+    path.write_text(__import__("json").dumps(blocks()))
+    logs = []
+    for k in range(3):
+        log = tmp_path / f"seed{k}.log"
+        log.write_text("out_diff_mv = 10.4\ncomparator_offset_mv = 2.0\n")
+        logs.append(str(log))
+    assert replay.main([str(path), "--outputs", *logs, "--comparators", *logs, "--draws", "10"]) == 1
+    assert "no 'offset_mv = ' line" in capsys.readouterr().err
