@@ -211,13 +211,14 @@ The rows and targets that are not met are listed below, each with its entry in
   target of section 5. Each loop waits for the one that biases it, and three attempts did not
   reach the target (`startup_budget`).
 - The lowest bandwidth, 630 MHz at slow_cold, meets its limit but not the 650 MHz worst-corner
-  target. It was 721 MHz with the array alone extracted. Drawing the load took the typ
-  bandwidth from 873 to 799 MHz (ac at typ with the array and the load extracted, the other
-  blocks as schematics), and the shorter X resistor that holds the gain window took about
-  7 MHz at slow_cold.
+  target. It was 721 MHz on the channel of commit 831dec7, with the array alone extracted.
+  Drawing the load took the typ bandwidth from 873 to 799 MHz (ac at typ with the array and
+  the load extracted, the other blocks as schematics), and the shorter X resistor that holds
+  the gain window took about 7 MHz at slow_cold.
 - The common-mode path, -7.8 dB at fast_cold, meets its limit but not the -10 dB worst-corner
   target. It read -11.3 dB with every block as a schematic (`signoff sim signoff/pga.toml loop
-  --corner fast_cold --schematic`) and rose with the drawn load (section 12).
+  --corner fast_cold --schematic`) and rose with the drawn load, as the design note on the OUT
+  common-mode loop margin after the load was drawn records.
 - The fast_low_hot crossing (ff, 1.08 V, 85 °C, bcs passives) misses both gain rows, 25.69 dB
   at the top code and -0.33 dB at the bottom code (`make crossed`, section 7). The X resistor
   moves it together with the bottom code at slow_cold, so it stands in `signoff/pending`
