@@ -119,3 +119,18 @@ listed below.
 
 The model bench takes 86 to 98 CPU-seconds a corner (`signoff sim`, one run at a time), the
 flow about 1.8 CPU-minutes, and the faults check of `signoff/pga.toml` 78 s of wall time.
+
+With every block drawn and extracted, the start-up bench's release case, the replay's twenty
+mismatch runs in each model bench and three planted faults, `.ci/run` on a clean clone of
+commit 89bb76c took 23.8 min of wall time and 134.6 CPU-minutes (user 132.6, sys 2.0), within
+the 180 CPU-minutes that CI is held to. The signoff run of `signoff/pga.toml` spent 853 s on its
+rows and 432 s on its faults, and that of `signoff/amplifier.toml` about 2 minutes, DRC and LVS
+of six blocks included. The analysis times of the longer benches are listed below.
+
+| bench | typ | slow_cold | slow_hot | fast_cold |
+|---|---|---|---|---|
+| ac, 16 codes | 102 s | 167 s | 112 s | 160 s |
+| noise | 29 s | 33 s | 27 s | 31 s |
+| loop | 42 s | 36 s | 41 s | 26 s |
+| calibration, 4 corners and 10 samples | 177 to 219 s | | | |
+| channel | 206 s | 224 s | 204 s | 207 s |
