@@ -62,8 +62,8 @@ done
   [ -n "$seed" ] && echo ".option seed=$seed"
   echo ".temp $temp"
   echo ".param vdd=$vdd"
-  tail -n +2 "$deck" | sed -e '/^\.include \$ROOT\/circuits\/\(bias\|input_network\|transconductor\|load\|trim_dac\|comparator\)\.spice/d' \
-                         -e "s|\$ROOT|$root|g"
+  tail -n +2 "$deck" | sed -e '/^\.include \$ROOT\/circuits\/channel\.spice/b' -e '/^\.include \$ROOT\/circuits\//d' |
+    sed "s|\$ROOT|$root|g"
 } > "$rundir/run.sp"
 
 cd "$rundir"
