@@ -4,10 +4,10 @@
 
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml, $(CONFIGS))
-CORNERS  := typ slow_cold slow_hot fast_cold
+CORNERS  := typ slow_cold slow_hot fast_cold fast_hot
 PYTHON   ?= python3
 
-.PHONY: all build channel check test signoff layout extracted admittance sweep tone-calibration short-resistance mismatch-dc clean
+.PHONY: all build channel check test signoff gds layout extracted admittance sweep tone-calibration short-resistance mismatch-dc clean
 
 all: channel
 
@@ -18,7 +18,8 @@ build: $(COSIM_VVP)
 # ---------------------------------------------------------------------------
 # whole channel at typ
 # ---------------------------------------------------------------------------
-channel: build
+# signoff/pga.toml simulates every block as extracted from its GDS.
+channel: build gds
 	signoff sim signoff/pga.toml channel --corner typ
 
 # ---------------------------------------------------------------------------
@@ -29,11 +30,14 @@ channel: build
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 BLOCKS       := transconductor load input_network trim_dac comparator bias
 
-layout:
+# gds: each block's GDS alone; layout: also its picture and the floorplan
+gds:
 	mkdir -p build/layout
 	@for block in $(BLOCKS); do \
 	    KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/$$block.py -rd out=build/layout/$$block.gds || exit 1; \
 	done
+
+layout: gds
 	$(PYTHON) -m doc.plots.layout_plot build/layout doc/plots
 
 # extracted blocks for the hand runs

@@ -7,12 +7,13 @@
 .option method=gear reltol=1e-4 klu
 
 * Every ac call repeats the operating point, once a code. Newton from zero
-* fails on the amplifier, so its first pass is skipped for gmin stepping,
-* which takes about 8 s at typ on KLU. Source stepping is faster at typ but
-* fails at code 0 at slow_cold, where ngspice then falls back to its
-* transient operating point. The first operating point is kept for the
-* switch probe.
-.option noopiter keepopinfo
+* fails on the amplifier, so its first pass is skipped for source stepping
+* alone: 207 Newton iterations at typ where gmin stepping takes 266, and the
+* bench in about half the time. The source nodes of the disabled pairs
+* float, which made source stepping fail at code 0 at slow_cold, so every
+* node gets a 1 TOhm shunt, as in the loop bench. The first operating point
+* is kept for the switch probe.
+.option noopiter gminsteps=0 keepopinfo rshunt=1e12
 .csparam supply={vdd}
 
 * supply, source and load

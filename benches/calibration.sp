@@ -50,10 +50,12 @@ Xdut inp inn outp outn gain3 gain2 gain1 gain0 enable clock done vdd 0 channel
 
 .control
 set num_threads=1
-save vdd outp outn emfp emfn done ron xdut.comparator_clock xdut.xamplifier.xcomparator.outm xdut.xamplifier.xcomparator.outp xdut.trim5 xdut.trim4 xdut.trim3 xdut.trim2 xdut.trim1 xdut.trim0
-* A largest step of 0.65 ns keeps the tone's gain within 0.02 dB of a 0.5 ns
-* run and the offsets within 0.001 mV.
-tran 50p 1.1u 0 0.65n
+save vdd outp outn emfp emfn done ron xdut.comparator_clock xdut.xamplifier.xcore.xcomparator.outm xdut.xamplifier.xcore.xcomparator.outp xdut.trim5 xdut.trim4 xdut.trim3 xdut.trim2 xdut.trim1 xdut.trim0
+* A largest step of 0.7 ns keeps the tone's gain within 0.01 dB of a 0.65 ns
+* run, the offsets within 0.001 mV and the trim code and calibration time
+* exact, in 3 % fewer Newton iterations and 5 % less time (see
+* doc/notes/cpu_time.md).
+tran 50p 1.1u 0 0.7n
 rusage time
 
 let half = v(vdd)[0] / 2
@@ -71,6 +73,6 @@ echo "time_ns = $&time_ns"
 echo "trim_code = $&trim_code"
 wrdata calibration.txt v(outp, outn) v(emfp, emfn)
 wrdata trim.txt v(vdd) v(done) v(xdut.trim5) v(xdut.trim4) v(xdut.trim3) v(xdut.trim2) v(xdut.trim1) v(xdut.trim0)
-wrdata comparator.txt v(xdut.comparator_clock) v(xdut.xamplifier.xcomparator.outm) v(xdut.xamplifier.xcomparator.outp)
+wrdata comparator.txt v(xdut.comparator_clock) v(xdut.xamplifier.xcore.xcomparator.outm) v(xdut.xamplifier.xcore.xcomparator.outp)
 .endc
 .end

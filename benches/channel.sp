@@ -1,4 +1,4 @@
-* channel bench: calibration, then tones at the top and bottom codes
+* channel bench: calibration, then a tone at the top code
 * ---------------------------------------------------------------------------
 * channel.sp    whole channel with its logic, gain and power
 * ---------------------------------------------------------------------------
@@ -17,10 +17,10 @@ Xloadp outp 0 sampling_load
 Xloadn outn 0 sampling_load
 Xprobe outp ron 0 switch_probe
 
-* clock, enable just after the edge at 150 ns, gain 15 then 0 from 1.0 us
+* clock, enable just after the edge at 150 ns, gain 15 throughout
 vclock clock_source 0 pulse(0 {vdd} 0 100p 100p 24.9n 50n)
 venable enable_source 0 pulse(0 {vdd} 151n 100p 100p 10u 20u)
-vgain gain_source 0 pwl(0 {vdd} 1.0u {vdd} 1.0001u 0)
+vgain gain_source 0 {vdd}
 Rclock clock_source clock 100
 Renable enable_source enable 100
 Rgain3 gain_source gain3 100
@@ -33,7 +33,10 @@ Xdut inp inn outp outn gain3 gain2 gain1 gain0 enable clock done vdd 0 channel
 .control
 set num_threads=1
 save vdd outp outn emfp emfn done vsupply#branch ron xdut.trim5 xdut.trim4 xdut.trim3 xdut.trim2 xdut.trim1 xdut.trim0
-tran 50p 1.25u 0 0.5n
+* The record ends with the power window at 1.0 us. It ran to 1.25 us for a
+* tone at code 0 after a change of the gain pins at 1.0 us, which no row
+* read: the ac bench judges code 0 on the amplifier.
+tran 50p 1.0u 0 0.5n
 rusage time
 
 set supply = "$&v(vdd)[0]"
@@ -54,6 +57,5 @@ echo "done_ns = $&done_ns"
 echo "power_mw = $&power_mw"
 echo "trim_code = $&trim_code"
 wrdata tone_top.txt v(outp, outn) v(emfp, emfn)
-wrdata tone_bottom.txt v(outp, outn) v(emfp, emfn)
 .endc
 .end

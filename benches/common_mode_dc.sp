@@ -24,7 +24,7 @@ vtrim trim 0 0
 .control
 set num_threads=1
 op
-let x_cm = (v(xamp.xp) + v(xamp.xn)) / 2
+let x_cm = (v(xamp.xcore.xp) + v(xamp.xcore.xn)) / 2
 let out_cm = (v(outp) + v(outn)) / 2
 let out_diff_mv = (v(outp) - v(outn)) * 1e3
 echo "x_cm = $&x_cm"

@@ -8,7 +8,7 @@ set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 jobs=${JOBS:-2}
 corners=("$@")
-[ ${#corners[@]} -gt 0 ] || corners=(fast_low_hot slow_cold_bcs fast_cold_wcs slow_fast fast_slow)
+[ ${#corners[@]} -gt 0 ] || corners=(slow_cold_high typ_low_hot fast_hot_wcs slow_cold_bcs fast_cold_wcs slow_fast fast_slow)
 
 # runs, longest first
 for corner in "${corners[@]}"; do

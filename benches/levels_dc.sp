@@ -29,8 +29,8 @@ rdecision decision 0 10meg
 .control
 set num_threads=1
 op
-let xp_v = v(xamp.xp)
-let xn_v = v(xamp.xn)
+let xp_v = v(xamp.xcore.xp)
+let xn_v = v(xamp.xcore.xn)
 let outp_v = v(outp)
 let outn_v = v(outn)
 let supply_v = v(vdd)

@@ -5,7 +5,10 @@
 
 .include $ROOT/circuits/channel.spice
 .include $ROOT/benches/fixture.spice
-.option method=gear reltol=1e-4
+* KLU gives the loop figures of the default solver within 0.001 dB and 0.001
+* degrees. With the amplifier's wire estimates the default solver took half
+* as long again as KLU at typ (see doc/notes/cpu_time.md).
+.option method=gear reltol=1e-4 klu
 
 * Source stepping alone, because every ac run repeats the operating point.
 * Newton from zero fails on the amplifier, and gmin stepping then takes
@@ -28,15 +31,14 @@ Xloadn  outn 0 sampling_load
 Xprobe  outp ron 0 switch_probe
 
 * ---------------------------------------------------------------------------
-* amplifier from its blocks, top code, trim at mid-scale
+* amplifier with its loops open, top code, trim at mid-scale
 * ---------------------------------------------------------------------------
-Xbias  bias_n vdd 0 bias
-Xinput inp inn gp_n gp_p gn_n gn_p bias_n bias_p_network 0 vdd 0 input_network
-Xgm    gp_n gp_p gn_n gn_p xp xn vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
-+      vdd vdd vdd 0 transconductor
-Xload  xp xn outp outn fbp fbn cm_out cm_gate bias_n bias_p 0 vdd 0 load
-Xtrim  outp outn vdd 0 0 0 0 0 bias_n vdd 0 trim_dac
-Xcomparator outp outn 0 decision vdd 0 comparator
+* The amplifier's own core, wire estimates included, with each loop's port
+* pair joined through the breaks below: outp, outn to fbp, fbn, bias_p to
+* bias_p_network and cm_out to cm_gate. Its X nodes are xamp.xp and xamp.xn.
+Xamp inp inn outp outn fbp fbn bias_p bias_p_network cm_out cm_gate 0
++    vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++    vdd 0 0 0 0 0 0 decision vdd 0 amplifier_core
 
 * idle latch
 * The idle comparator's SR latch has a metastable operating point, which
@@ -61,14 +63,14 @@ ibreako 0      cm_out         dc 0 ac 0
 * ---------------------------------------------------------------------------
 * admittance probes
 * ---------------------------------------------------------------------------
-iprobexp 0 xp   dc 0 ac 0
-iprobexn 0 xn   dc 0 ac 0
+iprobexp 0 xamp.xp dc 0 ac 0
+iprobexn 0 xamp.xn dc 0 ac 0
 iprobeop 0 outp dc 0 ac 0
 iprobeon 0 outn dc 0 ac 0
 
 .control
 set num_threads=1
-save ron outp outn xp xn bias_p cm_out
+save ron outp outn xamp.xp xamp.xn bias_p cm_out
 save vbreakp#branch vbreakn#branch vbreakx#branch vbreako#branch
 
 * ---------------------------------------------------------------------------
@@ -179,7 +181,7 @@ alter iprobexp acmag = 1
 alter iprobexn acmag = 1
 alter iprobexn acphase = 180
 ac dec 1 10e6 100e6
-let z11 = (v(xp) - v(xn))/2
+let z11 = (v(xamp.xp) - v(xamp.xn))/2
 let z21 = (v(outp) - v(outn))/2
 set x_run = $curplot
 alter iprobexp acmag = 0
@@ -191,7 +193,7 @@ alter iprobeon acphase = 180
 ac dec 1 10e6 100e6
 let z11            = {$x_run}.z11
 let z21            = {$x_run}.z21
-let z12            = (v(xp) - v(xn))/2
+let z12            = (v(xamp.xp) - v(xamp.xn))/2
 let z22            = (v(outp) - v(outn))/2
 let det            = z11*z22 - z12*z21
 let y11            = z22/det

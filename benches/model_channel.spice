@@ -2,7 +2,12 @@
 * model_channel.spice    channel reference at the top code
 * ---------------------------------------------------------------------------
 
-.option method=gear reltol=1e-4 klu noopiter keepopinfo
+.option method=gear reltol=1e-4 klu keepopinfo
+
+* Source stepping alone, with every node shunted by 1 TOhm, as in the ac
+* bench. At slow_cold gmin stepping took this deck 65 s and source stepping
+* 25 s.
+.option noopiter gminsteps=0 rshunt=1e12
 .csparam supply={vdd}
 
 * supply, source and load
@@ -31,7 +36,11 @@ wrdata channel_ac.txt v(outp, outn)
 
 * operating point for the block decks
 setplot op1
-foreach node gp_n gp_p gn_n gn_p xp xn bias_n bias_p cm_bias
+foreach node gp_n gp_p gn_n gn_p xp xn bias_n
+  let level = v(xamp.xcore.$node)
+  echo "op_$node = $&level"
+end
+foreach node bias_p cm_bias
   let level = v(xamp.$node)
   echo "op_$node = $&level"
 end

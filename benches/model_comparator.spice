@@ -40,7 +40,10 @@ let half = supply / 2
 * offset by bisection on the input difference
 * ---------------------------------------------------------------------------
 * A high decision at the end of the evaluation means the input difference
-* is above the offset.
+* is above the offset. A largest step of 50 ps, against the 20 ps that
+* ngspice takes by default, leaves the settled stretches to the step
+* control. The offset found moves by one or two steps of the search (5 uV)
+* with the largest step anywhere from 10 to 100 ps.
 let low = -40m
 let high = 40m
 let search = 0
@@ -50,7 +53,7 @@ while search lt 14
   let half_n = -middle / 2
   alter voffset_p dc = $&half_p
   alter voffset_n dc = $&half_n
-  tran 20p 25n
+  tran 20p 25n 0 50p
   let level = v(decision)[length(v(decision)) - 1]
   if level gt half
     let high[0] = middle

@@ -20,9 +20,12 @@ case $corner in
   slow_cold) mos=mos_ss; res=res_wcs; cap=cap_wcs; vdd=1.08; temp=-20 ;;
   slow_hot)  mos=mos_ss; res=res_wcs; cap=cap_wcs; vdd=1.08; temp=85 ;;
   fast_cold) mos=mos_ff; res=res_bcs; cap=cap_bcs; vdd=1.32; temp=-20 ;;
+  fast_hot)  mos=mos_ff; res=res_bcs; cap=cap_bcs; vdd=1.08; temp=85 ;;
 
   # crossings of the specification's ranges, for hand runs only
-  fast_low_hot)  mos=mos_ff; res=res_bcs; cap=cap_bcs; vdd=1.08; temp=85 ;;
+  slow_cold_high) mos=mos_ss; res=res_wcs; cap=cap_wcs; vdd=1.32; temp=-20 ;;
+  typ_low_hot)    mos=mos_tt; res=res_typ; cap=cap_typ; vdd=1.08; temp=85 ;;
+  fast_hot_wcs)   mos=mos_ff; res=res_wcs; cap=cap_wcs; vdd=1.08; temp=85 ;;
   slow_cold_bcs) mos=mos_ss; res=res_bcs; cap=cap_bcs; vdd=1.08; temp=-20 ;;
   fast_cold_wcs) mos=mos_ff; res=res_wcs; cap=cap_wcs; vdd=1.32; temp=-20 ;;
   slow_fast)     mos=mos_sf; res=res_typ; cap=cap_typ; vdd=1.20; temp=27 ;;

@@ -5,7 +5,9 @@
 
 .include $ROOT/circuits/channel.spice
 .include $ROOT/benches/fixture.spice
-.option method=gear reltol=1e-4 noopiter
+* KLU gives every figure of the default solver to the last digit printed, in
+* five-sixths of the time (see doc/notes/cpu_time.md).
+.option method=gear reltol=1e-4 noopiter klu
 .csparam supply={vdd}
 
 * ---------------------------------------------------------------------------
@@ -22,8 +24,8 @@ vhold   hold    0 pwl(0 {release_case ? vdd : 0} 100n {release_case ? vdd : 0} 1
 vlet    release 0 pwl(0 {release_case ? 0 : vdd} 100n {release_case ? 0 : vdd} 102n {vdd})
 
 * bench hold devices on the core nodes, off in case 0
-XMholdn xamp.xbias.ng hold    0   0   sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMholdp xamp.xbias.pg release vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMholdn xamp.xcore.xbias.ng hold    0   0   sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMholdp xamp.xcore.xbias.pg release vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ---------------------------------------------------------------------------
 * quiet source and sampling loads
@@ -45,15 +47,15 @@ Xamp inp inn outp outn 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 .control
 set num_threads=1
 set wr_vecnames
-save vdd ron outp outn release vsupply#branch xamp.bias_n xamp.bias_p xamp.cm_bias xamp.xp xamp.xn
+save vdd ron outp outn release vsupply#branch xamp.xcore.bias_n xamp.bias_p xamp.cm_bias xamp.xcore.xp xamp.xcore.xn
 echo "state_tolerance = 0.01"
 
 * operating point at full supply, the state both cases must reach
 op
-let op_bias_n         = v(xamp.bias_n)
+let op_bias_n         = v(xamp.xcore.bias_n)
 let op_bias_p         = v(xamp.bias_p)
 let op_cm_bias        = v(xamp.cm_bias)
-let op_x_common       = (v(xamp.xp) + v(xamp.xn))/2
+let op_x_common       = (v(xamp.xcore.xp) + v(xamp.xcore.xn))/2
 let op_out_common     = (v(outp) + v(outn))/2
 let op_out_difference = v(outp) - v(outn)
 let op_supply_ma      = -1e3*i(vsupply)
@@ -71,10 +73,10 @@ tran 2n 3u 0 2n uic
 let last = length(time) - 1
 let switch_ron_ohm = v(ron)[last]
 echo "switch_ron_ohm = $&switch_ron_ohm"
-let bias_n         = xamp.bias_n
+let bias_n         = xamp.xcore.bias_n
 let bias_p         = xamp.bias_p
 let cm_bias        = xamp.cm_bias
-let x_common       = (xamp.xp + xamp.xn)/2
+let x_common       = (xamp.xcore.xp + xamp.xcore.xn)/2
 let out_common     = (outp + outn)/2
 let out_difference = outp - outn
 let supply_ma      = -1e3*vsupply#branch
@@ -83,10 +85,10 @@ wrdata startup.txt vdd bias_n bias_p cm_bias x_common out_common out_difference 
 alterparam release_case = 1
 reset
 tran 2n 2.1u 0 2n uic
-let bias_n         = xamp.bias_n
+let bias_n         = xamp.xcore.bias_n
 let bias_p         = xamp.bias_p
 let cm_bias        = xamp.cm_bias
-let x_common       = (xamp.xp + xamp.xn)/2
+let x_common       = (xamp.xcore.xp + xamp.xcore.xn)/2
 let out_common     = (outp + outn)/2
 let out_difference = outp - outn
 let supply_ma      = -1e3*vsupply#branch

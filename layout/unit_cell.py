@@ -17,13 +17,14 @@ nmos_signal = device("nmos", 0.3)
 pmos_signal = device("pmos", 0.6)
 
 
-def half_cell(name, widths, heights, gate_lines, pads, rails):
+def half_cell(name, widths, heights, gate_lines, pads, rails, length=0.13):
     """Forward half: the signal pairs and the devices at their sources.
 
-    widths: (NMOS, PMOS) source device widths; heights: y of the NMOS source
-    device, the NMOS pair, the PMOS pair and the PMOS source device; pads:
-    (x, y) of the NMOS and PMOS source gates' Metal3 landings; rails: top of
-    the vss rail and bottom of the vdd rail.
+    widths: (NMOS, PMOS) widths of the source devices, whose gate length is
+    length; heights: y of the NMOS source device, the NMOS pair, the PMOS
+    pair and the PMOS source device; pads: (x, y) of the NMOS and PMOS source
+    gates' Metal3 landings; rails: top of the vss rail and bottom of the vdd
+    rail.
     """
     nmos_source_y, nmos_pair_y, pmos_pair_y, pmos_source_y = heights
     nmos_pad, pmos_pad = pads
@@ -42,8 +43,8 @@ def half_cell(name, widths, heights, gate_lines, pads, rails):
     for kind, y in ((nmos_signal, nmos_pair_y), (pmos_signal, pmos_pair_y)):
         place(half, kind, x + 0.81, y, pya.Trans.M90)
         place(half, kind, x + 0.51, y)
-    place(half, device("nmos", widths[0]), SOURCE_X, nmos_source_y)
-    place(half, device("pmos", pmos_width), SOURCE_X, pmos_source_y)
+    place(half, device("nmos", widths[0], length), SOURCE_X, nmos_source_y)
+    place(half, device("pmos", pmos_width, length), SOURCE_X, pmos_source_y)
 
     # gn gates, pads outside the pairs
     poly_contact(half, x + 1.065, gate_lines["gn_n"], via=True, grow=0.03)
@@ -69,23 +70,26 @@ def half_cell(name, widths, heights, gate_lines, pads, rails):
     for (pad_x, pad_y), grow, landing_size in ((nmos_pad, -0.03, (0.19, 0.19)),
                                                (pmos_pad, 0.03, (0.36, 0.10))):
         poly_contact(half, pad_x, pad_y, grow=grow)
-        box(half, "poly", min(pad_x, gate_x), pad_y - 0.07, max(pad_x, gate_x + 0.13), pad_y + 0.07)
+        box(half, "poly", min(pad_x, gate_x), pad_y - 0.07, max(pad_x, gate_x + length), pad_y + 0.07)
         square(half, "via1", pad_x, pad_y, 0.095)
         square(half, "m2", pad_x, pad_y, *landing_size)
         square(half, "via2", pad_x, pad_y, 0.095)
         landing(half, "m3", pad_x, pad_y, "y")
-    box(half, "poly", gate_x, nmos_source_y + 1.1, gate_x + 0.13, nmos_pad[1])
-    box(half, "poly", gate_x, pmos_pad[1], gate_x + 0.13, pmos_source_y - 0.1)
+    box(half, "poly", gate_x, nmos_source_y + widths[0] - 0.1, gate_x + length, nmos_pad[1])
+    box(half, "poly", gate_x, pmos_pad[1], gate_x + length, pmos_source_y - 0.1)
 
     # pSD of the PMOS source devices joined across the unit edge
     box(half, "psd", 0.0, pmos_source_y - 0.3, SOURCE_X, pmos_source_y + pmos_width + 0.3)
 
     # sources: device to rail, device to pair
+    # A long source device reaches past the pair's edge, so the pair then
+    # stands beyond its end, where the strap meets its drain column.
+    drain_x = SOURCE_X + 0.45 + length
     box(half, "m1", SOURCE_X + 0.07, vss_top - 0.14, SOURCE_X + 0.23, nmos_source_y + 0.1)
     box(half, "m1", SOURCE_X + 0.07, pmos_source_y + pmos_width - 0.1, SOURCE_X + 0.23, vdd_bottom + 0.1)
-    box(half, "m1", SOURCE_X + 0.58, nmos_pair_y - 0.34, x + 0.74, nmos_pair_y - 0.18)
+    box(half, "m1", drain_x, nmos_pair_y - 0.34, x + 0.74, nmos_pair_y - 0.18)
     box(half, "m1", x + 0.58, nmos_pair_y - 0.34, x + 0.74, nmos_pair_y + 0.05)
-    box(half, "m1", SOURCE_X + 0.58, pmos_top + 0.18, x + 0.74, pmos_top + 0.34)
+    box(half, "m1", drain_x, pmos_top + 0.18, x + 0.74, pmos_top + 0.34)
     box(half, "m1", x + 0.58, pmos_top - 0.05, x + 0.74, pmos_top + 0.34)
 
     # drain straps, NMOS to PMOS

@@ -6,7 +6,7 @@
 LOGIC_SOURCES := rtl/calibration.sv
 COSIM_SOURCES := rtl/calibration_cosim.sv $(LOGIC_SOURCES)
 COSIM_VVP     := build/rtl/calibration_cosim.vvp
-LOGIC_CORNERS := typ slow_cold slow_hot fast_cold
+LOGIC_CORNERS := typ slow_cold slow_hot fast_cold fast_hot
 
 # co-simulation image
 # Written under a temporary name and renamed, because ngspice runs may be

@@ -16,6 +16,7 @@ case $corner in
     slow_cold) mos=ss; res=wcs; vdd=1.08; temp=-20 ;;
     slow_hot)  mos=ss; res=wcs; vdd=1.08; temp=85  ;;
     fast_cold) mos=ff; res=bcs; vdd=1.32; temp=-20 ;;
+    fast_hot)  mos=ff; res=bcs; vdd=1.08; temp=85  ;;
     *) echo "run_cosim_check.sh: unknown corner $corner" >&2; exit 2 ;;
 esac
 

@@ -262,9 +262,9 @@ def test_footnote_names_each_commit(runs):
     text = footnote(runs, "ac", CORNERS)
     assert text.splitlines() == [
         "signoff sim signoff/pga.toml ac --corner C, one run for each C in "
-        "typ, slow_cold, slow_hot, fast_cold",
+        "typ, slow_cold, slow_hot, fast_cold, fast_hot",
         "every block extracted, commit "
-        "0123abc (typ, slow_cold, fast_cold) and fedc987+changes (slow_hot)",
+        "0123abc (typ, slow_cold, fast_cold, fast_hot) and fedc987+changes (slow_hot)",
     ]
 
 

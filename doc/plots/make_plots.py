@@ -3,7 +3,7 @@
 # ---------------------------------------------------------------------------
 # Usage, from the repository root:
 #   python3 -m doc.plots.make_plots RUNS [--png-dir DIR]
-# RUNS holds ac_typ, ac_slow_cold, ac_slow_hot, ac_fast_cold and calibration_typ,
+# RUNS holds ac_typ, ac_slow_cold, ac_slow_hot, ac_fast_cold, ac_fast_hot and calibration_typ,
 # each the --out folder of one signoff sim run with a `commit` file beside its
 # results, as `make plots` leaves them.
 
@@ -27,7 +27,7 @@ from measure.wrdata import DataError, Response, read, read_text
 
 HERE            = Path(__file__).resolve().parent
 CONFIG          = "signoff/pga.toml"
-CORNERS         = ["typ", "slow_cold", "slow_hot", "fast_cold"]
+CORNERS         = ["typ", "slow_cold", "slow_hot", "fast_cold", "fast_hot"]
 BLOCKS          = ["input_network", "transconductor", "load", "trim_dac", "comparator", "bias"]
 BANDWIDTH_WORST = "slow_cold"
 PHASE_LIMIT     = 3.0

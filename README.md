@@ -55,9 +55,10 @@ Both stand in `signoff/pending` with their attempts.
 
 ## 2. Use
 
-`make` runs the whole channel at the typical corner, with its logic co-simulated, and prints its
-figures. `make check` runs the tests and `signoff run` on every configuration in `signoff/`; it
-is the test command, and `.ci/run` installs what it needs and calls it.
+`make` builds each block's GDS, then runs the whole channel at the typical corner, every block
+extracted and its logic co-simulated, and prints its figures. `make check` runs the tests and
+`signoff run` on every configuration in `signoff/`; it is the test command, and `.ci/run`
+installs what it needs and calls it.
 
 The sign-off command `signoff` is a tool the project needs; it is installed on the project's
 machines and is not part of this repository. Only a run whose last line is SIGNOFF PASS is
@@ -68,7 +69,8 @@ takes every block from its extracted layout (`make extracted`).
 
 | target | run |
 |---|---|
-| `make layout` | each block's GDS in `build/layout/`, its picture and the floorplan in `doc/plots/` (also run by `make check`) |
+| `make gds` | each block's GDS in `build/layout/` (also run by `make`) |
+| `make layout` | each block's GDS, its picture and the floorplan in `doc/plots/` (also run by `make check`) |
 | `make extracted` | each block's extracted netlist in `build/extracted/` |
 | `make admittance` | gate-net admittance at 400 MHz at codes 0 and 15, and the array's gate-net coupling to X |
 | `make crossed` | each block's shortest bench at five crossed corners |
@@ -77,10 +79,10 @@ takes every block from its extracted layout (`make extracted`).
 | `make trim-range` | final trim codes of 10 calibration samples at slow_cold and fast_cold |
 | `make linearity` | output amplitude at -40 dBc HD3 at typ and slow_cold |
 | `make tone-calibration` | a 1 mV, 100 MHz tone through calibration at typ and slow_cold |
-| `make short-resistance` | the input short at the four corners |
-| `make sweep` | unit device sweep at the four corners |
-| `make plots` | the ac bench at the four corners and the calibration bench at typ, then the datasheet's plots |
-| `make model` | the model bench at the four corners, with the calibration replay |
+| `make short-resistance` | the input short at the five corners |
+| `make sweep` | unit device sweep at the five corners |
+| `make plots` | the ac bench at the five corners and the calibration bench at typ, then the datasheet's plots |
+| `make model` | the model bench at the five corners, with the calibration replay |
 | `make range-error` | range error of the phase spreads of the last sign-off run and the `make mismatch-ac` samples |
 | `make logic-bench` | the logic's own testbench in Icarus |
 | `make flow` | the logic through the stock OpenROAD flow, with its slack and routing figures |

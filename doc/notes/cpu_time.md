@@ -134,3 +134,137 @@ of six blocks included. The analysis times of the longer benches are listed belo
 | loop | 42 s | 36 s | 41 s | 26 s |
 | calibration, 4 corners and 10 samples | 177 to 219 s | | | |
 | channel | 206 s | 224 s | 204 s | 207 s |
+
+## 4. Five corners
+
+The fifth corner, fast_hot (ff, 1.08 V, 85 °C, bcs passives), reruns every row and every planted
+fault once more, and the calibration bench once more beside its ten mismatch samples. At four
+corners `.ci/run` on a clean clone of commit 35fa75e took 155.7 CPU-minutes (26.4 min of wall
+time), and the same decks at commit 89bb76c 134.6 CPU-minutes, so two clean-clone runs of the
+same work differ by 16 %. The two configurations must fit 150 CPU-minutes at five corners.
+
+### Changes
+
+- **Start-up fault on a bias-only row.** `startup_kick_low` reran the start-up bench, the whole
+  amplifier over two transients, at every corner. It now fails the new row `bias_startup`
+  (project row, at most 1000 ns, the start-up row's limit), whose bench `benches/bias_startup.sp`
+  runs the start-up bench's two cases, the supply ramp and the release of the core from its
+  zero-current state, on the bias block alone as drawn and extracted, bias_n loaded with its
+  30 fF wire estimate, judged by `measure.settle --state` on bias_n and the supply current. It
+  takes about 5 CPU-s a corner: 63 ns at typ and 68 ns at slow_cold. With the fault planted in a
+  copy of the tree (`git apply`, `make gds`, `signoff sim signoff/pga.toml bias_startup --corner
+  typ`) the release case never settles: 1998 ns, missed, in 5.3 CPU-s. The start-up bench and its
+  row are unchanged and would catch the fault too. The fault's build is `make gds`, which draws
+  the GDS without the pictures; so are the two faults of `signoff/amplifier.toml`.
+- **ac bench** (`benches/ac_setup.spice`, also under `ac_top.sp` and `admittance.sh`). Each of
+  the sixteen operating points is found by source stepping alone with a 1 TΩ shunt on every
+  node, as in the loop bench, in place of gmin stepping: 207 Newton iterations against 266 on
+  one operating point at typ. Source stepping used to fail at code 0 at slow_cold; with the
+  shunts it completes at every code at typ and slow_cold (16 of 16, no transient fallback).
+- **Model bench.** The comparator's offset search (fourteen 25 ns transients in each of eleven
+  decks a corner) runs with a largest step of 50 ps, where ngspice took 20 ps by default. The
+  offset it finds moves by one or two steps of the search (5 µV) anywhere from 10 to 100 ps.
+  The channel deck finds its operating points by source stepping with the shunts, as the ac
+  bench does: 25 s in place of 65 s at slow_cold, no change at typ. Cutting the array's sweeps
+  to the fit frequency saved nothing (its 32 operating points, not its ac points, take the
+  time) and was dropped.
+- **Channel bench.** The record ends with the power window at 1.0 µs. It ran to 1.25 µs for a
+  100 MHz tone at code 0 after a change of the gain pins, `gain_bottom_db`, which no row read;
+  code 0 is judged by the ac bench's `gain_bottom` row on the amplifier. Every other figure is
+  the same to the last digit printed.
+- **Start-up and loop benches** use KLU. The start-up bench's figures are the same to the last
+  digit printed, in the same 2,793 Newton iterations; the loop figures agree within 0.001 dB
+  and 0.001°. The loop bench's wire estimates (see the note on the loop break ports) slowed
+  the default solver from 68 s to 91 s of analysis at typ, and KLU brings it back to 58 s.
+- **Calibration bench.** A largest step of 0.7 ns in place of 0.65 ns takes 3.3 % fewer Newton
+  iterations and 5 % less time at typ. The tone's gain moves by -0.009 dB at typ and -0.011 dB
+  at slow_cold, the offsets by less than 0.001 mV, and trim code and calibration time not at all.
+
+Tried and not kept: a largest step of 0.75 ns in the calibration bench (6 % fewer iterations,
+but the tone's gain fell by 0.022 dB at slow_cold) and of 0.65 ns in the channel bench (the
+top-code gain fell by 0.020 dB at typ). The calibration bench's tone window cannot go: its gain
+refers both offset rows to the input (`measure.offset`, `--tone`).
+
+### Figures before and after
+
+Gains within 0.02 dB, offsets within 0.01 mV, trim code and calibration time exact were asked
+of every change; where a figure moved it is listed.
+
+| bench, corner | figures before | after |
+|---|---|---|
+| ac, typ | gain_top_db 27.032, gain_bottom_db 1.0159, bandwidth_min_mhz 752.02, phase_spread_deg 0.0663, step_error_db 0.448 | 27.032, 1.0159, 752.02, 0.0661, 0.448; every code's gain within 0.001 dB |
+| ac, slow_cold | 27.619, 1.6036, 630.08, 0.0429, 0.4481 | 27.620, 1.6037, 630.07, 0.0456, 0.4481; every code's gain within 0.001 dB, phase within 0.01° |
+| model, typ | gain_error_db 0.094837, residual_max_mv 1.31892 | 0.094838, 1.31894 |
+| model, slow_cold | 0.079577, 1.25791 | 0.079852, 1.25797 |
+| channel, typ | gain_top_db 27.0999, power_mw 8.0979, done_ns 424.27, trim_code 31 | the same |
+| channel, slow_cold | 27.8116, 4.9519, 424.28, 31 | the same |
+| calibration, typ | gain_db 27.082, offset_mv 0.00493, offset_before_mv 0.23933, time_ns 424.27, trim_code 31, decision_ns_max 0.520 | 27.074, 0.00494, 0.23957, 424.27, 31, 0.520 |
+| calibration, slow_cold | 27.776, 0.03948, 0.19133, 424.28, 31, 0.903 | 27.765, 0.03952, 0.19156, 424.28, 31, 0.953 |
+| startup, typ and slow_cold | settle_ns 661.45 and 894.39, every node's settling time | the same |
+| loop, typ (KLU alone) | phase_margin_deg 62.1078, common_mode_gain_db -9.01692 | 62.1077, -9.01691 |
+
+The comparator's decision time at slow_cold moved by one time step of its waveform (0.05 ns of
+0.9 ns); it is no row. The loop rows at typ also moved with the amplifier's own wire estimates,
+which the loop bench now carries (65.37° to 62.11°, -8.78 dB to -9.02 dB; see the note on the
+loop break ports).
+
+### CPU time a run
+
+User CPU time of one `signoff sim ... -j 1` run (extraction of the cells included) or of one
+ngspice run of the same deck by hand, on the 8-core machine while another worker's simulations
+ran beside them (load 2 to 21). Unpaired runs at different loads differ by up to a fifth for
+the same deck, so the ratios come from pairs started together, or from Newton iterations where
+the deck is the same circuit.
+
+| bench, corner | before | after | ratio | how |
+|---|---|---|---|---|
+| ac, typ | 187.6 s (analysis 191.8 s) | 139.7 s (112.9 s) | 0.74 | unpaired |
+| ac, slow_cold | 237.9 s (208.3 s) | 124.9 s (92.5 s) | 0.53 | unpaired |
+| model, typ | 324.7 s | 241.8 s | 0.74 | pair |
+| model, slow_cold | 290.8 s | 226.4 s | 0.78 | unpaired, at similar load |
+| channel, typ | 423.4 s, 9,879 iterations | 357.1 s, 7,945 iterations | 0.84 | pair by hand |
+| calibration, typ | 315.1 s, 7,763 iterations | 299.3 s, 7,508 iterations | 0.95 | pair by hand |
+| startup, typ | 335.7 s | 278.7 s | 0.83 | pair by hand |
+| startup, slow_cold | 362.6 s | 312.9 s | 0.86 | pair |
+| loop, typ | 97.2 s (analysis 68.4 s); with the wire estimates 94.0 s (90.9 s) | 63.9 s (58.0 s) | 0.66 | before unpaired; with the wire estimates a pair by hand, KLU alone |
+| loop, slow_cold | 99.4 s (63.6 s) | 97.6 s (62.5 s) | 0.98 | pair, the wire estimates and KLU |
+| bias_startup, typ and slow_cold | | 5.2 s and 6.1 s | | |
+| fault startup_kick_low, a corner | the start-up bench, 310 to 360 s | bias_startup, 5.3 s | | fault copy at typ |
+| fault trim_dac_on_bias_p, a corner | the model bench | the model bench, 220.6 s | 0.74 | fault copy at typ, residual 5.68 mV, missed |
+
+### Estimate at five corners
+
+The estimate takes each bench's analysis time a run in the clean-clone run of commit 89bb76c
+(section 3), which ran the same decks as commit 35fa75e, 150 s a run for the start-up bench and
+210 s for the model bench (neither printed there), and scales each by the ratio above, taking
+0.6 for the ac bench, 0.84 for the start-up bench, 0.95 for the loop bench and 0.76 for the
+model bench where the two corners differ. The
+rest of `.ci/run` (parsing, extraction, DRC, LVS, the builds, the logic bench, the flow,
+`signoff/amplifier.toml`'s ac runs and pytest) is what the 134.6 CPU-minutes of that run leave,
+11 minutes, taken as 14 minutes at five corners.
+
+| part | runs at five corners | before | after |
+|---|---|---|---|
+| calibration | 15 | 49.5 min | 47.0 min |
+| channel | 5 | 17.5 min | 14.7 min |
+| startup | 5 | 12.5 min | 10.5 min |
+| ac | 5 | 11.3 min | 6.8 min |
+| model | 5 | 17.5 min | 13.3 min |
+| loop, noise | 5 each | 5.5 min | 5.4 min |
+| bias_startup | 5 | | 0.4 min |
+| logic, flow | 1 each | 2.0 min | 2.0 min |
+| rows | | 115.8 min | 100.1 min |
+| fault trim_dac_on_bias_p (model) | 5 | 17.5 min | 13.3 min |
+| fault startup_kick_low | 5 | 12.5 min (startup) | 0.4 min (bias_startup) |
+| fault inverted_trim_decision (logic) | 1 | 0.1 min | 0.1 min |
+| faults | | 30.1 min | 13.8 min |
+| the rest | | 14 min | 13.5 min |
+| whole | | 160 min | 127 min |
+
+On the scale of the last clean-clone run (155.7 against 134.6 CPU-minutes, 16 % more for the
+same work) the whole is 185 minutes before and 147 minutes after. These are estimates until a
+clean-clone run at five corners measures them. The runs behind the tables are this session's
+folders `build/before_*`, `build/after_*` and `build/signoff_loop_typ` of the work tree, the
+same under worktrees of HEAD and of HEAD with these changes, and the hand runs of the decks
+with `rusage all`; none is kept in the repository. No whole `signoff run` or `.ci/run` was
+made.
