@@ -52,9 +52,7 @@ Xdut inp inn outp outn gain3 gain2 gain1 gain0 enable clock done vdd 0 channel
 set num_threads=1
 save vdd outp outn emfp emfn done ron xdut.comparator_clock xdut.xamplifier.xcore.xcomparator.outm xdut.xamplifier.xcore.xcomparator.outp xdut.trim5 xdut.trim4 xdut.trim3 xdut.trim2 xdut.trim1 xdut.trim0
 * A largest step of 0.7 ns keeps the tone's gain within 0.01 dB of a 0.65 ns
-* run, the offsets within 0.001 mV and the trim code and calibration time
-* exact, in 3 % fewer Newton iterations and 5 % less time (see
-* doc/notes/cpu_time.md).
+* run, the offsets within 0.001 mV, and the trim code and calibration time.
 tran 50p 1.1u 0 0.7n
 rusage time
 

@@ -7,7 +7,7 @@
 .include $ROOT/benches/fixture.spice
 * KLU gives the loop figures of the default solver within 0.001 dB and 0.001
 * degrees. With the amplifier's wire estimates the default solver took half
-* as long again as KLU at typ (see doc/notes/cpu_time.md).
+* as long again as KLU at typ (see the design note on bench CPU time).
 .option method=gear reltol=1e-4 klu
 
 * Source stepping alone, because every ac run repeats the operating point.

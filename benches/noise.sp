@@ -7,6 +7,10 @@
 .include $ROOT/benches/fixture.spice
 .option method=gear reltol=1e-4
 
+* Source stepping with a 1 TOhm shunt on every node, as in the ac bench,
+* because gmin stepping took over nine minutes to the operating point at typ.
+.option noopiter gminsteps=0 rshunt=1e12
+
 * one source so that .noise refers the output to it
 vsupply vdd 0 {vdd}
 vemf emfp 0 dc 0 ac 1
@@ -24,6 +28,9 @@ vclock comparator_clock 0 0
 vsegment segment 0 {vdd}
 vtrim5 trim5 0 {vdd}
 vtrim trim 0 0
+
+* idle latch held in one state, as in the loop bench
+rdecision decision 0 10meg
 
 .control
 set num_threads=1

@@ -6,7 +6,7 @@
 .include $ROOT/circuits/channel.spice
 .include $ROOT/benches/fixture.spice
 * KLU gives every figure of the default solver to the last digit printed, in
-* five-sixths of the time (see doc/notes/cpu_time.md).
+* five-sixths of the time (see the design note on bench CPU time).
 .option method=gear reltol=1e-4 noopiter klu
 .csparam supply={vdd}
 

@@ -91,18 +91,18 @@ XMsbn short_b short vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=2u 
 XMsbp short_b short vdd vdd sg13_lv_pmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ---------------------------------------------------------------------------
-* gm3, OUT back to X crossed, coupled with about 120 ns
+* gm3, OUT back to X crossed, coupled with about 60 ns
 * ---------------------------------------------------------------------------
 * fbp and fbn are joined to outp and outn by the level above, and the
 * OUT loop's cm_out to cm_gate, so that loop gains can be measured there.
-Xc3pn fbp  g3p_n cap_cmim w=14.1e-6 l=14.1e-6
-Xc3pp fbp  g3p_p cap_cmim w=14.1e-6 l=14.1e-6
-Xc3nn fbn  g3n_n cap_cmim w=14.1e-6 l=14.1e-6
-Xc3np fbn  g3n_p cap_cmim w=14.1e-6 l=14.1e-6
-Xr3pn g3p_n vb3n vss rhigh w=0.5e-6 l=9.38e-6 b=11
-Xr3nn g3n_n vb3n vss rhigh w=0.5e-6 l=9.38e-6 b=11
-Xr3pp g3p_p vb3p vss rhigh w=0.5e-6 l=9.38e-6 b=11
-Xr3np g3n_p vb3p vss rhigh w=0.5e-6 l=9.38e-6 b=11
+Xc3pn fbp  g3p_n cap_cmim w=12.85e-6 l=12.85e-6
+Xc3pp fbp  g3p_p cap_cmim w=12.85e-6 l=12.85e-6
+Xc3nn fbn  g3n_n cap_cmim w=12.85e-6 l=12.85e-6
+Xc3np fbn  g3n_p cap_cmim w=12.85e-6 l=12.85e-6
+Xr3pn g3p_n vb3n vss rhigh w=0.5e-6 l=9.44e-6 b=5
+Xr3nn g3n_n vb3n vss rhigh w=0.5e-6 l=9.44e-6 b=5
+Xr3pp g3p_p vb3p vss rhigh w=0.5e-6 l=9.44e-6 b=5
+Xr3np g3n_p vb3p vss rhigh w=0.5e-6 l=9.44e-6 b=5
 Xg3a g3p_n g3p_p g3n_n g3n_p xp xn vbtn vbtp vdd vss load_unit
 Xg3b g3p_n g3p_p g3n_n g3n_p xp xn vbtn vbtp vdd vss load_unit
 Xg3c g3p_n g3p_p g3n_n g3n_p xp xn vbtn vbtp vdd vss load_unit

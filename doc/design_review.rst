@@ -8,7 +8,8 @@ its severity, the fix taken into the design or the reason for none, and the test
 covers it. A second reading of the plan and the requirements, with no simulation, added
 DR14 to DR16. A reading of the first cut's runs added DR17 to DR19, a review of the revised
 plan DR20 to DR24, the calibration replay of the channel model DR25, and a review of the
-signed-off channel DR26 to DR30. The results of DR1 to DR25 come from the ``signoff run`` of
+signed-off channel DR26 to DR30, and the review of the gain over the whole supply and
+temperature range DR36, DR37 and DR41 to DR46 (DR38 to DR40 and DR47 are not built yet). The results of DR1 to DR25 come from the ``signoff run`` of
 each configuration that ``.ci/run`` made on commit 831dec7, with the transconductor's extracted
 layout and the other blocks as schematics, unless a row says otherwise. The results of DR26 to
 DR30 come from the runs that ``.ci/run`` made on a clean clone of commit 94bf212, with every
@@ -339,6 +340,67 @@ The findings and their present state are listed in the following table.
        corner. ``make crossed``: the fast_low_hot crossing misses both gain rows (25.69 and
        -0.33 dB), which the resistor cannot mend without the four corners' margins
        (``gain_window_crossed`` in the pending list). The other crossings hold both rows.
+   * - DR36
+     - The top-code gain spread over 1.99 dB inside the specification's ranges, and ff at
+       1.08 V and 85 °C with bcs passives missed both gain rows (25.69 and -0.33 dB).
+     - a binding row failed inside the ranges, out of CI's sight
+     - A fifth corner, fast_hot, in both locked limits files. The analysis (design note on the
+       gain range analysis) found the loop term carrying the spread through the units' and
+       gm2's output conductance, gm3's tails out of saturation and the passives' corner at the
+       hot, low-supply edge. The load was redesigned (design note on the designs for the gain
+       range): gm3's tails at 0.5 µm, no X resistor, gm2 1.5 times wider on its own bias, a
+       common-mode load at OUT, the X common-mode load coupled from both X nodes and the X
+       loads cut to one unit inverter a side as the vernier.
+     - {DR36_RESULT}
+   * - DR37
+     - The loop bench built the amplifier from its blocks and left out the top level's wire
+       estimates.
+     - stability judged on a lighter circuit
+     - The blocks and the wire estimates live once in ``amplifier_core``, whose ports include
+       the three loop breaks, and the loop bench instantiates it.
+     - ``loop`` at the five corners: {DR37_RESULT}
+   * - DR41
+     - CI took 197 CPU-minutes at four corners, and the fifth corner adds a quarter.
+     - CI over its time
+     - Start-up fault aimed at a short bias-only start-up row, channel record cut to its power
+       window, KLU in the start-up and loop benches, source stepping in the ac and model
+       benches, the calibration bench's largest step 0.7 ns (design note on bench CPU time).
+     - {DR41_RESULT}
+   * - DR42
+     - ``make`` on a fresh clone stopped because the layouts were not built.
+     - the main job failed for a new user
+     - The default target builds each block's GDS (``make gds``) before it simulates.
+     - {DR42_RESULT}
+   * - DR43
+     - A loop gain of 5 cannot come from the X side, and the first plan for the gain range
+       could not be built.
+     - the first repair could not be built
+     - Both routes were worked with the channel model on block runs before anything was built
+       (design note on the gain range analysis). A cascoded output stage needs 1.66 V at
+       fast_hot, a longer channel gives at most 1.8 to 1.9 times the intrinsic gain, and
+       every tracking load that the gain budget allows widens the spread (2.08 to 3.64 dB).
+       The built design raises the loop gain through gm2's width and the removed X resistor.
+     - Analysis note; ``loop`` at the five corners (DR37).
+   * - DR44
+     - The common-mode path sat 13 to 15 dB under the loop's peak, so a higher loop gain would
+       make it regenerative.
+     - a higher loop gain breaks common-mode stability
+     - A common-mode-only load at OUT, and the X common-mode load coupled from xp and xn
+       instead of through the sense divider, whose pole near 50 MHz had left it without effect
+       where the path peaks (design note on the common-mode load at X).
+     - ``loop`` common_mode_gain_db at the five corners: {DR44_RESULT}
+   * - DR45
+     - One gm3 unit moves the gain by about 1.15 dB against a 1.40 dB window.
+     - the window could not be centred
+     - The X loads, split-gate inverters at the units' density, are the vernier: each unit
+       inverter a side moves the gain by about 0.17 dB and tracks like the units. A half-size
+       gm3 unit was run too and narrowed the spread only by lowering the gain.
+     - {DR45_RESULT}
+   * - DR46
+     - The CPU budgets disagreed: 170 for the single channel and 50 for the cascade made 220.
+     - CI over its time
+     - The single channel within 150 CPU-minutes at five corners, rows and faults timed apart.
+     - {DR46_RESULT}
 
 2. Crossed corners
 ==================

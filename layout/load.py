@@ -153,7 +153,7 @@ PLATE      = CAP_Y + 0.3         # gate nets onto the bottom plates
 
 # capacitors by the left edge of their Metal5, and their size
 CAPS = {"co": (0.0, 14.1), "c2n": (16.9, 18.3), "c2p": (38.0, 18.3), "cln": (59.1, 14.1),
-        "clp": (76.0, 14.1), "c3n": (92.9, 14.1), "c3p": (109.8, 14.1),
+        "clp": (76.0, 14.1), "c3n": (92.9, 12.85), "c3p": (109.8, 12.85),
         "ccn": (126.72, 5.8), "ccp": (135.0, 5.8)}
 BRIDGES = [("c2n", "c2p"), ("c2p", "cln"), ("cln", "clp"), ("c3n", "c3p"), ("ccn", "ccp")]
 CO_DROP = 11.5                   # os from its capacitors' top plates
@@ -278,7 +278,7 @@ for net in ("g3_n", "g3_p"):
 # gate-bias resistors, gate end first
 for length, stripes, x, gate, line in ((15, 2, 30.0, "g2_n", "vb2n"), (15, 2, 39.5, "g2_p", "cm_gate"),
                                        (40, 4, 69.0, "gl_n", "bias_n"), (40, 4, 77.5, "gl_p", "vbl"),
-                                       (120, 12, 95.9, "g3_n", "vb3n"), (120, 12, 113.4, "g3_p", "vb3p")):
+                                       (60, 6, 95.9, "g3_n", "vb3n"), (60, 6, 113.4, "g3_p", "vb3p")):
     ends = rhigh(side, length, stripes, x)
     gate_end, line_end = sorted(ends, key=lambda end: abs(end - GATE_X[gate]))
     contact_to_m3(side, gate_end, GATE_X[gate], CONTACT)

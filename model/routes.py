@@ -16,9 +16,10 @@ from model.channel import CODES, GAIN_FREQUENCY, Model, ModelError
 
 GM3_UNITS = 5
 
-# The drawn load: five gm3 units, one X-load element a side, the X resistor,
-# no load at OUT, gm2 and its coupling as drawn. Capacitances are added per
-# side, in farads.
+# The reference is the load whose block runs the route changes, the one
+# before the redesign for the gain range: five gm3 units, one X-load element
+# a side, the X resistor, no load at OUT. Capacitances are added per side, in
+# farads.
 DRAWN = {
     "gm3_units":             GM3_UNITS,
     "x_loads":               1.0,

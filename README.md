@@ -30,7 +30,7 @@ the output from a StrongARM comparator's decisions, and the code is then held.
 Every analog block is drawn on the kit's PCells and standard cells, passes the kit's DRC deck
 with no violation, matches its schematic in LVS and is simulated as extracted (capacitance
 only). The nets between the blocks carry wire estimates from the floorplan. The blocks take
-43,454 µm² in a floorplan of 438 µm by 193 µm.
+45,089 µm² in a floorplan of 452 µm by 193 µm.
 
 The main figures are listed in the following table. They were printed by the `signoff run` of
 `signoff/pga.toml` that `.ci/run` made on a clean clone of commit 94bf212, with every block

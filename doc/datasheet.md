@@ -51,11 +51,11 @@ rppd and rsil, and capacitors are cap_cmim.
 | transconductor | unit cell | four split-gate inverters, NMOS 0.3, PMOS 0.6, enables NMOS 1.0 and PMOS 2.0 per pair | 30 µA per unit (15 µA per inverter) |
 | | array | 160 units, 84 always forward and 76 in 15 segments, 1980 devices | 4.8 mA |
 | | segment drivers | two inverters per segment, NMOS 1.0, PMOS 2.0 | |
-| load | gm2, X to OUT | NMOS 10 (4 fingers), PMOS 20 (8 fingers), coupled with about 25 ns | |
-| | gm3, OUT to X | five tailed unit cells, tails NMOS 1.2 and PMOS 2.4, crossed, coupled with about 120 ns | 30 µA per cell |
-| | X loads | split-gate inverters NMOS 1.2, PMOS 2.4 (4 fingers), biased by current | 60 µA per side |
-| | X resistor | rsil 0.5/20 in eight pieces in series between xp and xn, 2.3 kΩ | |
-| | common-mode load at X | inverter pair NMOS 7.2, PMOS 14.4 (24 fingers), gates from the X sense node | 360 µA per side |
+| load | gm2, X to OUT | NMOS 15 (6 fingers), PMOS 30 (12 fingers), NMOS gates from a local diode at gm2's density, coupled with about 25 ns | 600 µA per side |
+| | gm3, OUT to X | five tailed unit cells, tails NMOS 2.4/0.5 and PMOS 4.8/0.5, crossed, coupled with about 60 ns | 30 µA per cell |
+| | X loads | split-gate inverters NMOS 0.3, PMOS 0.6, biased by current, the vernier that centres the gain | 15 µA per side |
+| | common-mode load at X | inverter pair NMOS 7.2, PMOS 14.4 (24 fingers), each gate net coupled from xp and xn by two 5.8 µm capacitors | 360 µA per side |
+| | common-mode load at OUT | inverter pair NMOS 2.4, PMOS 4.8 (8 fingers), gates from the OUT sense node | 120 µA per side |
 | | common-mode loops | PMOS-input amplifiers (pair 4/0.5 in halves) for X (two in parallel) and OUT, OUT sensed through a divider of about 15 kΩ | 4 µA tail each |
 | | gm2 gate short | PMOS 10, NMOS 4, closed during calibration | |
 | trim_dac | sources | 63 PMOS units of 2/4 in binary cells of 32 to 1, steered to outp or outn, mirrored from a diode of 12 quarter units | 3.6 µA per unit, about 225 µA full scale |
@@ -413,16 +413,16 @@ extracted capacitance of the block's nets.
 | block | size | area | devices, LVS | transistors drawn | wiring | matching |
 |---|---|---|---|---|---|---|
 | transconductor | 110.4 × 96.3 µm | 10,632 µm² | 1980 | 1980 | 3546 fF | segments common-centroid about the array's centre, unit halves mirrored, equal coupling of each gate net to xp and xn |
-| load | 130.3 × 100.2 µm | 13,053 µm² | 148 | 239 | 648 fF | p and n sides mirrored about the axis between xp and xn, gm3 as five array units, amplifier input pairs in A B B A halves, X resistor folded point-symmetric |
+| load | 144.0 × 102.0 µm | 14,688 µm² | 166 | 275 | 746 fF | p and n sides mirrored about the axis between xp and xn, gm3 as five array units with long tails, amplifier input pairs in A B B A halves, each common-mode load's capacitors from both sides of the axis |
 | input_network | 106.2 × 118.2 µm | 12,553 µm² | 12 | 58 | 229 fF | four capacitors as two mirrored pairs, each short split into two halves turned 180° |
 | trim_dac | 61.3 × 47.2 µm | 2,890 µm² | 39 | 174, 44 dummies | 309 fF | sources, reference and sinks in one common-centroid array with a ring of dummies, each bit's centroid within one pitch of the centre |
 | comparator | 10.4 × 19.1 µm | 199 µm² | 23 | 30, 4 dummies | 23 fF | input pair as a cross-coupled quad with dummies, latch halves mirrored |
 | bias | 63.7 × 64.8 µm | 4,128 µm² | 13 | 31 | 185 fF | core as a 3 × 3 common centroid with the reference device in the middle, mirror devices side by side, start-up apart |
 
-The blocks take 43,454 µm² together. In the floorplan (`doc/plots/floorplan.png`) the input
+The blocks take 45,089 µm² together. In the floorplan (`doc/plots/floorplan.png`) the input
 network stands at the left, the array in the middle with the gate nets entering from the left
 and X leaving to the right, the load to the right of the array, the trim DAC and the comparator
-beside the load's outputs and the bias below, 10 µm apart, in 438 µm by 193 µm. Until the
+beside the load's outputs and the bias below, 10 µm apart, in 452 µm by 193 µm. Until the
 assembly is drawn, the amplifier's top level carries wire estimates of 0.2 fF per µm of the
 routes that the floorplan implies, listed in the following table.
 
@@ -432,7 +432,7 @@ routes that the floorplan implies, listed in the following table.
 | xp, xn | 40 µm each | 8 fF each |
 | outp, outn, to the comparator and the pins | 60 µm each | 12 fF each |
 | bias_n, bias_p | 150 µm each | 30 fF each |
-| cm_bias, from the OUT loop's amplifier to gm2's gate resistors | 80 µm | 16 fF |
+| cm_out, from the OUT loop's amplifier to gm2's gate resistors | 80 µm | 16 fF |
 
 The extracted wiring of the signal nets is listed in the following table, per block, to ground
 and to other nets together.

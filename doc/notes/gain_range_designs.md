@@ -70,8 +70,82 @@ as wide (-0.07 dB at fast_hot). It was left as drawn.
 
 ## 3. Design drawn
 
-Design 6 was drawn: gm3's tails at 0.5 µm, no X resistor, gm2 1.5 times wider on its own bias,
-a common-mode load of about 1 mS a side at OUT, and the X loads at two fingers. The X loads'
-finger count is the vernier that centres the window, about 0.17 dB a finger against 1.15 dB
-for one gm3 unit, and like gm3 they are split-gate inverters at the units' density, so their
-conductance tracks.
+Design 6 was drawn, with two more changes. The X common-mode load takes its gates through
+capacitors from xp and xn rather than from the X sense node, which holds the common-mode path
+under -10 dB after extraction (see the note on the common-mode load at X), and the X loads
+are one unit inverter a side. The X loads' width is the vernier that centres the window, about
+0.17 dB a unit inverter against 1.15 dB for one gm3 unit, and like gm3 they are split-gate
+inverters at the units' density, so their conductance tracks. The drawn load is listed in the
+following table against the load before the redesign.
+
+| element | before | drawn |
+|---|---|---|
+| gm2 | NMOS 10 µm, PMOS 20 µm, NMOS gates from bias_n | NMOS 15 µm, PMOS 30 µm, NMOS gates from a local diode at gm2's density (600 µA at typ) |
+| gm3 | five tailed units, tails 1.2 and 2.4 µm at 0.13 µm | five tailed units, tails 2.4 and 4.8 µm at 0.5 µm |
+| X loads | NMOS 1.2 µm, PMOS 2.4 µm | NMOS 0.3 µm, PMOS 0.6 µm |
+| X resistor | rsil, 2.3 kΩ between xp and xn | none |
+| X common-mode load | gates from xs through two 14.1 µm capacitors | gates from xp and xn through four 5.8 µm capacitors |
+| OUT common-mode load | none | NMOS 2.4 µm, PMOS 4.8 µm a side, gates from os, about 1 mS |
+
+## 4. Figures of the drawn design
+
+The top-code gain with every block extracted is listed in the following table (ac_top through
+`benches/run_corner.sh` on the netlists that `signoff extract` wrote from the drawn load).
+
+| point | typ | slow_cold | slow_hot | fast_cold | fast_hot | ss 1.32 V -20 °C | tt 1.08 V 85 °C | ff 1.08 V 85 °C wcs |
+|---|---|---|---|---|---|---|---|---|
+| top-code gain (dB) | 27.19 | 27.62 | 26.99 | 27.38 | 26.34 | 27.57 | 26.65 | 26.84 |
+
+The spread is 1.28 dB, and every point lies within 26.32 to 27.72 dB, with 0.02 dB to spare
+at fast_hot and 0.10 dB at slow_cold. The loop bench on the amplifier's own core, with its wire
+estimates (`signoff sim signoff/pga.toml loop`, every block extracted), gives the figures
+below.
+
+| figure | typ | slow_cold | slow_hot | fast_cold | fast_hot |
+|---|---|---|---|---|---|
+| peak loop gain | 3.01 | 3.33 | 2.39 | 3.45 | 1.84 |
+| ζ of the X and OUT pair | 0.29 | 0.28 | 0.33 | 0.25 | 0.38 |
+| differential loop margin, lower of both crossings (°) | 79.3 | 73.6 | 88.2 | 72.4 | 105.1 |
+| X common-mode loop margin (°) | 67.8 | 66.3 | 71.2 | 67.4 | 73.4 |
+| OUT common-mode loop margin (°) | 67.3 | 68.0 | 69.2 | 65.3 | 67.3 |
+| common-mode path (dB) | -15.5 | -15.4 | -13.4 | -15.5 | -14.7 |
+
+The higher loop gain lowers ζ from about 0.5 to 0.25 to 0.38, so the response peaks before it
+falls, and the lowest bandwidth rises, 700 MHz at slow_cold against 630 MHz before.
+
+## 5. Headroom at fast_hot
+
+The margin beyond saturation (vds - vdss from the PSP operating point, schematic load with
+every other block extracted) of gm3's devices at fast_hot is listed in the following table
+for the three tail designs that were run. gm2 keeps 288 mV (NMOS) and 229 mV (PMOS), and the
+X loads and both common-mode loads keep 208 mV or more.
+
+| tails | NMOS pair | PMOS pair | NMOS tail | PMOS tail |
+|---|---|---|---|---|
+| 1.2 and 2.4 µm at 0.13 µm (before) | 97 mV | 46 mV | -50 mV | -65 mV |
+| 2.4 and 4.8 µm at 0.13 µm | 97 mV | 51 mV | -21 mV | -37 mV |
+| 2.4 and 4.8 µm at 0.5 µm (drawn) | 103 mV | 46 mV | -94 mV | -115 mV |
+
+X sits 0.56 V above vss and 0.52 V below vdd at fast_hot, and each side of gm3 stacks a tail
+under a pair whose vdss is 0.29 V, so a pair with 100 mV to spare leaves its tail 0.13 V,
+under its own vdss. No tail design gives both the 100 mV target, and the long tails, which sit
+deepest in the linear region, are the ones whose current follows the units' (section 2). The
+tails carry no differential signal and act as degeneration for the common mode. The PMOS
+pair's 46 mV stands in the pending list as a missed target.
+
+## 6. Differential level of X
+
+Without the X resistor the differential DC level of X is set by the output conductance of the
+units, gm3 and the loads at X. Five mismatch samples at each of three corners
+(`benches/mismatch_levels.sh` with every block extracted, seeds 1 to 5) are listed in the
+following table.
+
+| corner | X difference, worst | OUT difference before trim, worst | closest node to a rail |
+|---|---|---|---|
+| typ | 13.8 mV | 61.8 mV | 0.557 V |
+| slow_cold | 12.9 mV | 61.8 mV | 0.498 V |
+| fast_hot | 12.5 mV | 52.1 mV | 0.490 V |
+
+The X difference stays under half of what the same five seeds gave with the resistor in place
+(30.8 mV worst, schematic, see the note on the X differential level), and every node keeps
+0.49 V from either rail. Which of the changed elements narrowed it was not taken apart.
