@@ -351,26 +351,38 @@ The findings and their present state are listed in the following table.
        range): gm3's tails at 0.5 µm, no X resistor, gm2 1.5 times wider on its own bias, a
        common-mode load at OUT, the X common-mode load coupled from both X nodes and the X
        loads cut to one unit inverter a side as the vernier.
-     - {DR36_RESULT}
+     - ``ac`` with every block extracted (clean-clone run of commit 544e2f0): top-code gain
+       26.33 dB (fast_hot) to 27.62 dB (slow_cold), bottom-code gain 0.31 to 1.60 dB, both rows
+       met with 0.3 dB at the five corners. Hand runs at the seven crossings: 26.64 to 27.63 dB.
+       The start-up misses its limit at two crossings, because the higher loop gain lets the
+       output difference ring (design note on the start-up ring), listed as
+       ``startup_crossed``.
    * - DR37
      - The loop bench built the amplifier from its blocks and left out the top level's wire
        estimates.
      - stability judged on a lighter circuit
      - The blocks and the wire estimates live once in ``amplifier_core``, whose ports include
        the three loop breaks, and the loop bench instantiates it.
-     - ``loop`` at the five corners: {DR37_RESULT}
+     - ``loop`` at the five corners: lowest phase margin 65.8° (slow_cold), common-mode path -13.6 dB
+       (slow_hot), clean-clone run of commit 544e2f0.
    * - DR41
      - CI took 197 CPU-minutes at four corners, and the fifth corner adds a quarter.
      - CI over its time
      - Start-up fault aimed at a short bias-only start-up row, channel record cut to its power
        window, KLU in the start-up and loop benches, source stepping in the ac and model
        benches, the calibration bench's largest step 0.7 ns (design note on bench CPU time).
-     - {DR41_RESULT}
+     - ``.ci/run`` on a clean clone of commit 544e2f0: 42.8 minutes and 196 CPU-minutes (user
+       193.0, sys 2.9) on 8 cores, with hand runs of the crossed corners and the plots sharing
+       the machine. The 150 CPU-minute budget is missed (``ci_budget`` in the pending list):
+       the calibration bench's 15 runs took 5,392 s of analysis, the channel bench 1,620 s, the
+       ac bench 576 s, the start-up bench 566 s and the faults 765 s of wall time.
    * - DR42
      - ``make`` on a fresh clone stopped because the layouts were not built.
      - the main job failed for a new user
      - The default target builds each block's GDS (``make gds``) before it simulates.
-     - {DR42_RESULT}
+     - ``make`` on a fresh clone with an empty HOME, before the load was redesigned: exit 0 in
+       6.6 minutes, the channel at typ printed with its rows. Not repeated on the final
+       commit.
    * - DR43
      - A loop gain of 5 cannot come from the X side, and the first plan for the gain range
        could not be built.
@@ -388,19 +400,22 @@ The findings and their present state are listed in the following table.
      - A common-mode-only load at OUT, and the X common-mode load coupled from xp and xn
        instead of through the sense divider, whose pole near 50 MHz had left it without effect
        where the path peaks (design note on the common-mode load at X).
-     - ``loop`` common_mode_gain_db at the five corners: {DR44_RESULT}
+     - ``loop`` common_mode_gain_db at the five corners: -13.6 dB (slow_hot) to -15.8 dB (fast_cold), and at
+       most -12.9 dB at the crossings, at the highest loop gain (3.41, fast_cold) included. The
+       -10 dB target is met.
    * - DR45
      - One gm3 unit moves the gain by about 1.15 dB against a 1.40 dB window.
      - the window could not be centred
      - The X loads, split-gate inverters at the units' density, are the vernier: each unit
        inverter a side moves the gain by about 0.17 dB and tracks like the units. A half-size
        gm3 unit was run too and narrowed the spread only by lowering the gain.
-     - {DR45_RESULT}
+     - the gain rows at the five corners and the crossings (DR36): 26.33 to
+       27.63 dB, inside the 26.32 to 27.72 dB window with one X-load unit inverter a side.
    * - DR46
      - The CPU budgets disagreed: 170 for the single channel and 50 for the cascade made 220.
      - CI over its time
      - The single channel within 150 CPU-minutes at five corners, rows and faults timed apart.
-     - {DR46_RESULT}
+     - As DR41: the single channel took 196 CPU-minutes, over its 150.
 
 2. Crossed corners
 ==================

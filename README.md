@@ -33,25 +33,29 @@ only). The nets between the blocks carry wire estimates from the floorplan. The 
 45,089 µm² in a floorplan of 452 µm by 193 µm.
 
 The main figures are listed in the following table. They were printed by the `signoff run` of
-`signoff/pga.toml` that `.ci/run` made on a clean clone of commit 94bf212, with every block
+`signoff/pga.toml` that `.ci/run` made on a clean clone of commit 544e2f0, with every block
 extracted, at typ (tt, 1.2 V, 27 °C), slow_cold and slow_hot (ss, 1.08 V, -20 °C and 85 °C, wcs
-passives) and fast_cold (ff, 1.32 V, -20 °C, bcs passives). Both configurations ended SIGNOFF
-PASS. The datasheet (`doc/datasheet.md`, section 6) gives every row with its margin.
+passives), fast_cold (ff, 1.32 V, -20 °C, bcs passives) and fast_hot (ff, 1.08 V, 85 °C, bcs
+passives). Both configurations ended SIGNOFF PASS. The datasheet (`doc/datasheet.md`, section 6)
+gives every row with its margin.
 
 | row | limit | worst corner | bench |
 |---|---|---|---|
-| gain, top code | ≥ 26 dB | 26.57 dB, slow_hot | ac |
-| gain, bottom code | 0 to 2 dB | 1.60 dB, slow_cold | ac |
-| bandwidth, lowest over 16 codes | ≥ 600 MHz | 630 MHz, slow_cold | ac |
-| phase spread at 400 MHz | ≤ ±3° | 0.066°, typ | ac |
-| offset after trim, 10 samples | ≤ 2 mV | 0.53 mV, typ | calibration |
-| input noise at 200 MHz | ≤ 4 nV/√Hz | 2.00 nV/√Hz, slow_hot | noise |
-| power | ≤ 14 mW | 8.10 mW, typ | channel |
+| gain, top code | ≥ 26 dB | 26.33 dB, fast_hot | ac |
+| gain, bottom code | 0 to 2 dB | 0.31 dB, fast_hot, and 1.60 dB, slow_cold | ac |
+| bandwidth, lowest over 16 codes | ≥ 600 MHz | 703 MHz, slow_cold | ac |
+| phase spread at 400 MHz | ≤ ±3° | 0.019°, fast_hot | ac |
+| offset after trim, 10 samples | ≤ 2 mV | 0.73 mV, typ | calibration |
+| input noise at 200 MHz | ≤ 4 nV/√Hz | 1.90 nV/√Hz, slow_hot | noise |
+| power | ≤ 14 mW | 8.50 mW, typ | channel |
 
-The start-up settles within its 1000 ns limit (894 ns at slow_cold), but not within the
-700 ns worst-corner target of the datasheet's design targets. At the crossing of the fast
-process with the low supply and the hot end (`make crossed`), the gain misses both gain rows.
-Both stand in `signoff/pending` with their attempts.
+The load was redesigned so that the top-code gain holds 0.3 dB from both gain rows over the
+whole supply, temperature and process ranges: 26.33 to 27.62 dB at the five corners and 26.64
+to 27.63 dB at the crossings of `make crossed` (hand runs, every block extracted). The start-up
+settles within its 1000 ns limit at the five corners (926 ns at slow_cold), but not within the
+700 ns worst-corner target, and at the two crossings with the high supply and the cold end it
+misses the limit (1062 and 1280 ns). gm3's PMOS pair keeps 46 mV of the 100 mV headroom target
+at fast_hot. These stand in `signoff/pending` with their attempts, with the parts not built yet.
 
 ## 2. Use
 

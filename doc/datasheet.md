@@ -90,7 +90,7 @@ The timing is listed in the following table for enable 1 ns after a rising clk e
 20 MHz, close to the worst phase. Times are from `signoff sim signoff/pga.toml calibration
 --corner typ --samples 0` on commit 5ad08b8 with the array extracted, read at mid-supply on the
 comparator clock and on done. The run of section 6, with every block drawn, gives done at
-424.25 to 424.28 ns at the four corners.
+424.25 to 424.28 ns at the five corners.
 
 | event | clk edge | time after enable |
 |---|---|---|
@@ -136,48 +136,50 @@ bounds that the design reviews set, and that the hand runs check, follow in the 
 ## 6. Performance
 
 The figures are listed in the following table against every row of the specification's
-limits and the project's own calibration row. They come from the `signoff run` of each
-configuration, `signoff/pga.toml` and `signoff/amplifier.toml`, made by `.ci/run` on a clean
-clone of commit 94bf212, with every block simulated from its extracted layout (capacitance
-only). The corners are typ (tt, 1.2 V, 27 °C), slow_cold and slow_hot (ss, 1.08 V, -20 °C and 85 °C,
-wcs passives) and fast_cold (ff, 1.32 V, -20 °C, bcs passives). The margin is the worst
-corner's distance from the limit, and a negative margin is a miss.
+limits and the project's own rows. They come from the `signoff run` of each configuration,
+`signoff/pga.toml` and `signoff/amplifier.toml`, made by `.ci/run` on a clean clone of commit
+544e2f0, with every block simulated from its extracted layout (capacitance only). The corners
+are typ (tt, 1.2 V, 27 °C), slow_cold and slow_hot (ss, 1.08 V, -20 °C and 85 °C, wcs passives),
+fast_cold (ff, 1.32 V, -20 °C, bcs passives) and fast_hot (ff, 1.08 V, 85 °C, bcs passives).
+The margin is the worst corner's distance from the limit, and a negative margin is a miss.
 
 | row | parameter | limit | typ | worst corner | margin | source |
 |---|---|---|---|---|---|---|
-| gain_top | gain, code 15, 100 MHz | ≥ 26 dB | 27.03 dB | 26.57 dB, slow_hot | 0.57 dB | extracted |
-| gain_top (amplifier) | as above, ac at code 15 alone | ≥ 26 dB | 27.03 dB | 26.57 dB, slow_hot | 0.57 dB | extracted |
-| gain_bottom | gain, code 0, 100 MHz | 0 to 2 dB | 1.02 dB | 1.60 dB, slow_cold | 0.40 dB | extracted |
-| bandwidth | lowest -3 dB bandwidth over 16 codes | ≥ 600 MHz | 752 MHz | 630 MHz, slow_cold | 30 MHz | extracted |
-| phase | 400 MHz phase, largest distance from its mean over 16 codes | ≤ 3° | 0.066° | 0.066°, typ | 2.93° | extracted |
-| offset | input-referred after trim, code 15, 10 samples, largest | ≤ 2 mV | 0.53 mV | typ only | 1.47 mV | extracted |
+| gain_top | gain, code 15, 100 MHz | ≥ 26 dB | 27.19 dB | 26.33 dB, fast_hot | 0.33 dB | extracted |
+| gain_top (amplifier) | as above, ac at code 15 alone | ≥ 26 dB | 27.19 dB | 26.33 dB, fast_hot | 0.33 dB | extracted |
+| gain_bottom | gain, code 0, 100 MHz | 0 to 2 dB | 1.17 dB | 0.31 dB, fast_hot, and 1.60 dB, slow_cold | 0.31 dB | extracted |
+| bandwidth | lowest -3 dB bandwidth over 16 codes | ≥ 600 MHz | 878 MHz | 703 MHz, slow_cold | 103 MHz | extracted |
+| phase | 400 MHz phase, largest distance from its mean over 16 codes | ≤ 3° | 0.014° | 0.019°, fast_hot | 2.98° | extracted |
+| offset | input-referred after trim, code 15, 10 samples, largest | ≤ 2 mV | 0.73 mV | typ only | 1.27 mV | extracted |
 | calibration_time | enable to done | ≤ 500 ns | 424.3 ns | 424.3 ns, every corner | 75.7 ns | extracted |
-| noise | input-referred, 200 MHz, code 15, source excluded, from .noise | ≤ 4 nV/√Hz | 1.74 nV/√Hz | 2.00 nV/√Hz, slow_hot | 2.00 nV/√Hz | extracted |
-| power | supply, tone at code 15 | ≤ 14 mW | 8.10 mW | typ only | 5.90 mW | extracted |
-| phase_stretch | as phase (stretch) | ≤ 1° | 0.066° | 0.066°, typ | 0.93° | extracted |
+| noise | input-referred, 200 MHz, code 15, source excluded, from .noise | ≤ 4 nV/√Hz | 1.64 nV/√Hz | 1.90 nV/√Hz, slow_hot | 2.10 nV/√Hz | extracted |
+| power | supply, tone at code 15 | ≤ 14 mW | 8.50 mW | typ only | 5.50 mW | extracted |
+| phase_stretch | as phase (stretch) | ≤ 1° | 0.014° | 0.019°, fast_hot | 0.98° | extracted |
 | gain_step_stretch | largest distance of a step from 1.735 dB (stretch) | ≤ 0.3 dB | 0.448 dB | 0.448 dB, every corner | -0.148 dB, missed by design | extracted |
-| offset_before_trim | input-referred, trim at mid-scale, 10 samples, largest (stretch) | ≤ 2 mV | 2.75 mV | typ only | -0.75 mV, missed | extracted |
-| function_typ | whole channel calibrated, 100 MHz tone at code 15 | ≥ 26 dB | 27.10 dB | typ only | 1.10 dB | extracted |
-| function | as function_typ | ≥ 26 dB | 27.10 dB | 26.61 dB, slow_hot | 0.61 dB | extracted |
-| feedback_stability | lowest phase margin of the differential, X and OUT loops | ≥ 45° | 65.4° | 58.0°, fast_cold | 13.0° | extracted |
-| common_mode_stability | peak of the gm2-gm3 common-mode path | ≤ -6 dB | -8.8 dB | -7.8 dB, fast_cold | 1.8 dB | extracted |
-| startup | settling after the supply ramp and after the reference's release, slower case | ≤ 1000 ns | 661 ns | 894 ns, slow_cold | 106 ns | extracted |
-| model_agreement | model against transistors, top-code gain | ≤ 0.5 dB | 0.095 dB | 0.095 dB, typ | 0.41 dB | model, extracted |
-| calibration_residual | largest residual of the replayed trim search (project row) | ≤ 2 mV | 1.32 mV | 1.49 mV, fast_cold | 0.51 mV | model, extracted |
+| offset_before_trim | input-referred, trim at mid-scale, 10 samples, largest (stretch) | ≤ 2 mV | 5.62 mV | typ only | -3.62 mV, missed | extracted |
+| function_typ | whole channel calibrated, 100 MHz tone at code 15 | ≥ 26 dB | 27.28 dB | typ only | 1.28 dB | extracted |
+| function | as function_typ | ≥ 26 dB | 27.28 dB | 26.36 dB, fast_hot | 0.36 dB | extracted |
+| feedback_stability | lowest phase margin of the differential, X and OUT loops | ≥ 45° | 67.3° | 65.8°, slow_cold | 20.8° | extracted |
+| common_mode_stability | peak of the gm2-gm3 common-mode path | ≤ -6 dB | -15.7 dB | -13.6 dB, slow_hot | 7.6 dB | extracted |
+| startup | settling after the supply ramp and after the reference's release, slower case | ≤ 1000 ns | 655 ns | 926 ns, slow_cold | 74 ns | extracted |
+| bias_startup | the reference alone, both start-up cases (project row) | ≤ 1000 ns | 63 ns | 86 ns, slow_hot | 914 ns | extracted |
+| model_agreement | model against transistors, top-code gain | ≤ 0.5 dB | 0.040 dB | 0.081 dB, fast_hot | 0.42 dB | model, extracted |
+| calibration_residual | largest residual of the replayed trim search (project row) | ≤ 2 mV | 1.27 mV | 1.39 mV, fast_hot | 0.61 mV | model, extracted |
 | logic_bench | failures of the self-checking testbench | 0 | 0 | no corner | 0 | logic simulation |
 | logic_reset | unknown outputs in the reset test | 0 | 0 | no corner | 0 | logic simulation |
 | flow_setup | setup slack, slow and fast corners, 5 % derate | ≥ 0 ns | 9.19 ns | slow corner | 9.19 ns | flow |
 | flow_hold | hold slack, slow and fast corners, 5 % derate | ≥ 0 ns | 0.11 ns | fast corner | 0.11 ns | flow |
 | flow_routing | detailed routing violations | 0 | 0 | once | 0 | flow |
 
-Both gain rows keep at least 0.3 dB at every corner: the bottom-code gain is lowest at
-slow_hot (0.55 dB, 0.55 dB above its lower limit), and the top-code gain highest at slow_cold
-(27.62 dB). The start-up figure is the slower of the bench's two cases at every corner, which
-is the release of the reference from its zero-current state. The supply-ramp case settles in
-306 ns at typ and 751 ns at slow_cold. The bench's bootstrapped sampling switch measures
-89.7 Ω at typ and at most 125.3 Ω (slow_hot) against its 250 Ω bound, and the slowest
-comparator decision during calibration is 1.02 ns (slow_hot). Both configurations ended
-SIGNOFF PASS.
+Both gain rows keep at least 0.3 dB at every corner: the top-code gain is lowest at fast_hot
+(26.33 dB) and highest at slow_cold (27.62 dB). The start-up figure is the slower of the
+bench's two cases at every corner, which is the release of the reference from its zero-current
+state. The supply-ramp case settles in 374 ns at typ and 790 ns at slow_cold. The loop gain
+peaks at 1.82 (fast_hot) to 3.41 (fast_cold), and the model puts the X and OUT pair's damping
+at 0.55 to 0.72 (section 8). The bench's bootstrapped sampling
+switch measures 89.7 Ω at typ and at most 125.4 Ω (slow_hot) against its 250 Ω bound, and the
+slowest comparator decision during calibration is 1.19 ns (slow_cold). Both configurations
+ended SIGNOFF PASS.
 
 The logic's flow (`make flow`, the `flow` bench) places and routes the calibration logic with
 the kit's stock OpenROAD flow for ihp-sg13g2 at 20 MHz with a 5 % derate, early and late, and
@@ -204,25 +206,18 @@ The rows and targets that are not met are listed below, each with its entry in
 - gain_step_stretch is missed by design. Segments of two units cannot give the nominal step
   near 12 to 14 and 98 to 126 net units, and finer steps would need 320 units or fractional
   cells.
-- offset_before_trim is missed, 0.14 to 2.75 mV over the ten samples, three above 2 mV. The
-  output offset at mid-scale trim has a sigma of 34 to 47 mV over the corners, about 1.8 mV at
+- offset_before_trim is missed, 0.47 to 5.62 mV over the ten samples, five above 2 mV. The
+  output offset at mid-scale trim has a sigma of 28 to 36 mV over the corners, about 1.4 mV at
   the input (section 8).
-- startup meets its limit, but 894 ns at slow_cold is 194 ns over the 700 ns worst-corner
-  target of section 5. Each loop waits for the one that biases it, and three attempts did not
-  reach the target (`startup_budget`).
-- The lowest bandwidth, 630 MHz at slow_cold, meets its limit but not the 650 MHz worst-corner
-  target. It was 721 MHz on the channel of commit 831dec7, with the array alone extracted.
-  Drawing the load took the typ bandwidth from 873 to 799 MHz (ac at typ with the array and
-  the load extracted, the other blocks as schematics), and the shorter X resistor that holds
-  the gain window took about 7 MHz at slow_cold.
-- The common-mode path, -7.8 dB at fast_cold, meets its limit but not the -10 dB worst-corner
-  target. It read -11.3 dB with every block as a schematic (`signoff sim signoff/pga.toml loop
-  --corner fast_cold --schematic`) and rose with the drawn load, as the design note on the OUT
-  common-mode loop margin after the load was drawn records.
-- The fast_low_hot crossing (ff, 1.08 V, 85 °C, bcs passives) misses both gain rows, 25.69 dB
-  at the top code and -0.33 dB at the bottom code (`make crossed`, section 7). The X resistor
-  moves it together with the bottom code at slow_cold, so it stands in `signoff/pending`
-  (`gain_window_crossed`).
+- startup meets its limit at the five corners, but 926 ns at slow_cold is over the 700 ns
+  worst-corner target of section 5 (`startup_budget`), and at the crossings with the high
+  supply and the cold end the limit itself is missed, 1062 ns and 1280 ns (section 7,
+  `startup_crossed`).
+- gm3's PMOS pair keeps 46 mV beyond saturation at fast_hot, and its tails sit in the linear
+  region, against the 100 mV that the design targets set for every signal-path device
+  (`gm3_headroom`, design note on the designs for the gain range, section 5).
+- The top-code gain keeps 0.3 dB on both gain rows at the five corners and at every crossing,
+  with 0.01 dB to spare at fast_hot.
 
 ## 7. Mismatch statistics and crossed corners
 
@@ -231,32 +226,45 @@ every block extracted unless it says otherwise. The results are listed in the fo
 
 | run | samples | result |
 |---|---|---|
-| calibration bench of the run of section 6 | 10 at typ | offset after trim 0.137 to 0.531 mV, before trim 0.135 to 2.75 mV, slowest decision 0.61 ns, every run done at 424.3 ns |
-| model bench of the run of section 6, output offset at mid-scale trim | 10 at each corner | sigma 41.2, 42.5, 34.0 and 46.8 mV at the output (typ, slow_cold, slow_hot, fast_cold) |
-| model bench of the run of section 6, comparator | 10 at each corner | mean -3.07 to -3.92 mV, sigma 2.35 to 2.89 mV |
-| `make mismatch-ac` | 5 at typ | top-code gain 27.00 to 27.48 dB, bottom-code gain 0.58 to 1.75 dB, phase spread 0.014° to 0.236°, lowest bandwidth 717 to 741 MHz |
-| `make trim-range` | 10 at slow_cold and fast_cold | final trim codes 23 to 35 (slow_cold) and 26 to 34 (fast_cold), never 0 or 63 |
+| calibration bench of the run of section 6 | 10 at typ | offset after trim 0.113 to 0.732 mV, before trim 0.47 to 5.62 mV, final codes 22 to 46, every run done at 424.3 ns |
+| model bench of the run of section 6, output offset at mid-scale trim | 10 at each corner | sigma 32.5, 32.0, 28.2, 36.4 and 27.9 mV at the output (typ, slow_cold, slow_hot, fast_cold, fast_hot) |
+| model bench of the run of section 6, comparator | 10 at each corner | mean -3.11 to -3.97 mV, sigma 2.37 to 3.02 mV |
+| `benches/mismatch_levels.sh` | 5 at typ, slow_cold and fast_hot | X difference at most 13.8 mV, OUT difference before trim at most 61.8 mV, every node at least 0.49 V from a rail |
+| `make mismatch-ac`, load before the redesign for the gain range | 5 at typ | top-code gain 27.00 to 27.48 dB, bottom-code gain 0.58 to 1.75 dB, phase spread 0.014° to 0.236°, lowest bandwidth 717 to 741 MHz |
+| `make trim-range`, load before the redesign | 10 at slow_cold and fast_cold | final trim codes 23 to 35 (slow_cold) and 26 to 34 (fast_cold), never 0 or 63 |
 | `make mismatch-dc`, schematic blocks of commit 831dec7 | 10 at typ, slow_cold and fast_cold | X common-mode error -26.7 to +26.2 mV and OUT -29.6 to +48.9 mV against the nominal sample, bound ±50 mV |
 
 The bottom code is the difference of 84 forward and 76 inverted units, so unit mismatch moves
-its gain most. The mismatch DC run was made before the blocks were drawn and has not been
-repeated. Its OUT common-mode error reached 46.8 to 48.9 mV at the three corners, close to its
+its gain most. The mismatch-ac and trim-range runs were made before the load was redesigned for
+the gain range and have not been repeated, and the mismatch DC run before the blocks were
+drawn. Its OUT common-mode error reached 46.8 to 48.9 mV at the three corners, close to its
 bound.
 
 Each block's shortest bench was run at the crossings of the specification's supply,
-temperature and process ranges (`make crossed`), every row against the specification's limit
-and the worst-corner design target of section 5. Of the 95 rows judged, 11 missed, listed in
-the following table. The other rows passed, among them bandwidth (at least 689 MHz), phase
-spread (at most 0.073°), phase margin (at least 57.9°) and the trim DAC's figures at every
-crossing.
+temperature and process ranges (`make crossed`, every block extracted), every row against the
+specification's limit and the worst-corner design target of section 5. That run was made on
+the drawn load with gm3 coupled at about 120 ns. Of the 133 rows judged, 9 missed. gm3's
+coupling was then cut to about 50 ns, and the gain and start-up were run again at the
+crossings (ac_top and the start-up bench through `benches/run_corner.sh`). The results are
+listed in the following table, the gain and start-up from the second run.
 
-| crossing | process, supply, temperature, passives | missed rows |
-|---|---|---|
-| fast_low_hot | ff, 1.08 V, 85 °C, bcs | top-code gain 25.69 dB (limit 26 dB), bottom-code gain -0.33 dB (limit 0 dB) |
-| slow_cold_bcs | ss, 1.08 V, -20 °C, bcs | common-mode path -8.5 dB (target -10 dB) |
-| fast_cold_wcs | ff, 1.32 V, -20 °C, wcs | common-mode path -7.1 dB (target), input short 51.5 Ω (target 40 Ω), start-up 931 ns (target 700 ns, limit met) |
-| slow_fast | sf, 1.20 V, 27 °C, typ | common-mode path -8.6 dB (target), start-up 702 ns (target) |
-| fast_slow | fs, 1.20 V, 27 °C, typ | common-mode path -8.9 dB (target), input short 56.3 Ω (target) |
+| crossing | process, supply, temperature, passives | top-code gain | start-up | missed rows of the first run besides start-up |
+|---|---|---|---|---|
+| slow_cold_high | ss, 1.32 V, -20 °C, wcs | 27.58 dB | 1062 ns, limit missed | input short 47.2 Ω (target 40 Ω) |
+| typ_low_hot | tt, 1.08 V, 85 °C, typ | 26.64 dB | not rerun (546 ns) | none |
+| fast_hot_wcs | ff, 1.08 V, 85 °C, wcs | 26.83 dB | not rerun (694 ns) | none |
+| slow_cold_bcs | ss, 1.08 V, -20 °C, bcs | 27.32 dB | not rerun (562 ns) | none |
+| fast_cold_wcs | ff, 1.32 V, -20 °C, wcs | 27.63 dB | 1280 ns, limit missed | input short 51.5 Ω (target) |
+| slow_fast | sf, 1.20 V, 27 °C, typ | 27.15 dB | not rerun (721 ns, target 700 ns missed) | none |
+| fast_slow | fs, 1.20 V, 27 °C, typ | 27.26 dB | not rerun (649 ns) | input short 56.3 Ω (target) |
+
+Every crossing keeps the top-code gain within 26.32 to 27.72 dB, and so both gain rows with
+0.3 dB, and in the first run the lowest bandwidth (at least 801 MHz), the phase spread (at most
+0.015°), the phase margin (at least 64.5°) and the common-mode path (at most -12.9 dB) met
+their targets at every crossing. The start-up misses its limit at the two crossings with the
+high supply and the cold end, where the output difference rings at about 1.2 µs before it
+settles (design note on the start-up ring of the higher loop gain), and stands in
+`signoff/pending` as `startup_crossed`.
 
 ## 8. Channel model and calibration replay (model)
 
@@ -280,25 +288,25 @@ The model's figures at each corner are listed in the following table, from the m
 the run of section 6 (every block extracted). The transistors' lowest bandwidth and phase spread
 over the 16 codes are the ac bench's in the same run.
 
-| figure | typ | slow_cold | slow_hot | fast_cold |
-|---|---|---|---|---|
-| top-code gain, model / transistors (dB) | 26.94 / 27.03 | 27.54 / 27.62 | 26.49 / 26.57 | 27.22 / 27.23 |
-| gain_error_db, model_agreement row (≤ 0.5 dB) | 0.095 | 0.080 | 0.085 | 0.009 |
-| bottom-code gain, model / ac bench (dB) | 0.92 / 1.02 | 1.52 / 1.60 | 0.47 / 0.55 | 1.20 / 1.22 |
-| top-code bandwidth, model / transistors (MHz) | 753 / 759 | 648 / 631 | 698 / 681 | 819 / 821 |
-| lowest bandwidth over the codes, model / ac bench (MHz) | 753 / 752 | 648 / 630 | 698 / 675 | 819 / 818 |
-| phase spread at 400 MHz, model / ac bench (°) | 0.027 / 0.066 | 0.033 / 0.043 | 0.031 / 0.006 | 0.024 / 0.060 |
-| top-code phase at 400 MHz, model / transistors (°) | 129.68 / 130.33 | 119.05 / 119.01 | 125.38 / 125.30 | 134.93 / 133.96 |
-| X and OUT pole pair, natural frequency (MHz) and ζ | 731, 0.68 | 618, 0.67 | 693, 0.70 | 792, 0.69 |
-| input pole and coupling pole (MHz) | 3375, 4.2 | 3324, 2.8 | 3331, 3.6 | 3424, 5.4 |
-| input noise at 200 MHz, model / noise bench (nV/√Hz) | 1.64 / 1.74 | 1.60 / 1.69 | 1.90 / 2.00 | 1.46 / 1.59 |
-| trim step at the input (mV) | 0.537 | 0.409 | 0.493 | 0.591 |
-| trim range at the input (mV) | -16.59 to +16.12 | -12.45 to +12.06 | -12.74 to +12.54 | -18.80 to +18.22 |
-| channel span over the block runs' span | 0.935 | 0.969 | 0.949 | 0.967 |
-| comparator decision noise estimate (mV rms) | 4.35 | 4.15 | 4.44 | 4.07 |
+| figure | typ | slow_cold | slow_hot | fast_cold | fast_hot |
+|---|---|---|---|---|---|
+| top-code gain, model / transistors (dB) | 27.15 / 27.19 | 27.58 / 27.62 | 26.93 / 26.98 | 27.40 / 27.38 | 26.25 / 26.33 |
+| gain_error_db, model_agreement row (≤ 0.5 dB) | 0.040 | 0.040 | 0.048 | 0.016 | 0.081 |
+| bottom-code gain, model / ac bench (dB) | 1.13 / 1.17 | 1.56 / 1.60 | 0.91 / 0.96 | 1.38 / 1.36 | 0.23 / 0.31 |
+| top-code bandwidth, model / transistors (MHz) | 865 / 889 | 719 / 711 | 750 / 742 | 993 / 1027 | 857 / 921 |
+| lowest bandwidth over the codes, model / ac bench (MHz) | 865 / 878 | 719 / 703 | 750 / 735 | 993 / 1025 | 857 / 911 |
+| phase spread at 400 MHz, model / ac bench (°) | 0.027 / 0.014 | 0.032 / 0.009 | 0.031 / 0.014 | 0.024 / 0.012 | 0.026 / 0.019 |
+| top-code phase at 400 MHz, model / transistors (°) | 135.39 / 135.71 | 122.21 / 121.87 | 127.14 / 126.97 | 143.00 / 142.69 | 138.52 / 139.34 |
+| X and OUT pole pair, natural frequency (MHz) and ζ | 750, 0.59 | 597, 0.55 | 672, 0.62 | 856, 0.59 | 855, 0.72 |
+| input pole and coupling pole (MHz) | 3375, 4.2 | 3324, 2.8 | 3331, 3.6 | 3424, 5.4 | 3414, 6.8 |
+| input noise at 200 MHz, model / noise bench (nV/√Hz) | 1.58 / 1.64 | 1.54 / 1.60 | 1.83 / 1.90 | 1.39 / 1.46 | 1.75 / 1.83 |
+| trim step at the input (mV) | 0.398 | 0.349 | 0.403 | 0.382 | 0.418 |
+| trim range at the input (mV) | -12.29 to +11.95 | -10.62 to +10.29 | -10.41 to +10.25 | -12.16 to +11.78 | -11.25 to +11.12 |
+| channel span over the block runs' span | 0.970 | 0.983 | 0.971 | 0.990 | 0.957 |
+| comparator decision noise estimate (mV rms) | 4.40 | 4.24 | 4.53 | 4.09 | 4.43 |
 
-The model's phase spread and the ac bench's lie between 0.006° and 0.066° and differ by up to
-five times either way, because a lumped conductance and capacitance per code leave out part of
+The model's phase spread and the ac bench's lie between 0.009° and 0.032° and differ by up to
+three times either way, because a lumped conductance and capacitance per code leave out part of
 the array's small per-code difference. The top-code figures agree closely, and the model bears
 out the gain window, the bandwidth and the noise.
 
@@ -312,19 +320,19 @@ comparison. The inputs and results are listed in the following table. The reach 
 the distance from the mean output offset to the nearer end of the offsets that the codes can
 null, in sigma of the output offset.
 
-| figure | typ | slow_cold | slow_hot | fast_cold |
-|---|---|---|---|---|
-| output offset at mid-scale trim, mean and sigma (mV) | 4.9, 41.2 | 1.5, 42.5 | 0.6, 34.0 | 6.8, 46.8 |
-| comparator offset, mean and sigma (mV) | -3.70, 2.71 | -3.07, 2.35 | -3.49, 2.56 | -3.92, 2.89 |
-| decision noise, comparator and OUT together (mV rms) | 4.39 | 4.18 | 4.48 | 4.10 |
-| reach of the trim (sigma, at least 4) | 8.8 | 6.8 | 7.8 | 9.1 |
-| residual at the input, 50th, 90th, 99th, 99.9th percentile (mV) | 0.42, 0.77, 1.05, 1.20 | 0.32, 0.61, 0.83, 1.01 | 0.36, 0.71, 0.97, 1.12 | 0.46, 0.81, 1.08, 1.28 |
-| largest residual, calibration_residual row (mV) | 1.32 | 1.26 | 1.32 | 1.49 |
-| residuals above the 2 mV limit, codes at 0 or 63 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| figure | typ | slow_cold | slow_hot | fast_cold | fast_hot |
+|---|---|---|---|---|---|
+| output offset at mid-scale trim, mean and sigma (mV) | 1.9, 32.5 | 3.7, 32.0 | 0.2, 28.2 | 1.6, 36.4 | -1.2, 27.9 |
+| comparator offset, mean and sigma (mV) | -3.74, 2.75 | -3.11, 2.37 | -3.55, 2.61 | -3.94, 2.90 | -3.97, 3.02 |
+| decision noise, comparator and OUT together (mV rms) | 4.43 | 4.26 | 4.56 | 4.12 | 4.47 |
+| reach of the trim (sigma, at least 4) | 8.4 | 7.8 | 8.1 | 7.6 | 8.1 |
+| residual at the input, 50th, 90th, 99th, 99.9th percentile (mV) | 0.35, 0.66, 0.91, 1.09 | 0.29, 0.57, 0.78, 0.92 | 0.32, 0.63, 0.87, 1.03 | 0.35, 0.66, 0.89, 1.06 | 0.36, 0.71, 0.98, 1.18 |
+| largest residual, calibration_residual row (mV) | 1.27 | 1.02 | 1.27 | 1.22 | 1.39 |
+| residuals above the 2 mV limit, codes at 0 or 63 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
 
 The comparator's offsets have a mean near -3.5 mV at every corner, of which -1.1 mV is the
 nominal extracted comparator's own at typ. The largest residual is set by the
-trim step, about 0.5 mV at the input, with the decision noise. With the earlier DAC of 109 µA
+trim step, about 0.4 mV at the input, with the decision noise. With the earlier DAC of 109 µA
 full scale, the replay at every corner reached only about 2.5 sigma at fast_cold and left up to
 13 of 10,000 residuals above 2 mV, which led to the wider DAC (DR29).
 
@@ -332,21 +340,23 @@ full scale, the replay at every corner reached only about 2.5 sigma at fast_cold
 
 A phase difference between codes appears as a range error of Δr = λ·Δφ/(4π) with the carrier
 at λ = 1550 nm, so the ±3° limit corresponds to ±6.46 nm. The range errors of the phase spreads
-at 400 MHz are listed in the following table (`make range-error`, which applies the model's
-formula to the ac bench's spreads at the four corners and to the `make mismatch-ac` samples).
+at 400 MHz are listed in the following table (`model.range_error`, the model's formula, on the
+ac bench's spreads at the five corners and on the `make mismatch-ac` samples).
 
 | phase spread from | spread at 400 MHz | range error |
 |---|---|---|
-| ac bench, typ | 0.0663° | 0.143 nm |
-| ac bench, slow_cold | 0.0429° | 0.092 nm |
-| ac bench, slow_hot | 0.0063° | 0.014 nm |
-| ac bench, fast_cold | 0.0604° | 0.130 nm |
-| `make mismatch-ac`, 5 samples at typ | 0.014° to 0.236° | 0.030 to 0.508 nm |
+| ac bench, typ | 0.0139° | 0.030 nm |
+| ac bench, slow_cold | 0.0088° | 0.019 nm |
+| ac bench, slow_hot | 0.0143° | 0.031 nm |
+| ac bench, fast_cold | 0.0124° | 0.027 nm |
+| ac bench, fast_hot | 0.0194° | 0.042 nm |
+| `make mismatch-ac`, 5 samples at typ, load before the redesign | 0.014° to 0.236° | 0.030 to 0.508 nm |
 | the phase row's limit | 3° | 6.46 nm |
 
-The corners' spreads are those of the run of section 6 and the samples' those of
-`make mismatch-ac`, both with every block extracted. Mismatch sets the range error, at most
-0.51 nm over the five samples against 0.14 nm without it.
+The corners' spreads are those of the run of section 6, and the samples' those of
+`make mismatch-ac` on the load before it was redesigned for the gain range, not repeated since,
+both with every block extracted. Mismatch sets the range error, at most 0.51 nm over the five
+samples against 0.04 nm without it.
 
 ## 10. Linearity
 
@@ -354,7 +364,7 @@ The corners' spreads are those of the run of section 6 and the samples' those of
 through five levels from 3 mV to 15.2 mV differential peak at the source, with the trim at
 mid-scale, the short open and the comparator idle. Its results are listed in the following
 table. They come from the channel of commit 831dec7, with every block as a schematic, before
-the blocks were drawn and the X resistor and trim DAC changed, and have not been repeated.
+the blocks were drawn and the load redesigned, and have not been repeated.
 
 | corner | output at -40 dBc HD3, differential peak | HD3 at the 3 mV level |
 |---|---|---|
@@ -378,16 +388,17 @@ the following table with the short's resistance.
 
 | corner | PMOS short, NMOS short | leak with both shorts closed | largest tone, differential peak |
 |---|---|---|---|
-| typ | 35.9 Ω, 30.8 Ω | -36.6 dB | 67 mV |
-| slow_cold | 39.7 Ω, 39.5 Ω | -35.1 dB | 57 mV |
-| slow_hot | 32.8 Ω, 35.6 Ω | -38.9 dB | 88 mV |
-| fast_cold | 40.3 Ω, 26.5 Ω | -34.0 dB | 50 mV |
+| typ | 35.9 Ω, 30.8 Ω | -33.1 dB | 45 mV |
+| slow_cold | 39.7 Ω, 39.5 Ω | -30.4 dB | 33 mV |
+| slow_hot | 32.8 Ω, 35.6 Ω | -34.6 dB | 54 mV |
+| fast_cold | 40.3 Ω, 26.5 Ω | -31.5 dB | 38 mV |
+| fast_hot | not run | -39.4 dB | 93 mV |
 | ff, 1.32 V, -20 °C, wcs (crossed) | 51.5 Ω (PMOS) | -27.2 dB | 23 mV |
 | fs, 1.2 V, 27 °C (crossed) | 56.3 Ω (PMOS) | -35.1 dB | 57 mV |
 
-The leak and the largest tone at the four corners come from the model bench of the run of
-section 6 (every block extracted). The short's resistances at the four corners are from
-`make short-resistance` on the extracted input network. The two crossings are hand runs of the
+The leak and the largest tone at the five corners come from the model bench of the run of
+section 6 (every block extracted). The short's resistances at the four first corners are from
+`make short-resistance` on the extracted input network, which has not changed since. The two crossings are hand runs of the
 model bench on the design of commit bc28588, with the array alone extracted, and have not been
 repeated on the drawn blocks. The PMOS short is sized for 40 Ω at slow_cold and reaches 40.3 Ω at
 fast_cold and 51.5 Ω and 56.3 Ω at the two crossings, where the tolerated tone is lowest. The
@@ -486,7 +497,7 @@ are read at the array's pins, between the input network and the array.
 
 The plots in `doc/plots/` are drawn by `doc/plots/make_plots.py` from the runs that `make plots`
 makes, and by `doc/plots/layout_plot.py` from the GDS that `make layout` builds. The runs are
-the ac bench at each of the four corners and the calibration bench at typ with the nominal
+the ac bench at each of the five corners and the calibration bench at typ with the nominal
 sample only, each a `signoff sim signoff/pga.toml` run with every block extracted. The
 footnote of each plot names its runs and the commit they ran at. The plots are listed in the
 following table.
@@ -494,7 +505,7 @@ following table.
 | plot | content | runs |
 |---|---|---|
 | `gain_phase.png` | gain and phase against frequency at the 16 codes, with the 100 MHz gain and 400 MHz phase frequencies marked | ac at typ and slow_cold |
-| `phase_codes.png` | phase at 400 MHz against the code, less the corner's mean over the 16 codes, with the ±3° limit and the ±1° stretch | ac at the four corners |
+| `phase_codes.png` | phase at 400 MHz against the code, less the corner's mean over the 16 codes, with the ±3° limit and the ±1° stretch | ac at the five corners |
 | `calibration.png` | output difference, trim code and done from power-up to after the held code | calibration at typ |
 | `layout_BLOCK.png` | drawn layers of each block | `make layout` |
 | `floorplan.png` | the blocks' outlines in the floorplan of section 12 | `make layout` |

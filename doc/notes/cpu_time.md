@@ -268,3 +268,28 @@ folders `build/before_*`, `build/after_*` and `build/signoff_loop_typ` of the wo
 same under worktrees of HEAD and of HEAD with these changes, and the hand runs of the decks
 with `rusage all`; none is kept in the repository. No whole `signoff run` or `.ci/run` was
 made.
+
+## 5. Clean-clone run at five corners
+
+`.ci/run` on a clean clone of commit 544e2f0, with the redesigned load, took 42.8 minutes of wall
+time and 196 CPU-minutes (user 193.0, sys 2.9), against the estimate of section 4 and the
+150 CPU-minutes that the single channel's two configurations may use. Hand runs of the crossed
+corners and of the plots (up to four ngspice jobs) shared the 8-core machine for most of it.
+The analysis times that the run logs print are listed in the following table, summed over each
+bench's runs.
+
+| bench | runs | analysis time |
+|---|---|---|
+| calibration | 15 | 5,392 s |
+| channel | 5 | 1,620 s |
+| ac | 5 | 576 s |
+| startup | 5 | 566 s |
+| loop | 5 | 207 s |
+| noise | 5 | 80 s |
+| bias_startup | 5 | 6 s |
+
+The model bench's time is not printed. The faults check took 765 s of wall time for
+`signoff/pga.toml` and 158 s for `signoff/amplifier.toml`, and the rows of `signoff/pga.toml`
+1,494 s. The calibration and channel benches run at 320 to 390 s a run, a third above the
+figures of section 4, so the budget is missed. Their records, which run on about 0.4 µs after done,
+come next.

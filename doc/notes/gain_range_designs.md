@@ -50,13 +50,13 @@ row) lose the tracking again. This is the largest single gain of the work, 0.64 
 Design 3 removes the X resistor. It raises the loop gain by taking 0.87 mS out of g_X, and
 takes the rsil corner out of the gain, but its temperature drift had been offsetting the
 loop's, so the spread stays at 1.35 dB and the gain rises 0.6 dB. The units' and the loads'
-output conductance keep the differential DC level of X (section 4).
+output conductance keep the differential DC level of X (section 6).
 
 The loop gain is then raised at a fixed gm3 count, because six gm3 units (1.16 dB) or a
 half-size sixth unit (1.27 dB) narrow the spread only by lowering the gain below the window.
 Design 4 widens gm2 1.5 times at the same 600 µA on a local diode at its own density, which
 lowers its vdss by about 60 mV and raises gm/gds by about 12 %. Designs 5 and 6 add the
-common-mode-only load at OUT that the higher loop gain needs (section 3). Its devices'
+common-mode-only load at OUT that the higher loop gain needs (see the note on the common-mode load at X). Its devices'
 output conductance lowers the differential loop gain, so it is sized at 1 mS rather than 2 mS.
 
 Runs of designs 4 to 6 that scaled the X loads' PMOS bias branch with the loads starved the
@@ -75,13 +75,14 @@ capacitors from xp and xn rather than from the X sense node, which holds the com
 under -10 dB after extraction (see the note on the common-mode load at X), and the X loads
 are one unit inverter a side. The X loads' width is the vernier that centres the window, about
 0.17 dB a unit inverter against 1.15 dB for one gm3 unit, and like gm3 they are split-gate
-inverters at the units' density, so their conductance tracks. The drawn load is listed in the
-following table against the load before the redesign.
+inverters at the units' density, so their conductance tracks. gm3's coupling was then
+shortened against a start-up ring (see the note on the start-up ring of the higher loop gain).
+The drawn load is listed in the following table against the load before the redesign.
 
 | element | before | drawn |
 |---|---|---|
 | gm2 | NMOS 10 µm, PMOS 20 µm, NMOS gates from bias_n | NMOS 15 µm, PMOS 30 µm, NMOS gates from a local diode at gm2's density (600 µA at typ) |
-| gm3 | five tailed units, tails 1.2 and 2.4 µm at 0.13 µm | five tailed units, tails 2.4 and 4.8 µm at 0.5 µm |
+| gm3 | five tailed units, tails 1.2 and 2.4 µm at 0.13 µm, coupled with about 120 ns through 14.1 µm capacitors | five tailed units, tails 2.4 and 4.8 µm at 0.5 µm, coupled with about 50 ns through 12.85 µm capacitors |
 | X loads | NMOS 1.2 µm, PMOS 2.4 µm | NMOS 0.3 µm, PMOS 0.6 µm |
 | X resistor | rsil, 2.3 kΩ between xp and xn | none |
 | X common-mode load | gates from xs through two 14.1 µm capacitors | gates from xp and xn through four 5.8 µm capacitors |
@@ -89,29 +90,30 @@ following table against the load before the redesign.
 
 ## 4. Figures of the drawn design
 
-The top-code gain with every block extracted is listed in the following table (ac_top through
-`benches/run_corner.sh` on the netlists that `signoff extract` wrote from the drawn load).
+The top-code gain with every block extracted is listed in the following table, at the five
+corners from `signoff sim signoff/amplifier.toml ac` and at the crossings from ac_top through
+`benches/run_corner.sh`, on the drawn load with gm3 coupled at about 50 ns.
 
-| point | typ | slow_cold | slow_hot | fast_cold | fast_hot | ss 1.32 V -20 °C | tt 1.08 V 85 °C | ff 1.08 V 85 °C wcs |
-|---|---|---|---|---|---|---|---|---|
-| top-code gain (dB) | 27.19 | 27.62 | 26.99 | 27.38 | 26.34 | 27.57 | 26.65 | 26.84 |
+| point | process, supply, temperature, passives | top-code gain |
+|---|---|---|
+| typ | tt, 1.20 V, 27 °C, typ | 27.19 dB |
+| slow_cold | ss, 1.08 V, -20 °C, wcs | 27.62 dB |
+| slow_hot | ss, 1.08 V, 85 °C, wcs | 26.98 dB |
+| fast_cold | ff, 1.32 V, -20 °C, bcs | 27.38 dB |
+| fast_hot | ff, 1.08 V, 85 °C, bcs | 26.33 dB |
+| crossing | ss, 1.32 V, -20 °C, wcs | 27.58 dB |
+| crossing | tt, 1.08 V, 85 °C, typ | 26.64 dB |
+| crossing | ff, 1.08 V, 85 °C, wcs | 26.83 dB |
+| crossing | ss, 1.08 V, -20 °C, bcs | 27.32 dB |
+| crossing | ff, 1.32 V, -20 °C, wcs | 27.63 dB |
+| crossing | sf, 1.20 V, 27 °C, typ | 27.15 dB |
+| crossing | fs, 1.20 V, 27 °C, typ | 27.26 dB |
 
-The spread is 1.28 dB, and every point lies within 26.32 to 27.72 dB, with 0.02 dB to spare
-at fast_hot and 0.10 dB at slow_cold. The loop bench on the amplifier's own core, with its wire
-estimates (`signoff sim signoff/pga.toml loop`, every block extracted), gives the figures
-below.
-
-| figure | typ | slow_cold | slow_hot | fast_cold | fast_hot |
-|---|---|---|---|---|---|
-| peak loop gain | 3.01 | 3.33 | 2.39 | 3.45 | 1.84 |
-| ζ of the X and OUT pair | 0.29 | 0.28 | 0.33 | 0.25 | 0.38 |
-| differential loop margin, lower of both crossings (°) | 79.3 | 73.6 | 88.2 | 72.4 | 105.1 |
-| X common-mode loop margin (°) | 67.8 | 66.3 | 71.2 | 67.4 | 73.4 |
-| OUT common-mode loop margin (°) | 67.3 | 68.0 | 69.2 | 65.3 | 67.3 |
-| common-mode path (dB) | -15.5 | -15.4 | -13.4 | -15.5 | -14.7 |
-
-The higher loop gain lowers ζ from about 0.5 to 0.25 to 0.38, so the response peaks before it
-falls, and the lowest bandwidth rises, 700 MHz at slow_cold against 630 MHz before.
+The spread is 1.30 dB, and every point lies within 26.32 to 27.72 dB, with 0.01 dB to spare at
+fast_hot and 0.09 dB at the ff, 1.32 V, -20 °C crossing. The stability and bandwidth rows at
+the five corners are in the datasheet, section 6. The higher loop gain lowers the damping of
+the X and OUT pair from 0.67 to 0.70 to 0.55 to 0.72 in the model (datasheet, section 8), and
+the lowest bandwidth rises, 703 MHz at slow_cold against 630 MHz before.
 
 ## 5. Headroom at fast_hot
 
