@@ -77,7 +77,7 @@ takes every block from its extracted layout (`make extracted`).
 | `make layout` | each block's GDS, its picture and the floorplan in `doc/plots/` (also run by `make check`) |
 | `make extracted` | each block's extracted netlist in `build/extracted/` |
 | `make admittance` | gate-net admittance at 400 MHz at codes 0 and 15, and the array's gate-net coupling to X |
-| `make crossed` | each block's shortest bench at five crossed corners |
+| `make crossed` | each block's shortest bench at seven crossed corners |
 | `make mismatch-ac` | ac over 5 mismatch samples at typ |
 | `make mismatch-dc` | X and OUT common modes over 10 mismatch samples at typ, slow_cold and fast_cold |
 | `make trim-range` | final trim codes of 10 calibration samples at slow_cold and fast_cold |
