@@ -380,9 +380,8 @@ The findings and their present state are listed in the following table.
      - ``make`` on a fresh clone stopped because the layouts were not built.
      - the main job failed for a new user
      - The default target builds each block's GDS (``make gds``) before it simulates.
-     - ``make`` on a fresh clone with an empty HOME, before the load was redesigned: exit 0 in
-       6.6 minutes, the channel at typ printed with its rows. Not repeated on the final
-       commit.
+     - ``make`` on a fresh clone of commit ea408b9 with an empty HOME: exit 0 in 7.3 minutes,
+       the GDS built and the channel at typ printed with its rows (27.28 dB, 8.50 mW).
    * - DR43
      - A loop gain of 5 cannot come from the X side, and the first plan for the gain range
        could not be built.
