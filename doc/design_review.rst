@@ -373,7 +373,8 @@ The findings and their present state are listed in the following table.
        benches, the calibration bench's largest step 0.7 ns (design note on bench CPU time).
      - ``.ci/run`` on a clean clone of commit 544e2f0: 42.8 minutes and 196 CPU-minutes (user
        193.0, sys 2.9) on 8 cores, with hand runs of the crossed corners and the plots sharing
-       the machine. The 150 CPU-minute budget is missed (``ci_budget`` in the pending list):
+       the machine, and 40.4 minutes and 195.5 CPU-minutes on commit ea408b9 with the machine
+       otherwise quiet. The 150 CPU-minute budget is missed (``ci_budget`` in the pending list):
        the calibration bench's 15 runs took 5,392 s of analysis, the channel bench 1,620 s, the
        ac bench 576 s, the start-up bench 566 s and the faults 765 s of wall time.
    * - DR42

@@ -288,7 +288,9 @@ bench's runs.
 | noise | 5 | 80 s |
 | bias_startup | 5 | 6 s |
 
-The model bench's time is not printed. The faults check took 765 s of wall time for
+A second clean-clone run, of commit ea408b9 with the same design and the machine otherwise
+quiet, took 40.4 minutes and 195.5 CPU-minutes (user 192.7, sys 2.8), so the sharing did not
+cause the excess. The model bench's time is not printed. The faults check took 765 s of wall time for
 `signoff/pga.toml` and 158 s for `signoff/amplifier.toml`, and the rows of `signoff/pga.toml`
 1,494 s. The calibration and channel benches run at 320 to 390 s a run, a third above the
 figures of section 4, so the budget is missed. Their records, which run on about 0.4 µs after done,
