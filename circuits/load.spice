@@ -91,7 +91,7 @@ XMsbn short_b short vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=2u 
 XMsbp short_b short vdd vdd sg13_lv_pmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ---------------------------------------------------------------------------
-* gm3, OUT back to X crossed, coupled with about 60 ns
+* gm3, OUT back to X crossed, coupled with about 50 ns
 * ---------------------------------------------------------------------------
 * fbp and fbn are joined to outp and outn by the level above, and the
 * OUT loop's cm_out to cm_gate, so that loop gains can be measured there.

@@ -52,7 +52,7 @@ rppd and rsil, and capacitors are cap_cmim.
 | | array | 160 units, 84 always forward and 76 in 15 segments, 1980 devices | 4.8 mA |
 | | segment drivers | two inverters per segment, NMOS 1.0, PMOS 2.0 | |
 | load | gm2, X to OUT | NMOS 15 (6 fingers), PMOS 30 (12 fingers), NMOS gates from a local diode at gm2's density, coupled with about 25 ns | 600 µA per side |
-| | gm3, OUT to X | five tailed unit cells, tails NMOS 2.4/0.5 and PMOS 4.8/0.5, crossed, coupled with about 60 ns | 30 µA per cell |
+| | gm3, OUT to X | five tailed unit cells, tails NMOS 2.4/0.5 and PMOS 4.8/0.5, crossed, coupled with about 50 ns | 30 µA per cell |
 | | X loads | split-gate inverters NMOS 0.3, PMOS 0.6, biased by current, the vernier that centres the gain | 15 µA per side |
 | | common-mode load at X | inverter pair NMOS 7.2, PMOS 14.4 (24 fingers), each gate net coupled from xp and xn by two 5.8 µm capacitors | 360 µA per side |
 | | common-mode load at OUT | inverter pair NMOS 2.4, PMOS 4.8 (8 fingers), gates from the OUT sense node | 120 µA per side |
