@@ -174,7 +174,10 @@ The margin is the worst corner's distance from the limit, and a negative margin 
 Both gain rows keep at least 0.3 dB at every corner: the top-code gain is lowest at fast_hot
 (26.33 dB) and highest at slow_cold (27.62 dB). The start-up figure is the slower of the
 bench's two cases at every corner, which is the release of the reference from its zero-current
-state. The supply-ramp case settles in 374 ns at typ and 790 ns at slow_cold. The loop gain
+state. Each case is timed from the supply, or the reference's release line, reaching 90 % of
+its final value until every self-biased node stays within 1 % of the supply of its operating
+point at full supply. With the bench's 1 µs supply ramp from 0 V, the supply-ramp case settles
+in 374 ns at typ and 790 ns at slow_cold. The loop gain
 peaks at 1.82 (fast_hot) to 3.41 (fast_cold), and the model puts the X and OUT pair's damping
 at 0.55 to 0.72 (section 8). The bench's bootstrapped sampling
 switch measures 89.7 Ω at typ and at most 125.4 Ω (slow_hot) against its 250 Ω bound, and the
